@@ -5,13 +5,31 @@ BUILD := $(ROOT)/build
 PYTHON ?= python3
 CONFIG := signoff/dabtag.toml
 
-.PHONY: all build generated tables test signoff check pending times clean
+.PHONY: all build generated stimulus tables test signoff check pending times clean
 
 all: build
 
 include rtl/logic.mk
 
-build: generated cosim
+build: generated cosim stimulus
+
+# Trim benches run in two passes: the controller's RTL launches the stimulus here, with MN
+# and MT low, and replays the sampled MN and MT after each run (benches/searches.py).
+REPLAYED := trim_mc trim_slice trim_nominal
+rows_trim_mc := 16
+rows_trim_slice := 4
+rows_trim_nominal := 4
+
+.SECONDARY: $(patsubst %,$(BUILD)/replay/%.vvp,$(REPLAYED))
+
+stimulus: $(patsubst %,$(BUILD)/stimulus/%.sp,$(REPLAYED))
+
+$(BUILD)/replay/%.vvp: $(BUILD)/cosim/%.svh benches/cosim/dabtag_replay.sv benches/cosim/dabtag_host.sv $(CTRL_RTL)
+	@mkdir -p $(@D)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dabtag_replay -DPROGRAM='"$<"' -o $@ benches/cosim/dabtag_replay.sv benches/cosim/dabtag_host.sv $(CTRL_RTL)
+
+$(BUILD)/stimulus/%.sp: $(BUILD)/replay/%.vvp benches/replay.py
+	$(PYTHON) benches/replay.py $* $(rows_$*)
 
 # committed files that scripts write must match their scripts
 generated:

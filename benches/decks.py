@@ -10,62 +10,124 @@ WORD = 16
 PERIOD_NS = 10
 FIRST_RISE_NS = 10
 
-# rows, upper level, program cycles to simulate, shifted row
 BENCHES = {
-    "array": {"rows": 16, "level": "dabtag_array", "title": "Whole array with its controller: writes and searches"},
-    "trim_mc": {"rows": 16, "level": "dabtag_array", "title": "Whole array with mismatch: test mode, then the test pattern searched in use"},
+    "array": {"rows": 16, "level": "dabtag_array", "cosim": True,
+              "title": "Whole array with its controller: writes and searches"},
+    "trim_mc": {"rows": 16, "level": "dabtag_array",
+                "title": "Whole array with mismatch: test mode, then both test patterns searched in use"},
     "trim_slice": {"rows": 4, "level": "dabtag_slice", "shifted": 2,
                    "title": "Four-row slice, stack pair of row 2 at +150 mV: test mode, then searches with row 2 on the late strobe"},
     "trim_nominal": {"rows": 4, "level": "dabtag_slice", "title": "Four-row slice without shift: test mode"},
 }
+MACRO_INPUTS = ["SE", "WE", "TEST"] + [f"K{bit}" for bit in range(WORD)] + [f"D{bit}" for bit in range(WORD)]
+# The row compares ML with its own reference line RL (True) or with VREF (False).
+REFERENCE_LINE = False
+# Largest time step. Every edge is a breakpoint of a source or follows one, so a longer step
+# only shortens the idle half-cycles; design notes, "Sign-off run time".
+MAX_STEP_NS = 0.5
 
 
 def bus(name, count=WORD):
     return " ".join(f"{name}{index}" for index in range(count))
 
 
-def cycles(program):
-    """Clock cycles that a program takes, with the controller's latency and test mode."""
-    count = 3
+def program_lines(program):
     for line in (HERE / "programs" / f"{program}.txt").read_text().split("\n"):
         words = line.split("#", 1)[0].split()
-        if not words:
-            continue
+        if words:
+            yield words
+
+
+def edges(program):
+    """Falling edges of CLK that the bench host and the controller take to run a program, up to
+    and including the one at which the host reports it done."""
+    count = 1
+    for words in program_lines(program):
         if words[0] in ("reset", "idle"):
             count += int(words[1])
-        elif words[0] in ("write", "search"):
+        elif words[0] in ("write", "search", "fuse"):
             count += 1
         elif words[0] == "test":
             count += 38
     return count
 
 
-def power_up(rows, seed):
-    """Storage nodes from a random power-up state, so that test mode and the writes start from a mixed array."""
-    draw = random.Random(seed)
+def stop_ns(name):
+    """The co-simulated array runs until 2 ns after the rising edge that shows its last MATCH; a
+    replayed bench stops just after the last falling edge, when the RTL takes MN and MT."""
+    last_fall = FIRST_RISE_NS + PERIOD_NS / 2 + PERIOD_NS * (edges(name) - 1)
+    if BENCHES[name].get("cosim"):
+        return last_fall - PERIOD_NS / 2 + 2.0
+    return last_fall + 0.5
+
+
+def first_tags(program, rows):
+    tags = {}
+    for words in program_lines(program):
+        if words[0] == "write" and int(words[1]) < rows:
+            tags.setdefault(int(words[1]), int(words[2], 16))
+    return tags
+
+
+def cell_states(rows, state):
+    """Storage nodes from a word per row, one .ic line per row."""
     lines = []
     for row in range(rows):
         words = []
         for column in range(WORD):
-            one = draw.random() < 0.5
+            one = state(row, column)
             cell = f"xmacro.xrow{row}.xc{column}"
             words.append(f"v({cell}.vl)={{{'vdd' if one else 0}}} v({cell}.vr)={{{0 if one else 'vdd'}}}")
         lines.append(".ic " + " ".join(words))
     return lines
 
 
+def start_state(name, rows):
+    """Every cell of the array bench starts from the complement of the first tag written to it, so that
+    each write flips it; the trim benches start from a random power-up state."""
+    if BENCHES[name].get("cosim"):
+        tags = first_tags(name, rows)
+        missing = [row for row in range(rows) if row not in tags]
+        if missing:
+            sys.exit(f"benches/programs/{name}.txt writes no tag into rows {missing}")
+        return cell_states(rows, lambda row, column: not tags[row] >> column & 1)
+    draw = random.Random(rows)
+    return cell_states(rows, lambda row, column: draw.random() < 0.5)
+
+
+def controller(name, rows):
+    if BENCHES[name].get("cosim"):
+        return [
+            "* controller, its outputs buffered by kit cells",
+            f"XCTRL CLK {bus('MN')} {bus('MT')} SE WE TEST {bus('K')} {bus('D')} {bus('WSEL')} {bus('MATCH')} MATCH_VALID "
+            f"{bus('SPEED_WORD')} {bus('FAIL_WORD')} TEST_DONE DONE VDDL VSS ctrl_cosim",
+        ]
+    inputs = MACRO_INPUTS + [f"WSEL{row}" for row in range(rows)]
+    lines = [
+        "* controller outputs, replayed from its RTL (build/stimulus), through the kit buffers",
+        "* that drive the macro in the co-simulation; the RTL takes MN and MT afterwards",
+    ]
+    lines += [f"XTX_{net} {net}_A VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2" for net in inputs]
+    lines += ["", "* controller inputs: the receivers that load CLK, MN and MT"]
+    lines += ["XRX_CLK CLK VSS VSS VDDL VDDL CLK_RX sky130_fd_sc_hd__buf_2"]
+    lines += [f"XRX_{net}{row} {net}{row} VSS VSS VDDL VDDL {net}{row}_RX sky130_fd_sc_hd__buf_2"
+              for net in ("MN", "MT") for row in range(rows)]
+    return lines
+
+
 def deck(name):
     setup = BENCHES[name]
-    rows, level = setup["rows"], setup["level"]
-    stop_ns = FIRST_RISE_NS + PERIOD_NS * cycles(name)
-    tie = [f"RMN{row} MN{row} VSS 1meg" for row in range(rows, WORD)] + [f"RMT{row} MT{row} VSS 1meg" for row in range(rows, WORD)]
+    rows, level, cosim = setup["rows"], setup["level"], setup.get("cosim", False)
+    includes = [f".include $ROOT/cells/{level}.sp", ".include $ROOT/cells/dabtag_row.sp"]
+    if cosim:
+        includes += [".include $ROOT/benches/cosim/ctrl_cosim.sp",
+                     f'.model dabtag_cosim d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/{name}.vvp"]']
+    else:
+        includes += [f".include $ROOT/build/stimulus/{name}.sp"]
     lines = [
         setup["title"],
         "* Generated by benches/decks.py; edit that script, not this file.",
-        f".include $ROOT/cells/{level}.sp",
-        f".include $ROOT/cells/dabtag_row.sp",
-        ".include $ROOT/benches/cosim/ctrl_cosim.sp",
-        f'.model dabtag_cosim d_cosim simulation="ivlng" delay=10p sim_args=["$ROOT/build/cosim/{name}.vvp"]',
+        *includes,
         "",
         "* supplies: the macro apart, for its energy",
         "* Supply nodes are not named VDD: ngspice can turn that name into the parameter on a long instance line.",
@@ -77,29 +139,44 @@ def deck(name):
         f"VCLK CLKS 0 pulse(0 {{vdd}} {FIRST_RISE_NS}n 50p 50p {PERIOD_NS / 2 - 0.05:g}n {PERIOD_NS}n)",
         "RCLK CLKS CLK 50",
         "",
-        "* reference at half the supply through 5 kOhm",
+        "* reference at half the supply through 5 kOhm, settled at the start (.ic below)",
         "VREFS VREFS 0 {0.5*vdd}",
         "RREF VREFS VREF 5k",
         "",
-        "* controller, its outputs buffered by kit cells",
-        f"XCTRL CLK {bus('MN')} {bus('MT')} SE WE TEST {bus('K')} {bus('D')} {bus('WSEL')} {bus('MATCH')} MATCH_VALID "
-        f"{bus('SPEED_WORD')} {bus('FAIL_WORD')} TEST_DONE DONE VDDL VSS ctrl_cosim",
+        *controller(name, rows),
         "",
         "* macro",
         f"XMACRO CLK TEST SE WE {bus('K')} {bus('D')} {bus('WSEL', rows)} {bus('MN', rows)} {bus('MT', rows)} VREF VDDM VSS {level}",
     ]
-    if tie:
-        lines += ["", "* rows that the slice lacks read as mismatch at both strobes"] + tie
-        lines += [f"RWSEL{row} WSEL{row} VSS 1meg" for row in range(rows, WORD)]
-    fine = ["clk", "vddm", "stn", "stl", "vref"] + [f"ml{row}" for row in range(rows)] + [f"mn{row}" for row in range(rows)]
-    coarse = ["se", "test"] + [f"wl{row}" for row in range(rows)] + [f"match{bit}" for bit in range(WORD)]
-    coarse += ["match_valid"] + [f"speed_word{bit}" for bit in range(WORD)] + [f"fail_word{bit}" for bit in range(WORD)] + ["test_done"]
-    probes = {"stn": "xmacro.stn", "stl": "xmacro.stl"}
+    if cosim and rows < WORD:
+        lines += ["", "* rows that the slice lacks read as mismatch at both strobes"]
+        lines += [f"R{net}{row} {net}{row} VSS 1meg" for net in ("MN", "MT", "WSEL") for row in range(rows, WORD)]
+    fine = ["clk", "vddm", "se", "test", "stn", "stl", "vref", "sl0", "slb0"]
+    fine += [f"ml{row}" for row in range(rows)] + [f"mn{row}" for row in range(rows)]
+    if REFERENCE_LINE:
+        fine += [f"rl{row}" for row in range(rows)]
+    if cosim:
+        coarse = [f"wl{row}" for row in range(rows)] + [f"match{bit}" for bit in range(WORD)]
+        coarse += ["match_valid"] + [f"speed_word{bit}" for bit in range(WORD)] + [f"fail_word{bit}" for bit in range(WORD)] + ["test_done"]
+    else:
+        fine += [f"mt{row}" for row in range(rows)] + [f"wl{row}" for row in range(rows)]
+        coarse = []
+    probes = {net: f"xmacro.{net}" for net in ("stn", "stl", "sl0", "slb0")}
     probes |= {f"ml{row}": f"xmacro.ml{row}" for row in range(rows)} | {f"wl{row}": f"xmacro.wl{row}" for row in range(rows)}
-    # Only the nodes that the figures read are saved, so the stored waveforms stay small beside the
-    # 3.7 GB of model cards that every whole-array run holds from its start.
-    saved = [f"v({probes.get(name, name)})" for name in fine + coarse] + ["i(vmacro)"]
-    lines += ["", *power_up(rows, seed=rows), "", ".save " + " ".join(saved), f".tran 0.1n {stop_ns}n uic", "", ".control", "set num_threads=1"]
+    probes |= {f"rl{row}": f"xmacro.xrow{row}.rl" for row in range(rows)}
+    saved = [f"v({probes.get(net, net)})" for net in fine + coarse] + (["i(vmacro)"] if cosim else [])
+    lines += [
+        "",
+        ".ic v(vref)={0.5*vdd}",
+        *([".ic " + " ".join(f"v(xmacro.xrow{row}.rl)={{0.5*vdd}}" for row in range(rows))] if REFERENCE_LINE else []),
+        *start_state(name, rows),
+        "",
+        ".save " + " ".join(saved),
+        f".tran 0.1n {stop_ns(name):g}n 0 {MAX_STEP_NS:g}n uic",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
     if setup.get("shifted") is not None:
         row = setup["shifted"]
         lines += [f"* both stacks of every cell of row {row} at +150 mV: the kit's delvto holds the corner and the mismatch draw"]
@@ -111,19 +188,23 @@ def deck(name):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
+        "rusage totiter traniter tranpoints trantime",
         "",
-        "* fine: analog nodes at every time point",
-        *[f"let {name} = v({probes.get(name, name)})" for name in fine],
-        "let i_vmacro = i(vmacro)",
-        "wrdata fine.txt " + " ".join(fine + ["i_vmacro"]),
-        "",
-        "* coarse: controls and controller outputs every 0.1 ns",
-        *[f"let {name} = v({probes.get(name, name)})" for name in coarse],
-        "linearize " + " ".join(coarse),
-        "wrdata coarse.txt " + " ".join(coarse),
-        ".endc",
-        ".end",
+        "* fine: every time point",
+        *[f"let {net} = v({probes.get(net, net)})" for net in fine],
     ]
+    if cosim:
+        lines += ["let i_vmacro = i(vmacro)"]
+    lines += ["wrdata fine.txt " + " ".join(fine + (["i_vmacro"] if cosim else []))]
+    if coarse:
+        lines += [
+            "",
+            "* coarse: controller outputs every 0.1 ns",
+            *[f"let {net} = v({probes.get(net, net)})" for net in coarse],
+            "linearize " + " ".join(coarse),
+            "wrdata coarse.txt " + " ".join(coarse),
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -10,18 +10,25 @@ from pathlib import Path
 
 import numpy as np
 
+import decks
+import replay
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# rows present, and the row whose stack is shifted
+# rows present, the row whose stack is shifted, and whether the controller ran in the deck
 BENCHES = {
-    "array": {"rows": 16, "shifted": None},
-    "trim_mc": {"rows": 16, "shifted": None},
-    "trim_slice": {"rows": 4, "shifted": 2},
-    "trim_nominal": {"rows": 4, "shifted": None},
+    "array": {"rows": 16, "shifted": None, "cosim": True},
+    "trim_mc": {"rows": 16, "shifted": None, "cosim": False},
+    "trim_slice": {"rows": 4, "shifted": 2, "cosim": False},
+    "trim_nominal": {"rows": 4, "shifted": None, "cosim": False},
 }
 WORD = 16
 WL_IDLE = 0.1
 CONTROL_SAMPLE = 1e-9
+# an MN or MT between these fractions of the supply at a sampling edge is no answer
+MID_RAIL = (0.2, 0.8)
+# the waveforms must reach the deck's stop time within this
+STOP_SLACK = 1e-12
 
 
 class Failed(Exception):
@@ -121,7 +128,9 @@ def read_program(path, rows):
             continue
         op, args = words[0].lower(), words[1:]
         try:
-            if op == "write":
+            if op == "write" and args[0].lower() == "all":
+                tags = {row: int(args[1], 16) & mask for row in range(rows)}
+            elif op == "write":
                 tags[int(args[0])] = int(args[1], 16) & mask
             elif op == "search":
                 program.searches.append(Search(int(args[0], 16), dict(tags), speed))
@@ -147,20 +156,18 @@ def expected(search, rows):
 
 # figures
 
-def clock_edges(fine, high):
-    rises = crossings(fine.time, fine["clk"], high / 2)
-    falls = crossings(fine.time, fine["clk"], high / 2, rising=False)
-    if len(rises) < 2:
-        raise Failed("the clock has fewer than two rising edges")
-    return rises, falls, float(np.median(np.diff(rises)))
+def check_stop(fine, bench):
+    stop = decks.stop_ns(bench) * 1e-9
+    if fine.time[-1] < stop - STOP_SLACK:
+        raise Failed(f"the waveforms end at {fine.time[-1] * 1e9:.3f} ns, before the deck's stop time of {stop * 1e9:.3f} ns")
 
 
-def mission_cycles(coarse, rises, high):
+def mission_cycles(waves, rises, high):
     """Rising edges of the cycles that searched with TEST low."""
     chosen = []
     for rise in rises:
         when = rise + CONTROL_SAMPLE
-        if when <= coarse.time[-1] and coarse.at("se", when) > high / 2 and coarse.at("test", when) < high / 2:
+        if when <= waves.time[-1] and waves.at("se", when) > high / 2 and waves.at("test", when) < high / 2:
             chosen.append(rise)
     return chosen
 
@@ -186,13 +193,13 @@ def count_errors(program, found, rows):
     return errors
 
 
-def word_lines_idle(fine, coarse, falls, rows):
+def word_lines_idle(waves, falls, rows):
     """Design-review R6: every WL below 0.1 V when the controller launches."""
     late = []
     for fall in falls:
-        if fall > coarse.time[-1]:
+        if fall > waves.time[-1]:
             continue
-        worst = max(coarse.at(f"wl{row}", fall) for row in range(rows))
+        worst = max(waves.at(f"wl{row}", fall) for row in range(rows))
         if worst >= WL_IDLE:
             late.append((fall, worst))
     return late
@@ -202,21 +209,33 @@ def strobe_time(fine, name, rise, period, high):
     return first_after(crossings(fine.time, fine[name], high / 2), rise, rise + period / 2)
 
 
+def reference(row):
+    """The node that the row's amplifiers compare ML with."""
+    return f"rl{row}" if decks.REFERENCE_LINE else "vref"
+
+
 def worst_differential(fine, program, cycles, speed_word, rows, period, high):
-    """Least ML-VREF margin at the strobe in use, over matching and single-bit-mismatching rows, in V."""
-    worst = math.inf
+    """Least margin at the strobe in use over matching and single-bit-mismatching rows, in V,
+    against the amplifier's reference and against VREF."""
+    worst = {"reference": math.inf, "vref": math.inf}
     for search, rise in zip(program.searches, cycles):
         speed = speed_word if search.speed == "test" else search.speed
         times = {name: strobe_time(fine, name, rise, period, high) for name in ("stn", "stl")}
         for row in range(rows):
-            distance = bin(search.tags.get(row, -1) ^ search.key).count("1") if row in search.tags else None
+            if row not in search.tags:
+                continue
+            distance = bin(search.tags[row] ^ search.key).count("1")
             if distance not in (0, 1):
                 continue
             when = times["stl" if speed >> row & 1 else "stn"]
             if when is None:
                 raise Failed(f"no strobe in the cycle at {rise * 1e9:.2f} ns")
-            margin = fine.at(f"ml{row}", when) - fine.at("vref", when)
-            worst = min(worst, margin if distance == 0 else -margin)
+            sign = 1 if distance == 0 else -1
+            line = fine.at(f"ml{row}", when)
+            worst["reference"] = min(worst["reference"], sign * (line - fine.at(reference(row), when)))
+            worst["vref"] = min(worst["vref"], sign * (line - fine.at("vref", when)))
+    if math.isinf(worst["reference"]):
+        raise Failed("no search in use has a row at distance 0 or 1 from its key")
     return worst
 
 
@@ -248,36 +267,138 @@ def hit_figures(fine, program, cycles, rows, period, high):
     return figures
 
 
-def figures(bench, fine, coarse, program):
+def timing_figures(fine, rises, searching, high):
+    """VREF at the first search, and the median delay of STN and of SL (or SLB) from the clock."""
+    cycles = [rise for rise in rises if searching(rise)]
+    if not cycles:
+        raise Failed("no cycle searched")
+    period = float(np.median(np.diff(rises)))
+    stn = [strobe_time(fine, "stn", rise, period, high) for rise in cycles]
+    lines = []
+    for rise in cycles:
+        found = [first_after(crossings(fine.time, fine[net], high / 2), rise, rise + period / 2) for net in ("sl0", "slb0")]
+        found = [when for when in found if when is not None]
+        lines.append(min(found) if found else None)
+    if None in stn or None in lines:
+        raise Failed("a search cycle has no STN or no search-line edge")
+    return {"vref_first_search_v": fine.at("vref", cycles[0]),
+            "stn_ns": float(np.median(np.array(stn) - cycles)) * 1e9,
+            "sl_ns": float(np.median(np.array(lines) - cycles)) * 1e9}
+
+
+def array_figures(bench, fine, coarse, program):
+    rows = BENCHES[bench]["rows"]
+    high = float(np.median(fine["vddm"]))
+    check_stop(fine, bench)
+    check_stop(coarse, bench)
+    rises, falls, period = clock_edges(fine, high)
+    late = word_lines_idle(coarse, falls, rows)
+    if late:
+        when, level = late[0]
+        raise Failed(f"a word line is at {level:.3f} V when CLK falls at {when * 1e9:.2f} ns (limit {WL_IDLE} V)")
+    cycles = mission_cycles(fine, rises, high)
+    if len(cycles) < len(program.searches):
+        raise Failed(f"the program has {len(program.searches)} searches in use, the waveforms show {len(cycles)}")
+    found = results(coarse, rises, rows, high)
+    out = {"errors": count_errors(program, found, rows), "searches": len(program.searches)}
+    out |= hit_figures(fine, program, cycles, rows, period, high)
+    out |= timing_figures(fine, rises, lambda rise: fine.at("se", rise + CONTROL_SAMPLE) > high / 2, high)
+    return out, []
+
+
+def sampled_outputs(fine, falls, count, rows, high):
+    """MN and MT words at each falling edge that the controller takes; a mid-rail level fails."""
+    if len(falls) < count:
+        raise Failed(f"the waveforms hold {len(falls)} falling clock edges, the program takes {count}")
+    words = []
+    for fall in falls[:count]:
+        sample = []
+        for prefix in ("mn", "mt"):
+            word = 0
+            for row in range(rows):
+                level = fine.at(f"{prefix}{row}", fall)
+                if MID_RAIL[0] * high < level < MID_RAIL[1] * high:
+                    raise Failed(f"{prefix.upper()}{row} is at {level:.3f} V, mid-rail, at the falling edge at {fall * 1e9:.3f} ns")
+                word |= int(level > high / 2) << row
+            sample.append(word)
+        words.append(tuple(sample))
+    return words
+
+
+def replay_checks(launched, answered, rows):
+    """The RTL that answered the sampled MN and MT must have launched the stimulus that the deck ran."""
+    if len(answered) != len(launched):
+        raise Failed(f"the replay took {len(answered)} falling edges, the stimulus {len(launched)}")
+    for first, second in zip(launched, answered):
+        if first.macro_inputs(rows) != second.macro_inputs(rows):
+            raise Failed(f"the controller's outputs toward the macro at edge {first.index} depend on MN or MT")
+
+
+def trim_figures(bench, fine, launched, answered, program):
+    """Figures of a replayed bench: a trim figure counts only where TEST rose, test mode finished and no
+    FAIL_WORD bit is set, and trim_mc's differential only where every match bit is right as well."""
     setup = BENCHES[bench]
     rows = setup["rows"]
     high = float(np.median(fine["vddm"]))
     rises, falls, period = clock_edges(fine, high)
-    late = word_lines_idle(fine, coarse, falls, rows)
+    replay_checks(launched, answered, rows)
+    late = word_lines_idle(fine, falls, rows)
     if late:
         when, level = late[0]
         raise Failed(f"a word line is at {level:.3f} V when CLK falls at {when * 1e9:.2f} ns (limit {WL_IDLE} V)")
-    cycles = mission_cycles(coarse, rises, high)
-    if len(cycles) < len(program.searches):
-        raise Failed(f"the program has {len(program.searches)} searches in use, the waveforms show {len(cycles)}")
-    found = results(coarse, rises, rows, high)
-    speed_word = bits(coarse, "speed_word", coarse.time[-1], rows, high)
-    out = {"errors": count_errors(program, found, rows), "searches": len(program.searches)}
-    if bench == "array":
-        out |= hit_figures(fine, program, cycles, rows, period, high)
-    if bench == "trim_mc":
-        out["worst_diff_mv"] = worst_differential(fine, program, cycles, speed_word, rows, period, high) * 1e3
-    if bench.startswith("trim"):
-        flagged = [row for row in range(rows) if speed_word >> row & 1]
-        shifted = setup["shifted"]
-        out["flagged"] = len(flagged)
-        if shifted is not None:
-            out["flagged_shifted"] = int(shifted in flagged)
-            out["flagged_others"] = len([row for row in flagged if row != shifted])
+    out = timing_figures(fine, rises, lambda rise: fine.at("se", rise + CONTROL_SAMPLE) > high / 2, high)
+    found = [edge.match & ((1 << rows) - 1) for edge in answered if edge.match_valid]
+    last = answered[-1]
+    out |= {"errors": count_errors(program, found, rows), "searches": len(program.searches)}
+    speed_word = last.speed_word & ((1 << rows) - 1)
+    flagged = [row for row in range(rows) if speed_word >> row & 1]
+    out["flagged"] = len(flagged)
+    if setup["shifted"] is not None:
+        out["flagged_shifted"] = int(setup["shifted"] in flagged)
+        out["flagged_others"] = len([row for row in flagged if row != setup["shifted"]])
+    out["fail_word"] = last.fail_word & ((1 << rows) - 1)
+    out["test_done"] = last.test_done
+    missing = []
     if program.tests:
-        out["test_done"] = int(coarse.at("test_done", coarse.time[-1]) > high / 2)
-        out["fail_word"] = bits(coarse, "fail_word", coarse.time[-1], rows, high)
-    return out
+        if fine["test"].max() < high / 2:
+            missing.append("TEST never rose in the waveforms")
+        if not last.test_done:
+            missing.append("test mode did not finish (TEST_DONE low)")
+        if out["fail_word"]:
+            missing.append(f"FAIL_WORD is {out['fail_word']:04x}")
+    if bench == "trim_mc":
+        cycles = mission_cycles(fine, rises, high)
+        if len(cycles) < len(program.searches):
+            raise Failed(f"the program has {len(program.searches)} searches in use, the waveforms show {len(cycles)}")
+        worst = worst_differential(fine, program, cycles, speed_word, rows, period, high)
+        out["worst_diff_mv"] = worst["reference"] * 1e3
+        out["worst_diff_vref_mv"] = worst["vref"] * 1e3
+        if out["errors"]:
+            missing.append(f"{out['errors']} match bits are wrong in use")
+    return out, missing
+
+
+def replayed(bench, folder, fine, program):
+    rows = BENCHES[bench]["rows"]
+    high = float(np.median(fine["vddm"]))
+    check_stop(fine, bench)
+    _, falls, _ = clock_edges(fine, high)
+    try:
+        launched = replay.read_log(ROOT / "build" / "stimulus" / f"{bench}.log")
+        words = sampled_outputs(fine, falls, len(launched), rows, high)
+        replay.write_samples(folder / "samples.txt", words)
+        answered = replay.run(ROOT / "build" / "replay" / f"{bench}.vvp", folder / "replay.log", folder / "samples.txt")
+    except replay.ReplayError as error:
+        raise Failed(str(error)) from None
+    return trim_figures(bench, fine, launched, answered, program)
+
+
+def clock_edges(fine, high):
+    rises = crossings(fine.time, fine["clk"], high / 2)
+    falls = crossings(fine.time, fine["clk"], high / 2, rising=False)
+    if len(rises) < 2:
+        raise Failed("the clock has fewer than two rising edges")
+    return rises, falls, float(np.median(np.diff(rises)))
 
 
 def main(argv=None):
@@ -289,12 +410,19 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         program = read_program(args.program or ROOT / "benches" / "programs" / f"{args.bench}.txt", BENCHES[args.bench]["rows"])
-        values = figures(args.bench, read_waves(folder / "fine.txt"), read_waves(folder / "coarse.txt"), program)
+        fine = read_waves(folder / "fine.txt")
+        if BENCHES[args.bench]["cosim"]:
+            values, missing = array_figures(args.bench, fine, read_waves(folder / "coarse.txt"), program)
+        else:
+            values, missing = replayed(args.bench, folder, fine, program)
     except Failed as error:
         print(f"searches.py: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if missing:
+        print(f"searches.py: no figure of this run counts: {'; '.join(missing)}", file=sys.stderr)
+        return 1
     return 0
 
 

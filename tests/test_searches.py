@@ -2,6 +2,7 @@
 
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +10,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+import decks  # noqa: E402
+import replay  # noqa: E402
 import searches  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -40,24 +43,26 @@ def level(time, changes, start=0.0):
 
 
 class Scene:
-    """Four clock cycles: two writes, then searches of the program tests/cases/searches_slice.txt."""
+    """Clock cycles rising at 10, 20, ... ns with strobes, search lines and flat match lines."""
 
-    def __init__(self, rows=4, cycles=6):
+    def __init__(self, rows=4, cycles=6, stop=None):
         self.rows = rows
-        self.time = np.arange(0, (10 + 10 * cycles) * 1e-9, STEP)
+        self.time = np.arange(0, stop or (10 + 10 * cycles) * 1e-9, STEP)
         self.rises = [10e-9 * (n + 1) for n in range(cycles)]
         t = self.time
         clock = np.zeros_like(t)
         for rise in self.rises:
             clock = np.maximum(clock, ramp(t, [(rise - EDGE, 0), (rise, VDD), (rise + 5e-9, VDD), (rise + 5e-9 + EDGE, 0)]))
         self.fine = {"clk": clock, "vddm": np.full_like(t, VDD), "vref": np.full_like(t, VDD / 2),
+                     "se": np.zeros_like(t), "test": np.zeros_like(t),
                      "stn": pulses(t, [r + 0.9e-9 for r in self.rises], 0.3e-9),
                      "stl": pulses(t, [r + 1.5e-9 for r in self.rises], 0.3e-9),
+                     "sl0": pulses(t, [r + 0.2e-9 for r in self.rises], 3e-9), "slb0": np.zeros_like(t),
                      "i_vmacro": np.full_like(t, -1e-5)}
         for row in range(rows):
             self.fine[f"ml{row}"] = np.full_like(t, VDD)
             self.fine[f"mn{row}"] = np.zeros_like(t)
-        self.coarse = {"se": np.zeros_like(t), "test": np.zeros_like(t), "match_valid": np.zeros_like(t), "test_done": np.zeros_like(t)}
+        self.coarse = {"match_valid": np.zeros_like(t), "test_done": np.zeros_like(t)}
         for row in range(rows):
             self.coarse[f"wl{row}"] = np.zeros_like(t)
         for bit in range(16):
@@ -67,11 +72,15 @@ class Scene:
     def search(self, cycle, result):
         """SE high in this cycle, MATCH = result shown in the next one with MATCH_VALID."""
         rise = self.rises[cycle]
-        self.coarse["se"] = np.maximum(self.coarse["se"], level(self.time, [(rise - 5e-9, VDD), (rise + 5e-9, 0)]))
+        self.fine["se"] = np.maximum(self.fine["se"], level(self.time, [(rise - 5e-9, VDD), (rise + 5e-9, 0)]))
         self.coarse["match_valid"] += level(self.time, [(rise + 5e-9, VDD), (rise + 15e-9, 0)])
         for bit in range(16):
             if result >> bit & 1:
                 self.coarse[f"match{bit}"] += level(self.time, [(rise + 5e-9, VDD), (rise + 15e-9, 0)])
+
+    def waves(self, which="fine"):
+        columns = self.fine if which == "fine" else self.coarse
+        return searches.Waves(self.time, dict(columns))
 
     def write(self, folder):
         for name, columns in (("fine", self.fine), ("coarse", self.coarse)):
@@ -91,6 +100,14 @@ def run(bench, folder, program, capsys):
     return code, values, output.err
 
 
+@pytest.fixture
+def short_stop(monkeypatch):
+    """The scenes run 70 ns, whatever the deck's program."""
+    monkeypatch.setattr(decks, "stop_ns", lambda name: 65.0)
+
+
+# array bench
+
 def hit_scene():
     """searches_array.txt: row 0 holds 00ff, row 1 0f0f; search 0f0e misses, then 00ff hits row 0 in cycle 3."""
     scene = Scene(rows=16)
@@ -104,12 +121,14 @@ def hit_scene():
     # 50 mV of droop by the late strobe's 50% point
     stl_mid = rise + 1.5e-9 - EDGE / 2
     scene.fine["ml0"] = ramp(t, [(rise, VDD), (stl_mid, VDD - 0.05), (rise + 4e-9, VDD - 0.05), (rise + 5.2e-9, VDD)])
-    # 1 mA from the supply through the hit cycle
-    scene.fine["i_vmacro"] = np.where((t >= rise) & (t <= rise + 10e-9), -1e-3, -1e-5)
+    # 1 mA from the supply through the hit cycle, and 2 mA in the cycle after it, which a window
+    # twice as long would take in
+    scene.fine["i_vmacro"] = np.where((t >= rise) & (t <= rise + 10e-9), -1e-3,
+                                      np.where((t > rise + 10e-9) & (t <= rise + 20e-9), -2e-3, -1e-5))
     return scene
 
 
-def test_hit_figures_known_answer(tmp_path, capsys):
+def test_hit_figures_known_answer(tmp_path, capsys, short_stop):
     hit_scene().write(tmp_path)
     code, values, err = run("array", tmp_path, "searches_array.txt", capsys)
     assert code == 0, err
@@ -117,9 +136,12 @@ def test_hit_figures_known_answer(tmp_path, capsys):
     assert values["energy_pj"] == pytest.approx(18.0, rel=0.01)
     assert values["droop_mv"] == pytest.approx(50.0, abs=1.0)
     assert values["errors"] == 0
+    assert values["stn_ns"] == pytest.approx(0.9, abs=0.005)
+    assert values["sl_ns"] == pytest.approx(0.2, abs=0.005)
+    assert values["vref_first_search_v"] == pytest.approx(0.9, abs=0.001)
 
 
-def test_falling_output_is_no_delay(tmp_path, capsys):
+def test_falling_output_is_no_delay(tmp_path, capsys, short_stop):
     scene = hit_scene()
     rise = scene.rises[3]
     scene.fine["mn0"] = ramp(scene.time, [(0, VDD), (rise + 0.75e-9, VDD), (rise + 0.85e-9, 0)])
@@ -128,7 +150,7 @@ def test_falling_output_is_no_delay(tmp_path, capsys):
     assert code == 0 and math.isnan(values["delay_ns"])
 
 
-def test_wrong_match_bits_are_counted(tmp_path, capsys):
+def test_wrong_match_bits_are_counted(tmp_path, capsys, short_stop):
     scene = Scene(rows=16)
     scene.search(2, 0b110)  # two wrong bits on a miss
     scene.search(3, 1)
@@ -137,65 +159,18 @@ def test_wrong_match_bits_are_counted(tmp_path, capsys):
     assert values["errors"] == 2
 
 
-def test_missing_result_counts_every_row(tmp_path, capsys):
+def test_missing_result_counts_every_row(tmp_path, capsys, short_stop):
     scene = Scene(rows=16)
     scene.search(2, 0)
     rise = scene.rises[3]
-    scene.coarse["se"] = np.maximum(scene.coarse["se"], level(scene.time, [(rise - 5e-9, VDD), (rise + 5e-9, 0)]))
+    scene.fine["se"] = np.maximum(scene.fine["se"], level(scene.time, [(rise - 5e-9, VDD), (rise + 5e-9, 0)]))
     scene.write(tmp_path)
     _, values, _ = run("array", tmp_path, "searches_array.txt", capsys)
     assert values["errors"] == 16
 
 
-@pytest.mark.parametrize("margins", [(0.2, 0.1), (0.1, 0.2)])
-def test_worst_differential_in_both_orders(tmp_path, capsys, margins):
-    """Rows 0 and 1 match, rows 2 and 3 miss by one bit; the least margin at STN is reported."""
-    scene = Scene(rows=16)
-    scene.search(2, 0b11)
-    t, rise = scene.time, scene.rises[2]
-    strobe = rise + 0.9e-9 - EDGE / 2
-    scene.fine["ml0"] = ramp(t, [(rise, VDD), (strobe, VDD / 2 + margins[0]), (rise + 5e-9, VDD / 2 + margins[0])])
-    scene.fine["ml2"] = ramp(t, [(rise, VDD), (strobe, VDD / 2 - margins[1]), (rise + 5e-9, VDD / 2 - margins[1])])
-    scene.fine["ml3"] = ramp(t, [(rise, VDD), (strobe, VDD / 2 - 0.3), (rise + 5e-9, 0)])
-    scene.write(tmp_path)
-    code, values, err = run("trim_mc", tmp_path, "searches_mc.txt", capsys)
-    assert code == 0, err
-    assert values["worst_diff_mv"] == pytest.approx(100.0, abs=2.0)
-
-
-def test_late_strobe_is_used_for_a_flagged_row(tmp_path, capsys):
-    """Row 2 is fused to STL, where it is 150 mV below VREF although it was only 40 mV below at STN."""
-    scene = Scene(rows=16)
-    scene.search(2, 0b11)
-    scene.coarse["speed_word2"] = np.full_like(scene.time, VDD)
-    t, rise = scene.time, scene.rises[2]
-    normal, late = rise + 0.9e-9 - EDGE / 2, rise + 1.5e-9 - EDGE / 2
-    for row in (2, 3):
-        scene.fine[f"ml{row}"] = ramp(t, [(rise, VDD), (normal, VDD / 2 - 0.04), (late, VDD / 2 - 0.15), (rise + 5e-9, 0)])
-    scene.fine["ml3"] = ramp(t, [(rise, VDD), (normal, VDD / 2 - 0.2), (rise + 5e-9, 0)])
-    scene.write(tmp_path)
-    _, values, _ = run("trim_mc", tmp_path, "searches_mc.txt", capsys)
-    assert values["worst_diff_mv"] == pytest.approx(150.0, abs=2.0)
-    assert values["flagged"] == 1
-
-
-def test_slice_flags(tmp_path, capsys):
-    scene = Scene(rows=4)
-    scene.coarse["speed_word2"] = np.full_like(scene.time, VDD)
-    scene.coarse["speed_word0"] = np.full_like(scene.time, VDD)
-    scene.coarse["speed_word7"] = np.full_like(scene.time, VDD)  # beyond the slice, not counted
-    scene.write(tmp_path)
-    code, values, err = run("trim_nominal", tmp_path, "searches_test_only.txt", capsys)
-    assert code == 0, err
-    assert values["flagged"] == 2
-    code, values, err = run("trim_slice", tmp_path, "searches_test_only.txt", capsys)
-    assert values["flagged_shifted"] == 1 and values["flagged_others"] == 1
-
-
-def test_word_line_high_at_launch_fails(tmp_path, capsys):
-    scene = Scene(rows=16)
-    scene.search(2, 0)
-    scene.search(3, 1)
+def test_word_line_high_at_launch_fails(tmp_path, capsys, short_stop):
+    scene = hit_scene()
     fall = scene.rises[1] + 5e-9
     scene.coarse["wl5"] = ramp(scene.time, [(fall - 1e-9, 0), (fall - 0.5e-9, VDD), (fall + 0.5e-9, VDD), (fall + 1e-9, 0)])
     scene.write(tmp_path)
@@ -203,12 +178,26 @@ def test_word_line_high_at_launch_fails(tmp_path, capsys):
     assert code == 1 and "word line" in err
 
 
-def test_missing_waveforms_fail(tmp_path, capsys):
+def test_waveforms_short_of_the_stop_time_fail(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(decks, "stop_ns", lambda name: 80.0)
+    hit_scene().write(tmp_path)
+    code, values, err = run("array", tmp_path, "searches_array.txt", capsys)
+    assert code == 1 and not values and "stop time" in err
+
+
+def test_missing_waveforms_fail(tmp_path, capsys, short_stop):
     code, values, err = run("array", tmp_path, "searches_array.txt", capsys)
     assert code == 1 and not values and "missing" in err
 
 
-def test_garbled_waveforms_fail(tmp_path, capsys):
+def test_missing_coarse_waveforms_fail(tmp_path, capsys, short_stop):
+    hit_scene().write(tmp_path)
+    (tmp_path / "coarse.txt").unlink()
+    code, values, err = run("array", tmp_path, "searches_array.txt", capsys)
+    assert code == 1 and not values and "coarse.txt is missing" in err
+
+
+def test_garbled_waveforms_fail(tmp_path, capsys, short_stop):
     hit_scene().write(tmp_path)
     path = tmp_path / "fine.txt"
     lines = path.read_text().split("\n")
@@ -218,7 +207,7 @@ def test_garbled_waveforms_fail(tmp_path, capsys):
     assert code == 1 and not values
 
 
-def test_missing_column_fails(tmp_path, capsys):
+def test_missing_column_fails(tmp_path, capsys, short_stop):
     scene = hit_scene()
     del scene.fine["stl"]
     scene.write(tmp_path)
@@ -226,7 +215,208 @@ def test_missing_column_fails(tmp_path, capsys):
     assert code == 1 and "stl" in err
 
 
-def test_garbled_program_fails(tmp_path, capsys):
+def test_garbled_program_fails(tmp_path, capsys, short_stop):
     hit_scene().write(tmp_path)
     code, values, err = run("array", tmp_path, "searches_garbled.txt", capsys)
     assert code == 1 and "cannot read" in err
+
+
+def test_missing_program_fails(tmp_path, capsys, short_stop):
+    hit_scene().write(tmp_path)
+    code, values, err = run("array", tmp_path, "no_such_program.txt", capsys)
+    assert code == 1 and not values and "missing" in err
+
+
+# worst differential
+
+def differential_scene(margins):
+    """Two searches in use (searches_mc.txt): in each, row 0 matches and row 2 misses by one bit,
+    with the given margins at STN; row 3 misses by 0.3 V everywhere."""
+    scene = Scene(rows=16)
+    t = scene.time
+    for cycle, margin in zip((2, 3), margins):
+        rise = scene.rises[cycle]
+        scene.search(cycle, 0b11)
+        strobe = rise + 0.9e-9 - EDGE / 2
+        for row, sign in ((0, 1), (2, -1)):
+            scene.fine[f"ml{row}"] = np.where((t >= rise) & (t < rise + 5e-9),
+                                              ramp(t, [(rise, VDD), (strobe, VDD / 2 + sign * margin), (rise + 5e-9, VDD / 2 + sign * margin)]),
+                                              scene.fine[f"ml{row}"])
+        scene.fine["ml3"] = np.where((t >= rise) & (t < rise + 5e-9), ramp(t, [(rise, VDD), (strobe, VDD / 2 - 0.3), (rise + 5e-9, 0)]),
+                                     scene.fine["ml3"])
+    return scene
+
+
+@pytest.mark.parametrize("margins", [(0.2, 0.1), (0.1, 0.2)])
+def test_worst_differential_over_searches_in_both_orders(margins):
+    scene = differential_scene(margins)
+    program = searches.read_program(CASES / "searches_mc.txt", 16)
+    cycles = scene.rises[2:4]
+    worst = searches.worst_differential(scene.waves(), program, cycles, 0, 16, 10e-9, VDD)
+    assert worst["reference"] * 1e3 == pytest.approx(100.0, abs=2.0)
+    assert worst["vref"] * 1e3 == pytest.approx(100.0, abs=2.0)
+
+
+def test_late_strobe_is_used_for_a_flagged_row():
+    """Row 2 is fused to STL, where it is 150 mV below VREF although it was only 40 mV below at STN."""
+    scene = differential_scene((0.2, 0.2))
+    t = scene.time
+    for cycle in (2, 3):
+        rise = scene.rises[cycle]
+        normal, late = rise + 0.9e-9 - EDGE / 2, rise + 1.5e-9 - EDGE / 2
+        scene.fine["ml2"] = np.where((t >= rise) & (t < rise + 5e-9),
+                                     ramp(t, [(rise, VDD), (normal, VDD / 2 - 0.04), (late, VDD / 2 - 0.15), (rise + 5e-9, 0)]),
+                                     scene.fine["ml2"])
+    program = searches.read_program(CASES / "searches_mc.txt", 16)
+    worst = searches.worst_differential(scene.waves(), program, scene.rises[2:4], 0b100, 16, 10e-9, VDD)
+    assert worst["reference"] * 1e3 == pytest.approx(150.0, abs=2.0)
+    worst = searches.worst_differential(scene.waves(), program, scene.rises[2:4], 0, 16, 10e-9, VDD)
+    assert worst["reference"] * 1e3 == pytest.approx(40.0, abs=2.0)
+
+
+def test_no_row_at_distance_one_fails():
+    scene = differential_scene((0.2, 0.2))
+    program = searches.read_program(CASES / "searches_far.txt", 16)
+    with pytest.raises(searches.Failed, match="distance 0 or 1"):
+        searches.worst_differential(scene.waves(), program, scene.rises[2:4], 0, 16, 10e-9, VDD)
+
+
+# replayed trim benches
+
+def edge(index, **fields):
+    values = dict(se=0, we=0, test=0, k=0, d=0, wsel=0, match=0, match_valid=0, speed_word=0, fail_word=0, test_done=0, done=0)
+    values.update(fields)
+    return replay.Edge(index, **values)
+
+
+def trim_scene(rows=4):
+    """A test search in cycle 2 (TEST high) and a search in use in cycle 3 that misses every row
+    by one bit."""
+    scene = Scene(rows=rows)
+    scene.search(2, 0)
+    scene.search(3, 0)
+    scene.fine["test"] = level(scene.time, [(scene.rises[2] - 5e-9, VDD), (scene.rises[2] + 5e-9, 0)])
+    rise = scene.rises[3]
+    for row in range(rows):
+        scene.fine[f"ml{row}"] = ramp(scene.time, [(rise, VDD), (rise + 0.8e-9, VDD / 2 - 0.2), (rise + 1.0e-9, VDD / 2 - 0.2), (rise + 5e-9, 0), (rise + 6e-9, VDD)])
+        scene.fine[f"mt{row}"] = np.zeros_like(scene.time)
+        scene.fine[f"wl{row}"] = np.zeros_like(scene.time)
+    launched = [edge(0), edge(1, se=1, test=1, k=0x5a3d), edge(2, se=1, k=0xa5c2), edge(3), edge(4, done=1)]
+    answered = [replace(launched[0]), replace(launched[1]), replace(launched[2]),
+                replace(launched[3], match_valid=1, test_done=1), replace(launched[4], test_done=1)]
+    return scene, launched, answered
+
+
+def trim_values(bench, scene, launched, answered, program="searches_trim.txt"):
+    program = searches.read_program(CASES / program, scene.rows)
+    return searches.trim_figures(bench, scene.waves(), launched, answered, program)
+
+
+def test_trim_run_counts_when_complete():
+    values, missing = trim_values("trim_slice", *trim_scene())
+    assert missing == []
+    assert values["errors"] == 0 and values["flagged"] == 0 and values["test_done"] == 1
+
+
+def test_trim_flags_from_the_speed_word():
+    scene, launched, answered = trim_scene()
+    answered[-1] = replace(answered[-1], speed_word=0b1001 | 1 << 9)  # bit 9 is beyond the slice
+    values, _ = trim_values("trim_slice", scene, launched, answered)
+    assert values["flagged"] == 2 and values["flagged_others"] == 2 and values["flagged_shifted"] == 0
+    answered[-1] = replace(answered[-1], speed_word=0b0100)
+    values, _ = trim_values("trim_slice", scene, launched, answered)
+    assert values["flagged_shifted"] == 1 and values["flagged_others"] == 0
+
+
+def test_trim_without_test_rising_does_not_count():
+    scene, launched, answered = trim_scene()
+    scene.fine["test"] = np.zeros_like(scene.time)
+    _, missing = trim_values("trim_nominal", scene, launched, answered)
+    assert any("TEST never rose" in reason for reason in missing)
+
+
+def test_trim_without_test_done_does_not_count():
+    scene, launched, answered = trim_scene()
+    answered[-1] = replace(answered[-1], test_done=0)
+    _, missing = trim_values("trim_nominal", scene, launched, answered)
+    assert any("TEST_DONE" in reason for reason in missing)
+
+
+def test_trim_with_a_fail_word_bit_does_not_count():
+    scene, launched, answered = trim_scene()
+    answered[-1] = replace(answered[-1], fail_word=0b0010)
+    values, missing = trim_values("trim_nominal", scene, launched, answered)
+    assert values["fail_word"] == 2 and any("FAIL_WORD" in reason for reason in missing)
+
+
+def test_trim_mc_differential_known_answer():
+    values, missing = trim_values("trim_mc", *trim_scene(rows=16))
+    assert missing == []
+    assert values["worst_diff_mv"] == pytest.approx(200.0, abs=2.0)
+
+
+def test_trim_mc_with_a_wrong_match_bit_does_not_count():
+    scene, launched, answered = trim_scene(rows=16)
+    answered[3] = replace(answered[3], match=0b1000)
+    values, missing = trim_values("trim_mc", scene, launched, answered)
+    assert values["errors"] == 1 and values["worst_diff_mv"] == pytest.approx(200.0, abs=2.0)
+    assert any("match bits are wrong" in reason for reason in missing)
+
+
+def test_outputs_that_follow_mn_fail():
+    scene, launched, answered = trim_scene()
+    answered[2] = replace(answered[2], k=0xa5c3)
+    with pytest.raises(searches.Failed, match="depend on MN or MT"):
+        trim_values("trim_nominal", scene, launched, answered)
+
+
+def test_mid_rail_output_at_a_sampling_edge_fails():
+    scene, _, _ = trim_scene()
+    fall = scene.rises[2] + 5e-9
+    scene.fine["mt3"] = ramp(scene.time, [(fall - 1e-9, 0), (fall, VDD / 2), (fall + 1e-9, VDD)])
+    _, falls, _ = searches.clock_edges(scene.waves(), VDD)
+    with pytest.raises(searches.Failed, match="MT3 .* mid-rail"):
+        searches.sampled_outputs(scene.waves(), falls, 4, 4, VDD)
+
+
+def test_sampled_words_known_answer():
+    scene, _, _ = trim_scene()
+    fall = scene.rises[2] + 5e-9
+    scene.fine["mn1"] = level(scene.time, [(fall - 2e-9, VDD)])
+    scene.fine["mt2"] = level(scene.time, [(fall + 2e-9, VDD)])
+    _, falls, _ = searches.clock_edges(scene.waves(), VDD)
+    words = searches.sampled_outputs(scene.waves(), falls, 4, 4, VDD)
+    assert words == [(0, 0), (0, 0), (0b0010, 0), (0b0010, 0b0100)]
+
+
+def test_replay_answers_the_sampled_outputs(tmp_path):
+    """The RTL replayed on the test-mode stimulus: MN and MT right everywhere flag nothing; one
+    single-bit search where row 1's MN reads match flags row 1."""
+    image = ROOT / "build" / "replay" / "trim_nominal.vvp"
+    launched = replay.read_log(ROOT / "build" / "stimulus" / "trim_nominal.log")
+    assert len(launched) == decks.edges("trim_nominal")
+
+    def answers(mn_wrong_at=None):
+        words, pending = [], (0, 0)
+        for index, launch in enumerate(launched):
+            words.append(pending)
+            full = launch.se and launch.k in (0x5a3c, 0xa5c3)
+            pending = (0xffff, 0xffff) if full else (0, 0)
+            if index == mn_wrong_at:
+                pending = (0b0010, 0)
+        replay.write_samples(tmp_path / "samples.txt", words)
+        return replay.run(image, tmp_path / "replay.log", tmp_path / "samples.txt")
+
+    clean = answers()
+    searches.replay_checks(launched, clean, 4)
+    assert clean[-1].test_done and clean[-1].speed_word == 0 and clean[-1].fail_word == 0
+    single = next(index for index, launch in enumerate(launched) if launch.se and launch.k not in (0x5a3c, 0xa5c3))
+    flagged = answers(mn_wrong_at=single)
+    assert flagged[-1].speed_word == 0b0010 and flagged[-1].fail_word == 0
+
+
+@pytest.mark.parametrize("bench", ["trim_mc", "trim_slice", "trim_nominal"])
+def test_deck_stops_after_the_last_sampled_edge(bench):
+    launched = replay.read_log(ROOT / "build" / "stimulus" / f"{bench}.log")
+    assert len(launched) == decks.edges(bench)
+    assert decks.stop_ns(bench) == pytest.approx(replay.edge_time_ns(len(launched) - 1) + 0.5)

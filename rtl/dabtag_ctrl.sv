@@ -5,8 +5,8 @@
 // phases. The rising edge is never used, since MN and MT settle only at the
 // strobes, 0.7 to 2.7 ns after it. Test mode block-writes ~P and P, searches P
 // with each bit inverted and P itself, repeats this with ~P, and flags in
-// SPEED_WORD the rows whose two strobes disagree and in FAIL_WORD the rows whose
-// late strobe is wrong.
+// SPEED_WORD the rows whose two strobes disagree in any of these searches and
+// in FAIL_WORD the rows whose late strobe is wrong.
 
 `timescale 1ns / 1ps
 
@@ -192,7 +192,10 @@ module dabtag_ctrl (
           fail_word  <= fail_word | mt;
         end
         RESULT_FULL_MATCH: begin
-          fail_word <= fail_word | ~mt;
+          // a row whose normal amplifier misreads its own pattern is moved
+          // to the late strobe too
+          speed_word <= speed_word | (mn ^ mt);
+          fail_word  <= fail_word | ~mt;
         end
         default: ;
       endcase

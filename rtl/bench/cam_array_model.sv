@@ -1,4 +1,4 @@
-// Timed behavioural model of the 16 x 16 tag array, with slow rows and write faults
+// Timed behavioural model of the 16 x 16 tag array, with stack, amplifier and write faults
 
 `timescale 1ns / 1ps
 
@@ -21,41 +21,75 @@ module cam_array_model #(
 
   // contents and faults, also set by the testbench through hierarchical names
   logic [15:0] tags [16];
-  logic [15:0] slow_rows;
+  logic [15:0] slow_one [16];
+  logic [15:0] slow_zero [16];
+  logic [15:0] dead_one [16];
+  logic [15:0] dead_zero [16];
   logic [15:0] leaky_rows;
+  logic [15:0] misread_rows;
   logic [15:0] no_write_one [16];
   logic [15:0] no_write_zero [16];
 
   logic [15:0] early, late;
   logic [15:0] keep [16];
   logic [15:0] written [16];
-  logic [15:0] difference;
-  int          distance;
 
-  initial begin
-    slow_rows  = '0;
-    leaky_rows = '0;
+  task automatic clear_faults();
+    leaky_rows   = '0;
+    misread_rows = '0;
     for (int row = 0; row < 16; row++) begin
-      tags[row]          = '0;
+      slow_one[row]      = '0;
+      slow_zero[row]     = '0;
+      dead_one[row]      = '0;
+      dead_zero[row]     = '0;
       no_write_one[row]  = '0;
       no_write_zero[row] = '0;
     end
+  endtask
+
+  // Faults of the pull-down stacks, by row, bit and stored value: the stack
+  // of a cell holding 1 conducts when its key bit is 0, and the other stack
+  // when the key bit is 1. A slow stack brings ML below the trip point after
+  // tT and tN but before tL. A dead stack misses tL too, whether it is open
+  // or only too slow. Several differing bits take the fastest of their stacks,
+  // so a row reads a miss when any differing bit has a stack that is in time.
+  function automatic logic [15:0] pulling(input logic [15:0] stored, input logic [15:0] key,
+                                          input logic [15:0] skip_one,
+                                          input logic [15:0] skip_zero);
+    return stored & ~key & ~skip_one | ~stored & key & ~skip_zero;
+  endfunction
+
+  // A misread row's normal amplifier reads its own matching line as a miss at
+  // either strobe. A leaky row has drooped below VREF by the late strobe.
+  function automatic logic normal_reads_match(input int row, input logic [15:0] stored,
+                                              input logic [15:0] key);
+    if (stored == key)
+      return !misread_rows[row];
+    return pulling(stored, key, slow_one[row] | dead_one[row],
+                     slow_zero[row] | dead_zero[row]) == '0;
+  endfunction
+
+  function automatic logic late_reads_match(input int row, input logic [15:0] stored,
+                                            input logic [15:0] key);
+    if (stored == key)
+      return !leaky_rows[row];
+    return pulling(stored, key, dead_one[row], dead_zero[row]) == '0;
+  endfunction
+
+  initial begin
+    clear_faults();
+    for (int row = 0; row < 16; row++)
+      tags[row] = '0;
     mn = 'x;
     mt = 'x;
   end
 
-  // A slow row still reads "match" at the normal (or test) strobe when one bit
-  // differs, and reads right at the late strobe. A leaky row has drooped below
-  // VREF by the late strobe in a matching search. Without SE the match lines
-  // stay precharged, so both strobes read "match" in write and idle cycles.
+  // Without SE the match lines stay precharged, so both strobes read "match"
+  // in write and idle cycles.
   always @(posedge clk) begin
-    // Icarus miscounts $countones of an expression on an array word, so the
-    // difference goes through a variable first.
     for (int row = 0; row < 16; row++) begin
-      difference = tags[row] ^ k;
-      distance   = $countones(difference);
-      early[row] = !se || distance == 0 || slow_rows[row] && distance == 1;
-      late[row]  = !se || distance == 0 && !leaky_rows[row];
+      early[row] = !se || normal_reads_match(row, tags[row], k);
+      late[row]  = !se || late_reads_match(row, tags[row], k);
     end
     mn <= #(test ? TEST_STROBE : NORMAL_STROBE) early;
     mt <= #(LATE_STROBE) late;

@@ -40,6 +40,7 @@ module dabtag_ctrl_tb;
   int          failures;
   int          posedges;
   int          negedges;
+  int          match_results;
   logic [15:0] tags [16];
 
   int          expected_cycles [$];
@@ -50,6 +51,12 @@ module dabtag_ctrl_tb;
   bit          shadow_window;
   int          shadow_results;
   int          shadow_wrong;
+
+  logic [15:0] other_mn, other_mt;
+  logic        other_se, other_we, other_test, other_ready;
+  logic [15:0] other_k, other_d, other_wsel;
+  bit          other_differs;
+  integer      other_seed;
 
   // clock, low (precharge) first
   always #(PERIOD / 2) clk = ~clk;
@@ -74,6 +81,19 @@ module dabtag_ctrl_tb;
     .speed_word(), .fail_word(), .test_done(), .ready()
   );
 
+  // The same controller fed the same requests but random MN and MT. Its
+  // outputs toward the macro, and READY, must follow the DUT's at every
+  // moment, because the trim benches make their stimulus in a first pass
+  // with no array behind the controller.
+  dabtag_ctrl other_readings (
+    .clk, .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed,
+    .mn(other_mn), .mt(other_mt),
+    .se(other_se), .we(other_we), .test(other_test), .k(other_k), .d(other_d),
+    .wsel(other_wsel),
+    .match(), .hit(), .match_valid(), .speed_word(), .fail_word(),
+    .test_done(), .ready(other_ready)
+  );
+
   // helpers
 
   task automatic check(input bit ok, input string what);
@@ -88,14 +108,13 @@ module dabtag_ctrl_tb;
       true_match[row] = tags[row] == key;
   endfunction
 
-  // what the normal strobe reads: slow rows also "match" a single-bit miss
-  function automatic logic [15:0] normal_match(input logic [15:0] key);
-    logic [15:0] difference;
-    for (int row = 0; row < 16; row++) begin
-      difference = tags[row] ^ key;
-      normal_match[row] = difference == '0
-                        || array.slow_rows[row] && $countones(difference) == 1;
-    end
+  // MATCH that the controller must return, from what each amplifier of the
+  // model reads and the fuses
+  function automatic logic [15:0] read_match(input logic [15:0] key,
+                                             input logic [15:0] fuses);
+    for (int row = 0; row < 16; row++)
+      read_match[row] = fuses[row] ? array.late_reads_match(row, tags[row], key)
+                                   : array.normal_reads_match(row, tags[row], key);
   endfunction
 
   function automatic controls_t idle_controls();
@@ -151,18 +170,34 @@ module dabtag_ctrl_tb;
       write_row(row, 16'h1111 * row ^ 16'h5a3c);
   endtask
 
-  // every stored tag, every tag with one bit inverted, and a few others
-  task automatic search_all(input bit use_normal);
+  // Every stored tag, every tag with each bit inverted, and a few others,
+  // under the present fuses. With repaired set every answer must be right,
+  // otherwise some must be wrong, to show that the fault reaches use.
+  task automatic search_all(input bit repaired, input string what);
     logic [15:0] keys [$];
+    logic [15:0] expected;
+    int          wrong;
+
     for (int row = 0; row < 16; row++) begin
       keys.push_back(tags[row]);
-      keys.push_back(tags[row] ^ (16'd1 << row));
+      for (int column = 0; column < 16; column++)
+        keys.push_back(tags[row] ^ (16'd1 << column));
     end
     keys.push_back(16'h0000);
     keys.push_back(16'hffff);
     keys.push_back(16'hbeef);
-    foreach (keys[index])
-      search(keys[index], use_normal ? normal_match(keys[index]) : true_match(keys[index]));
+
+    wrong = 0;
+    foreach (keys[index]) begin
+      expected = read_match(keys[index], speed);
+      if (expected !== true_match(keys[index]))
+        wrong++;
+      search(keys[index], expected);
+    end
+    if (repaired)
+      check(wrong == 0, $sformatf("%s: %0d searches wrong with SPEED %h", what, wrong, speed));
+    else
+      check(wrong > 0, $sformatf("%s: no search wrong with SPEED %h", what, speed));
   endtask
 
   task automatic drain();
@@ -174,14 +209,18 @@ module dabtag_ctrl_tb;
 
   // Runs test mode with pattern P, checks each of its cycles, and returns
   // the number of falling edges from the one that takes the request to the
-  // one that raises TEST_DONE.
-  task automatic run_test(input logic [15:0] pattern, output int cycles);
+  // one that raises TEST_DONE. With queue set a search of ~P is presented
+  // from the edge that takes the test and must be taken once, after it.
+  task automatic run_test(input logic [15:0] pattern, input bit queue,
+                          output int cycles);
     controls_t   step;
     logic [15:0] half;
     int          start;
+    int          results;
 
     send(OP_TEST, 0, pattern);
-    start = negedges;
+    start   = negedges;
+    results = match_results;
 
     for (int index = 0; index < TEST_CYCLES; index++) begin
       step      = '0;
@@ -210,15 +249,54 @@ module dabtag_ctrl_tb;
       expected_controls.push_back(step);
     end
 
-    do begin
-      @(negedge clk);
-      #0.1;
-      check(negedges - start <= TEST_CYCLES + 5, "test mode does not end");
-    end while (!test_done && negedges - start <= TEST_CYCLES + 5);
-    cycles = negedges - start;
-    check(ready, "not ready after test mode");
     for (int row = 0; row < 16; row++)
       tags[row] = ~pattern;
+
+    fork
+      if (queue)
+        search(~pattern, read_match(~pattern, speed));
+      begin
+        #0.1;
+        while (!test_done && negedges - start <= TEST_CYCLES + 5) begin
+          check(!ready, "READY high in test mode");
+          @(negedge clk);
+          #0.1;
+        end
+        check(test_done, "test mode does not end");
+        cycles = negedges - start;
+        check(ready, "not ready after test mode");
+      end
+    join
+
+    // the queued search's result is sampled at the edge after it is taken
+    idle(2);
+    check(match_results - results == (queue ? 1 : 0),
+          $sformatf("%0d MATCH_VALID around a test with %0d search queued",
+                    match_results - results, queue));
+  endtask
+
+  // runs a test and checks both words
+  task automatic expect_words(input logic [15:0] pattern, input logic [15:0] speed_wanted,
+                              input logic [15:0] fail_wanted, input string what);
+    int cycles;
+    run_test(pattern, 1'b0, cycles);
+    check(cycles == TEST_CYCLES, $sformatf("%s: test mode took %0d cycles", what, cycles));
+    check(speed_word === speed_wanted,
+          $sformatf("%s: SPEED_WORD %h, expected %h", what, speed_word, speed_wanted));
+    check(fail_word === fail_wanted,
+          $sformatf("%s: FAIL_WORD %h, expected %h", what, fail_word, fail_wanted));
+  endtask
+
+  // a fault that the test repairs: wrong in use without the fuses, right with them
+  task automatic check_repair(input string what);
+    write_all();
+    speed = '0;
+    search_all(1'b0, {what, ", not fused"});
+    drain();
+    speed = speed_word;
+    search_all(1'b1, {what, ", fused"});
+    drain();
+    speed = '0;
   endtask
 
   // monitors
@@ -255,6 +333,7 @@ module dabtag_ctrl_tb;
   always @(negedge clk) begin
     #0.1;
     if (match_valid) begin
+      match_results++;
       if (expected_matches.size() == 0) begin
         check(0, "MATCH_VALID without a search");
       end else begin
@@ -274,8 +353,36 @@ module dabtag_ctrl_tb;
     end
   end
 
+  // random MN and MT, ten times a cycle
   initial begin
-    #(PERIOD * 3000);
+    other_seed = 1;
+    #0.25;
+    forever begin
+      other_mn = $random(other_seed);
+      other_mt = $random(other_seed);
+      #1.0;
+    end
+  end
+
+  // compared between the changes, one check a cycle
+  initial begin
+    #0.75;
+    forever begin
+      if ({se, we, test, k, d, wsel, ready}
+          !== {other_se, other_we, other_test, other_k, other_d, other_wsel, other_ready})
+        other_differs = 1'b1;
+      #1.0;
+    end
+  end
+
+  always @(posedge clk) begin
+    if (rst_n === 1'b1)
+      check(!other_differs, "outputs toward the macro or READY depend on MN or MT");
+    other_differs = 1'b0;
+  end
+
+  initial begin
+    #(PERIOD * 20000);
     $display("testbench timed out");
     $fatal(1);
   end
@@ -313,14 +420,14 @@ module dabtag_ctrl_tb;
     // mission writes and searches, with the rising-edge controller watched
     write_all();
     shadow_window = 1'b1;
-    search_all(1'b0);
+    search_all(1'b1, "nominal array");
     drain();
     shadow_window = 1'b0;
     check(shadow_results > 0, "the rising-edge controller gave no result");
     check(shadow_wrong > 0, "sampling on the rising edge went unnoticed");
 
-    // test mode, every row nominal
-    run_test(16'h5a3c, cycles);
+    // test mode, every row nominal, with a search queued behind it
+    run_test(16'h5a3c, 1'b1, cycles);
     check(cycles == TEST_CYCLES, $sformatf("test mode took %0d cycles", cycles));
     check(speed_word == '0, $sformatf("nominal rows: SPEED_WORD %h", speed_word));
     check(fail_word == '0, $sformatf("nominal rows: FAIL_WORD %h", fail_word));
@@ -330,58 +437,71 @@ module dabtag_ctrl_tb;
     search(16'h5a3c, 16'h0000);
     drain();
 
-    // test mode with a slow row
-    array.slow_rows = 16'h0020;
-    run_test(16'ha5c3, cycles);
+    // a row slow in every cell and both stored values
+    array.slow_one[5]  = '1;
+    array.slow_zero[5] = '1;
+    run_test(16'ha5c3, 1'b1, cycles);
     check(test_done, "no TEST_DONE");
     check(speed_word == 16'h0020, $sformatf("slow row 5: SPEED_WORD %h", speed_word));
     check(fail_word == '0, $sformatf("slow row 5: FAIL_WORD %h", fail_word));
+    check_repair("slow row 5");
+    array.clear_faults();
 
-    // without the fuse the slow row reads a single-bit miss as a match,
-    // with it every search is right
-    write_all();
-    search_all(1'b1);
-    drain();
-    speed = speed_word;
-    search_all(1'b0);
-    drain();
-    speed = '0;
-    array.slow_rows = '0;
+    // Single slow cells. Bit 4 of 5a3c is 1, so row 2's cell is seen only in
+    // the first half, and bit 11 is 1, so row 7's cell holding 0 is seen only
+    // in the complement half.
+    array.slow_one[2]  = 16'h0010;
+    array.slow_zero[7] = 16'h0800;
+    expect_words(16'h5a3c, 16'h0084, 16'h0000, "slow cells in rows 2 and 7");
+    check_repair("slow cells in rows 2 and 7");
+
+    // the same cells are seen in the other halves with the complement pattern
+    expect_words(16'ha5c3, 16'h0084, 16'h0000, "slow cells in rows 2 and 7, pattern a5c3");
+    array.clear_faults();
+
+    // dead stacks, row 11's seen in the first half and row 3's in the second
+    array.dead_zero[11] = 16'h0040;
+    array.dead_zero[3]  = 16'h0200;
+    expect_words(16'h5a3c, 16'h0000, 16'h0808, "dead stacks in rows 3 and 11");
+    array.clear_faults();
+
+    // a row still too slow at the late strobe
+    array.dead_one[13]  = '1;
+    array.dead_zero[13] = '1;
+    expect_words(16'h5a3c, 16'h0000, 16'h2000, "row 13 too slow at tL");
+    array.clear_faults();
+
+    // a row whose normal amplifier reads its own matching line as a miss
+    array.misread_rows = 16'h0010;
+    expect_words(16'h5a3c, 16'h0010, 16'h0000, "row 4 misreads its match");
+    check_repair("row 4 misreads its match");
+    array.clear_faults();
 
     // a cell that cannot be written to 1, holding 1 and then 0 before the test
     write_all();
     array.tags[9][3] = 1'b1;
     array.no_write_one[9] = 16'h0008;
-    run_test(16'h5a3c, cycles);
-    check(fail_word == 16'h0200, $sformatf("row 9 holding 1 cannot write 1: FAIL_WORD %h", fail_word));
-    check(speed_word == '0, $sformatf("row 9 holding 1 cannot write 1: SPEED_WORD %h", speed_word));
+    expect_words(16'h5a3c, 16'h0000, 16'h0200, "row 9 holding 1 cannot write 1");
     array.tags[9][3] = 1'b0;
-    run_test(16'ha5c3, cycles);
-    check(fail_word == 16'h0200, $sformatf("row 9 holding 0 cannot write 1: FAIL_WORD %h", fail_word));
-    array.no_write_one[9] = '0;
+    expect_words(16'ha5c3, 16'h0000, 16'h0200, "row 9 holding 0 cannot write 1");
+    array.clear_faults();
 
     // a cell that cannot be written to 0, holding 0 and then 1 before the test
     array.tags[12][7] = 1'b0;
     array.no_write_zero[12] = 16'h0080;
-    run_test(16'h5a3c, cycles);
-    check(fail_word == 16'h1000, $sformatf("row 12 holding 0 cannot write 0: FAIL_WORD %h", fail_word));
+    expect_words(16'h5a3c, 16'h0000, 16'h1000, "row 12 holding 0 cannot write 0");
     array.tags[12][7] = 1'b1;
-    run_test(16'ha5c3, cycles);
-    check(fail_word == 16'h1000, $sformatf("row 12 holding 1 cannot write 0: FAIL_WORD %h", fail_word));
-    array.no_write_zero[12] = '0;
+    expect_words(16'ha5c3, 16'h0000, 16'h1000, "row 12 holding 1 cannot write 0");
+    array.clear_faults();
 
-    // a row that droops below VREF by the late strobe fails the matching
-    // search alone, and its strobes disagreeing there is no speed flag
+    // A row that droops below VREF by the late strobe fails the matching
+    // search alone. Its strobes disagree there, so it is flagged slow as well.
     array.leaky_rows = 16'h4000;
-    run_test(16'h5a3c, cycles);
-    check(fail_word == 16'h4000, $sformatf("leaky row 14: FAIL_WORD %h", fail_word));
-    check(speed_word == '0, $sformatf("leaky row 14: SPEED_WORD %h", speed_word));
-    array.leaky_rows = '0;
+    expect_words(16'h5a3c, 16'h4000, 16'h4000, "leaky row 14");
+    array.clear_faults();
 
     // a clean test clears both words
-    run_test(16'h0ff0, cycles);
-    check(speed_word == '0 && fail_word == '0,
-          $sformatf("after repair: SPEED_WORD %h FAIL_WORD %h", speed_word, fail_word));
+    expect_words(16'h0ff0, 16'h0000, 16'h0000, "after repair");
     idle(2);
     check(expected_cycles.size() == 0, "launches still expected at the end");
 

@@ -1,0 +1,74 @@
+"""The controller testbench on a scratch copy of rtl/, clean and with each planted bug."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+BUGS = ROOT / "tests" / "cases" / "ctrl_bugs"
+IVERILOG = os.environ.get("IVERILOG", "iverilog")
+VVP = os.environ.get("VVP", "vvp")
+FIGURE = re.compile(r"^failures = (\d+)$", re.MULTILINE)
+
+NAMES = [
+    "speed_last_search",
+    "speed_first_half",
+    "fail_single_bit_removed",
+    "ready_stuck_high",
+    "request_during_test",
+    "matching_search_no_speed",
+    "macro_depends_on_mt",
+]
+
+
+def bench_failures(work):
+    """Builds and runs the testbench of work/rtl and returns its failure count."""
+    rtl = work / "rtl"
+    image = work / "dabtag_ctrl_tb.vvp"
+    sources = [rtl / "dabtag_ctrl.sv", *sorted((rtl / "bench").glob("*.sv"))]
+    build = subprocess.run(
+        [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-s", "dabtag_ctrl_tb", "-o", str(image), *map(str, sources)],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert build.returncode == 0, build.stdout + build.stderr
+
+    run = subprocess.run([VVP, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout[-3000:] + run.stderr
+    figures = FIGURE.findall(run.stdout)
+    assert len(figures) == 1, run.stdout[-3000:]
+    return int(figures[0])
+
+
+def scratch(tmp_path):
+    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
+    return tmp_path
+
+
+def test_clean_bench_passes(tmp_path):
+    assert bench_failures(scratch(tmp_path)) == 0
+
+
+def test_every_patch_is_listed():
+    assert sorted(path.stem for path in BUGS.glob("*.patch")) == sorted(NAMES)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_planted_bug_is_caught(tmp_path, name):
+    patch = BUGS / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+
+    work = scratch(tmp_path)
+    applied = subprocess.run(
+        ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-d", str(work), "-i", str(patch)],
+        capture_output=True, text=True, timeout=60,
+    )
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert (work / "rtl" / "dabtag_ctrl.sv").read_text() != (ROOT / "rtl" / "dabtag_ctrl.sv").read_text()
+
+    failures = bench_failures(work)
+    print(f"{name}: failures = {failures}")
+    assert failures > 0

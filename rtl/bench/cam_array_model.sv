@@ -27,6 +27,7 @@ module cam_array_model #(
   logic [15:0] dead_zero [16];
   logic [15:0] leaky_rows;
   logic [15:0] misread_rows;
+  logic [15:0] late_stuck_rows;
   logic [15:0] no_write_one [16];
   logic [15:0] no_write_zero [16];
 
@@ -35,8 +36,9 @@ module cam_array_model #(
   logic [15:0] written [16];
 
   task automatic clear_faults();
-    leaky_rows   = '0;
-    misread_rows = '0;
+    leaky_rows      = '0;
+    misread_rows    = '0;
+    late_stuck_rows = '0;
     for (int row = 0; row < 16; row++) begin
       slow_one[row]      = '0;
       slow_zero[row]     = '0;
@@ -60,7 +62,8 @@ module cam_array_model #(
   endfunction
 
   // A misread row's normal amplifier reads its own matching line as a miss at
-  // either strobe. A leaky row has drooped below VREF by the late strobe.
+  // either strobe. A leaky row has drooped below VREF by the late strobe. A
+  // late-stuck row's late amplifier reads every line as a match.
   function automatic logic normal_reads_match(input int row, input logic [15:0] stored,
                                               input logic [15:0] key);
     if (stored == key)
@@ -71,6 +74,8 @@ module cam_array_model #(
 
   function automatic logic late_reads_match(input int row, input logic [15:0] stored,
                                             input logic [15:0] key);
+    if (late_stuck_rows[row])
+      return 1'b1;
     if (stored == key)
       return !leaky_rows[row];
     return pulling(stored, key, dead_one[row], dead_zero[row]) == '0;

@@ -477,6 +477,12 @@ module dabtag_ctrl_tb;
     check_repair("row 4 misreads its match");
     array.clear_faults();
 
+    // a late amplifier that reads every miss as a match disagrees with the
+    // normal one in the single-bit searches, and the late strobe is wrong
+    array.late_stuck_rows = 16'h0100;
+    expect_words(16'h5a3c, 16'h0100, 16'h0100, "row 8 late amplifier stuck at match");
+    array.clear_faults();
+
     // a cell that cannot be written to 1, holding 1 and then 0 before the test
     write_all();
     array.tags[9][3] = 1'b1;

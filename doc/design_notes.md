@@ -55,3 +55,27 @@ In the strobe bench at ss the shifted row reads mismatch at tT although a sweep 
 
 ## Whole-array runs ran out of memory
 The first full sign-off run started eleven whole-array runs (array at five corners, trim_mc with six samples) on eight cores, and the kernel killed them for lack of memory. Each such ngspice process holds about 3.7 GB from its start, almost all of it the kit's model cards, which are copied into every device instance because their parameters depend on the instance's size. Saving only the nodes that the figures read did not change this. Sign-off now runs at most five simulations at a time (`SIGNOFF_JOBS` in the Makefile), which keeps the worst case near 19 GB.
+
+## Test mode missed a row that misreads its own match
+A row whose normal amplifier reads its own matching line as a miss at tT, while the late amplifier reads it right (MN = 0, MT = 1 in the matching search), set neither word, because the matching search only updated FAIL_WORD. In use such a row would miss its own tag. The matching search now sets SPEED_WORD where MN and MT differ, as the single-bit searches do. Note that a leaky row (MN = 1, MT = 0 in the matching search) now gets its SPEED_WORD bit as well as its FAIL_WORD bit. The late strobe can't repair it either way, and FAIL_WORD still says so. ctrl_bench has a row of each kind.
+
+## Controller bench could not fail on several bugs
+The old array model's slow row was slow in every bit and both stored values, so any one of the 32 searches, or either half of the test alone, flagged it. The model had no dead stack, and no request was ever queued behind a test. The model now keeps its faults per row, bit and stored value: a slow stack is in time only for tL, a dead stack misses tL too, and a whole row can be too slow for tL. It also has a normal amplifier that reads its own match as a miss, a late amplifier stuck at match, and a leaky row. The bench places one slow cell that only the first half of a test with 5a3c can see and one that only the complement half can see. It checks that READY is low at each of the 37 test cycles and that a search held from the edge that takes the test is taken exactly once, after it. A third controller gets the same requests and random MN and MT, changed ten times a cycle, and its SE, WE, TEST, K, D, WSEL and READY must equal the DUT's at every comparison in between. The trim benches' two passes rely on that independence.
+
+## Array model too slow for repeated runs
+The first version of the new model kept a pull-down time for every stack and searched the differing bits for the fastest one in a loop, called for every row in every cycle. One bench run took 3.1 s of vvp for 2551 cycles, which is too slow for a test that runs the bench eight times. The model now keeps one mask per row and stored value for slow and for dead stacks, and the check becomes a few vector operations. The same run took 0.9 s.
+
+## Planted bugs in the controller
+Each planted bug is a patch in tests/cases/ctrl_bugs/ that is applied to a scratch copy of rtl/. The counts below are the failures that ctrl_bench printed in the planted-bug test (`python3 -m pytest -s tests/test_ctrl_bugs.py`), which builds each copy with Icarus and requires a count above 0. The clean copy printed 0. The whole test takes about 9 s, and one bench run about 1.1 s.
+
+| Patch | Bug | Failures |
+|---|---|---|
+| speed_last_search | single-bit searches overwrite SPEED_WORD, so only the last of the 32 flags a row | 3 |
+| speed_first_half | single-bit searches set SPEED_WORD only in the first half | 2 |
+| fail_single_bit_removed | single-bit searches no longer set FAIL_WORD | 3 |
+| ready_stuck_high | READY stays high through test mode | 556 |
+| request_during_test | a request is launched at the last test edge while READY is low, and taken again at the next one | 6 |
+| matching_search_no_speed | the matching search sets FAIL_WORD alone | 3 |
+| macro_depends_on_mt | test mode stops launching once FAIL_WORD is all ones | 419 |
+
+The last bug is caught only by the comparison with the controller that sees random MN and MT, since FAIL_WORD never fills in the DUT.

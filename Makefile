@@ -5,7 +5,7 @@ BUILD := $(ROOT)/build
 PYTHON ?= python3
 CONFIG := signoff/dabtag.toml
 
-.PHONY: all build generated stimulus tables test signoff check pending times clean
+.PHONY: all build generated stimulus tables test signoff check pending times crossings clean
 
 all: build
 
@@ -45,12 +45,20 @@ tables:
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# A whole-array run holds about 3.7 GB, almost all of it the kit's model cards copied into every
-# device instance, so at most five runs share the machine's 24 GB.
-SIGNOFF_JOBS ?= 5
+# One simulation per core, but no more whole-array runs than the free memory holds: each holds up to
+# RUN_MB, almost all of it the kit's model cards, which ngspice copies into every device instance.
+RUN_MB ?= 4900
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_MB) \
+	'/^MemAvailable:/ { jobs = int(($$2 / 1024 - 1024) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 signoff: build
+	@echo "signoff: $(SIGNOFF_JOBS) simulations at a time"
 	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI; failures are recorded too.
+crossings: build
+	-signoff run crossings/crossings.toml -j $(SIGNOFF_JOBS)
+	$(PYTHON) crossings/record.py
 
 pending:
 	@echo "signoff/pending:"

@@ -64,7 +64,7 @@ def stop_ns(name):
 def first_tags(program, rows):
     tags = {}
     for words in program_lines(program):
-        if words[0] == "write" and int(words[1]) < rows:
+        if words[0] == "write" and words[1].isdigit() and int(words[1]) < rows:
             tags.setdefault(int(words[1]), int(words[2], 16))
     return tags
 
@@ -188,7 +188,7 @@ def deck(name):
         "set wr_singlescale",
         "set wr_vecnames",
         "run",
-        "rusage totiter traniter tranpoints trantime",
+        "rusage time space totiter traniter tranpoints trantime",
         "",
         "* fine: every time point",
         *[f"let {net} = v({probes.get(net, net)})" for net in fine],

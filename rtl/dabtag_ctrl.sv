@@ -39,9 +39,10 @@ module dabtag_ctrl (
   output logic        ready
 );
 
-  localparam logic [1:0] OP_WRITE  = 2'd1;
-  localparam logic [1:0] OP_SEARCH = 2'd2;
-  localparam logic [1:0] OP_TEST   = 2'd3;
+  localparam logic [1:0] OP_WRITE_ALL = 2'd0;
+  localparam logic [1:0] OP_WRITE     = 2'd1;
+  localparam logic [1:0] OP_SEARCH    = 2'd2;
+  localparam logic [1:0] OP_TEST      = 2'd3;
 
   // Test sequence: step 0 writes ~P, step 1 writes P, steps 2..17 search P with
   // bit (step - 2) inverted, step 18 searches P. The complement half needs no
@@ -106,6 +107,12 @@ module dabtag_ctrl (
       end
     end else if (!testing && req_valid) begin
       case (req_op)
+        OP_WRITE_ALL: begin
+          // one data word into every row at once, as the block writes of test mode
+          launch_we   = 1'b1;
+          launch_wsel = '1;
+          launch_d    = req_data;
+        end
         OP_WRITE: begin
           launch_we   = 1'b1;
           launch_wsel = 16'd1 << req_row;
@@ -123,7 +130,6 @@ module dabtag_ctrl (
           launch_wsel = '1;
           launch_d    = ~req_data;
         end
-        default: ;
       endcase
     end
   end

@@ -24,10 +24,12 @@ module dabtag_host (
   localparam logic [3:0] CODE_FUSE      = 4'd5;
   localparam logic [3:0] CODE_FUSE_TEST = 4'd6;
   localparam logic [3:0] CODE_IDLE      = 4'd7;
+  localparam logic [3:0] CODE_WRITE_ALL = 4'd8;
 
-  localparam logic [1:0] OP_WRITE  = 2'd1;
-  localparam logic [1:0] OP_SEARCH = 2'd2;
-  localparam logic [1:0] OP_TEST   = 2'd3;
+  localparam logic [1:0] OP_WRITE_ALL = 2'd0;
+  localparam logic [1:0] OP_WRITE     = 2'd1;
+  localparam logic [1:0] OP_SEARCH    = 2'd2;
+  localparam logic [1:0] OP_TEST      = 2'd3;
 
   // program_word(index), compiled from the bench program
   `include `PROGRAM
@@ -83,7 +85,8 @@ module dabtag_host (
           repeat (argument) @(negedge clk);
           rst_n <= 1'b1;
         end
-        CODE_WRITE:  issue(OP_WRITE, word[27:24], argument[15:0]);
+        CODE_WRITE:     issue(OP_WRITE, word[27:24], argument[15:0]);
+        CODE_WRITE_ALL: issue(OP_WRITE_ALL, 4'd0, argument[15:0]);
         CODE_SEARCH: issue(OP_SEARCH, 4'd0, argument[15:0]);
         CODE_TEST:   issue(OP_TEST, 4'd0, argument[15:0]);
         CODE_FUSE: begin

@@ -10,7 +10,7 @@ ROWS = 16
 LARGEST_COUNT = (1 << 24) - 1
 
 # operation codes, as dabtag_host.sv decodes them
-CODES = {"end": 0, "reset": 1, "write": 2, "search": 3, "test": 4, "fuse": 5, "fuse test": 6, "idle": 7}
+CODES = {"end": 0, "reset": 1, "write": 2, "search": 3, "test": 4, "fuse": 5, "fuse test": 6, "idle": 7, "write all": 8}
 
 
 class ProgramError(Exception):
@@ -47,6 +47,8 @@ def encode(words):
         return CODES["end"], 0, 0
     if op in ("reset", "idle"):
         return CODES[op], 0, count(args[0])
+    if op == "write" and args[0].lower() == "all":
+        return CODES["write all"], 0, hex_word(args[1])
     if op == "write":
         return CODES["write"], row(args[0]), hex_word(args[1])
     if op == "fuse" and args[0].lower() == "test":

@@ -7,9 +7,10 @@ module dabtag_ctrl_tb;
   localparam real PERIOD = 10.0;
   localparam int  TEST_CYCLES = 37;
 
-  localparam logic [1:0] OP_WRITE  = 2'd1;
-  localparam logic [1:0] OP_SEARCH = 2'd2;
-  localparam logic [1:0] OP_TEST   = 2'd3;
+  localparam logic [1:0] OP_WRITE_ALL = 2'd0;
+  localparam logic [1:0] OP_WRITE     = 2'd1;
+  localparam logic [1:0] OP_SEARCH    = 2'd2;
+  localparam logic [1:0] OP_TEST      = 2'd3;
 
   typedef struct packed {
     logic        se;
@@ -139,6 +140,10 @@ module dabtag_ctrl_tb;
       launched.we   = 1'b1;
       launched.d    = data;
       launched.wsel = 16'd1 << row;
+    end else if (op == OP_WRITE_ALL) begin
+      launched.we   = 1'b1;
+      launched.d    = data;
+      launched.wsel = '1;
     end else if (op == OP_SEARCH) begin
       launched.se = 1'b1;
       launched.k  = data;
@@ -436,6 +441,16 @@ module dabtag_ctrl_tb;
     search(~16'h5a3c, 16'hffff);
     search(16'h5a3c, 16'h0000);
     drain();
+
+    // a block write in use, as between the two patterns of the mismatch bench
+    send(OP_WRITE_ALL, 4'd9, 16'h5a3c);
+    for (int row = 0; row < 16; row++)
+      tags[row] = 16'h5a3c;
+    search(16'h5a3c, 16'hffff);
+    search(~16'h5a3c, 16'h0000);
+    drain();
+    for (int row = 0; row < 16; row++)
+      check(array.tags[row] == 16'h5a3c, $sformatf("row %0d holds %h after the block write", row, array.tags[row]));
 
     // a row slow in every cell and both stored values
     array.slow_one[5]  = '1;

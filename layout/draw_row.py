@@ -1,0 +1,296 @@
+#!/usr/bin/env python3
+"""Draws cam10t and ml_precharge on sky130 and places them as the cell part of one row."""
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+BOUNDARY = (235, 4)
+LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5)}
+PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16)}
+
+GRID = 0.005
+
+# cell frame, shared by every block of the row
+CELL_WIDTH = 4.0
+CELL_HEIGHT = 5.15
+VSS_RAIL = (0.0, 0.29)
+ML_RAIL = (1.03, 1.32)
+WL_RAIL = (1.835, 2.125)
+VDD_RAIL = (4.68, 4.97)
+NWELL_BOTTOM = 3.215
+PRECHARGE_WIDTH = 2.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def contact(cell, cut, x, y, below=None, above=None, stretch="x", stretch_above=None):
+    """One cut centred on (x, y) with the layers it joins around it."""
+    size = 0.15 if cut == VIA else 0.17
+    half = size / 2
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for layer, (wide, narrow), way in ((below, enclosure(cut, True), stretch),
+                                       (above, enclosure(cut, False), stretch_above or stretch)):
+        if layer is None:
+            continue
+        dx, dy = (wide, narrow) if way == "x" else (narrow, wide)
+        box(cell, layer, x - half - dx, y - half - dy, x + half + dx, y + half + dy)
+
+
+def enclosure(cut, lower):
+    # (along the stretch, across it) for the layer below and above each cut
+    table = {
+        LICON: ((0.08, 0.05), (0.085, 0.0)),
+        MCON: ((0.0, 0.0), (0.06, 0.03)),
+        VIA: ((0.085, 0.085), (0.085, 0.085)),
+    }
+    return table[cut][0 if lower else 1]
+
+
+def poly_contact(cell, x, y, stretch="x", stretch_above=None):
+    contact(cell, LICON, x, y, POLY, LI1, stretch, stretch_above)
+    box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+def via_stack(cell, x, y, to=MET2):
+    """li1 up to met1 or met2 on one spot, as for a pin column."""
+    contact(cell, MCON, x, y, None, None)
+    box(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    if to == MET2:
+        contact(cell, VIA, x, y, None, MET2)
+
+
+def wire(cell, layer, x0, y0, x1, y1, width):
+    """A straight wire between two centre points."""
+    half = width / 2
+    box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+
+
+def transistors(cell, x0, y0, width, segments, implant):
+    """A horizontal diffusion strip of the given width (channel width) crossed by vertical gates.
+
+    segments lists ("c", length) for a contacted region, ("d", length) for a plain one and
+    ("g", length) for a gate. Returns the centres of the contacts and gates in order.
+    """
+    x = x0
+    contacts, gates = [], []
+    for kind, length in segments:
+        centre = x + length / 2
+        if kind == "c":
+            contact(cell, LICON, centre, y0 + width / 2, None, LI1, stretch="y")
+            contacts.append(centre)
+        elif kind == "g":
+            gates.append((centre, length))
+        x += length
+    box(cell, DIFF, x0, y0, x, y0 + width)
+    box(cell, implant, x0 - 0.125, y0 - 0.125, x + 0.125, y0 + width + 0.125)
+    for centre, length in gates:
+        box(cell, POLY, centre - length / 2, y0 - 0.13, centre + length / 2, y0 + width + 0.13)
+    return contacts, gates
+
+
+def tap_strip(cell, x0, x1, y0, kind):
+    """A full-width well or substrate tap under a supply rail."""
+    box(cell, TAP, x0, y0, x1, y0 + 0.27)
+    implant = NSDM if kind == "n" else PSDM
+    box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.27 + 0.125)
+    box(cell, LI1, x0, y0, x1, y0 + 0.27)
+    x = x0 + 0.25
+    while x + 0.085 + 0.12 <= x1:
+        contact(cell, LICON, x, y0 + 0.135)
+        contact(cell, MCON, x, y0 + 0.135)
+        x += 0.5
+
+
+def label(cell, layer, text, x0, y0, x1, y1):
+    box(cell, PIN[layer], x0, y0, x1, y1)
+    cell.add(gdstk.Label(text, (snap((x0 + x1) / 2), snap((y0 + y1) / 2)),
+                         layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+
+
+def supply_frame(cell, width, rails=("VSS", "ML", "WL", "VDD")):
+    spans = {"VSS": VSS_RAIL, "ML": ML_RAIL, "WL": WL_RAIL, "VDD": VDD_RAIL}
+    for name in rails:
+        low, high = spans[name]
+        box(cell, MET1, 0, low, width, high)
+    box(cell, NWELL, 0, NWELL_BOTTOM, width, CELL_HEIGHT)
+    tap_strip(cell, 0.2, width - 0.2, VDD_RAIL[0] + 0.01, "n")
+    if "VSS" in rails:
+        tap_strip(cell, 0.2, width - 0.2, VSS_RAIL[0], "p")
+    box(cell, BOUNDARY, 0, 0, width, CELL_HEIGHT)
+
+
+def draw_cam10t():
+    cell = gdstk.Cell("cam10t")
+    supply_frame(cell, CELL_WIDTH)
+    middle = CELL_WIDTH / 2
+
+    # storage: BL | WL | VL | VR gate | VSS | VL gate | VR | WL | BLB
+    storage_y = 2.255
+    contacts, gates = transistors(cell, 0.785, storage_y, 0.42, [
+        ("c", 0.29), ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.69),
+        ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.29)], NSDM)
+    bl_x, vl_x, vss_x, vr_x, blb_x = contacts
+    storage_mid = storage_y + 0.21
+
+    # pull-ups: VL | VR gate | VDD | VL gate | VR, longer gates on the same poly lines
+    pull_y = 4.0
+    pull_contacts, _ = transistors(cell, 1.17, pull_y, 0.42, [
+        ("c", 0.285), ("g", 0.25), ("c", 0.59), ("g", 0.25), ("c", 0.285)], PSDM)
+    pull_mid = pull_y + 0.21
+
+    # compare stacks: VSS | SL | NR | VR gate | ML | VL gate | NL | SLB | VSS
+    compare_y = 0.875
+    compare_contacts, compare_gates = transistors(cell, 0.965, compare_y, 0.6, [
+        ("c", 0.29), ("g", 0.18), ("d", 0.21), ("g", 0.18), ("c", 0.35),
+        ("g", 0.18), ("d", 0.21), ("g", 0.18), ("c", 0.29)], NSDM)
+    compare_mid = compare_y + 0.3
+
+    # gate lines VR and VL, from the pull-ups through storage and down into the stacks
+    # with a jog inward, so that the ML diffusion between the data devices stays short
+    for storage_gate, compare_gate in ((gates[1], compare_gates[1]), (gates[2], compare_gates[2])):
+        x, _ = storage_gate
+        cx, _ = compare_gate
+        box(cell, POLY, x - 0.075, 1.815, x + 0.075, pull_y - 0.13)
+        box(cell, POLY, min(x - 0.075, cx - 0.09), 1.815, max(x + 0.075, cx + 0.09), 1.965)
+        box(cell, POLY, cx - 0.09, compare_y + 0.6, cx + 0.09, 1.965)
+
+    # cross-coupling: both gate contacts sit between the gate lines
+    vr_gate_x, vl_gate_x = gates[1][0], gates[2][0]
+    # They stack in y, so each pad gets its wide enclosure along y, and the upper one keeps
+    # licon.9 and poly.2 clear of the pull-ups' wider gate ends.
+    vr_pad_y, vl_pad_y = pull_y - 1.05, pull_y - 0.51
+    box(cell, POLY, vr_gate_x + 0.075, vr_pad_y - 0.165, middle + 0.135, vr_pad_y + 0.165)
+    box(cell, POLY, middle - 0.135, vl_pad_y - 0.165, vl_gate_x - 0.075, vl_pad_y + 0.165)
+    contact(cell, LICON, middle, vr_pad_y, None, LI1)
+    contact(cell, LICON, middle, vl_pad_y, None, LI1)
+    box(cell, NPC, middle - 0.185, vr_pad_y - 0.185, middle + 0.185, vl_pad_y + 0.185)
+    vl_column = (min(vl_x, pull_contacts[0]) - 0.085, max(vl_x, pull_contacts[0]) + 0.085)
+    vr_column = (min(vr_x, pull_contacts[2]) - 0.085, max(vr_x, pull_contacts[2]) + 0.085)
+    box(cell, LI1, vl_column[0], storage_mid - 0.085, vl_column[1], pull_mid + 0.085)
+    box(cell, LI1, vr_column[0], storage_mid - 0.085, vr_column[1], pull_mid + 0.085)
+    box(cell, LI1, vl_column[0], vl_pad_y - 0.085, middle + 0.165, vl_pad_y + 0.085)
+    box(cell, LI1, middle - 0.165, vr_pad_y - 0.085, vr_column[1], vr_pad_y + 0.085)
+
+    # pull-up sources to the well tap strip
+    box(cell, LI1, middle - 0.085, pull_mid, middle + 0.085, VDD_RAIL[0] + 0.1)
+
+    # word line gates, contacted below storage onto the WL rail
+    wl_y = storage_y - 0.275
+    for x, _ in (gates[0], gates[3]):
+        box(cell, POLY, x - 0.075, storage_y - 0.44, x + 0.075, storage_y)
+        poly_contact(cell, x, wl_y, stretch="y", stretch_above="x")
+        contact(cell, MCON, x, wl_y)
+
+    # storage ground, over to the left stack's ground column
+    left_ground, _, right_ground = compare_contacts
+    vss_track = (1.555, 1.725)
+    box(cell, LI1, vss_x - 0.085, vss_track[0], vss_x + 0.085, storage_mid)
+    box(cell, LI1, left_ground - 0.085, vss_track[0], vss_x + 0.085, vss_track[1])
+    for x in (left_ground, right_ground):
+        top = vss_track[1] if x == left_ground else compare_mid + 0.085
+        box(cell, LI1, x - 0.085, VSS_RAIL[0], x + 0.085, top)
+
+    # match line
+    contact(cell, MCON, compare_contacts[1], compare_mid)
+
+    # search gates, brought out under the stacks to the SL and SLB columns
+    sl_x = 0.385
+    bar = (compare_y - 0.41, compare_y - 0.14)
+    for gate, column in ((compare_gates[0], sl_x), (compare_gates[3], CELL_WIDTH - sl_x)):
+        x, length = gate
+        box(cell, POLY, x - length / 2, bar[0], x + length / 2, compare_y)
+        box(cell, POLY, min(x - length / 2, column - 0.165), bar[0], max(x + length / 2, column + 0.165), bar[1])
+        poly_contact(cell, column, compare_y - 0.275)
+        via_stack(cell, column, compare_y - 0.275)
+
+    # bit lines
+    for x in (bl_x, blb_x):
+        box(cell, LI1, x - 0.085, storage_mid - 0.17, x + 0.085, storage_mid + 0.17)
+        via_stack(cell, x, storage_mid)
+
+    # pin columns and labels
+    columns = {"SL": sl_x, "BL": bl_x, "BLB": blb_x, "SLB": CELL_WIDTH - sl_x}
+    for name, x in columns.items():
+        box(cell, MET2, x - 0.1, 0, x + 0.1, CELL_HEIGHT)
+        label(cell, MET2, name, x - 0.1, CELL_HEIGHT - 0.4, x + 0.1, CELL_HEIGHT - 0.1)
+    for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
+        label(cell, MET1, name, 0.05, low, 0.3, high)
+    return cell
+
+
+def draw_ml_precharge():
+    cell = gdstk.Cell("ml_precharge")
+    width = PRECHARGE_WIDTH
+    supply_frame(cell, width, rails=("VDD",))
+
+    # one pfet, channel across x: ML drain below, VDD source above
+    left, right = 0.7, 1.7
+    drain = (3.395, 3.685)
+    gate = (3.685, 3.835)
+    source = (3.835, 4.125)
+    box(cell, DIFF, left, drain[0], right, source[1])
+    box(cell, PSDM, left - 0.125, drain[0] - 0.125, right + 0.125, source[1] + 0.125)
+    box(cell, POLY, 0.22, gate[0], right + 0.13, gate[1])
+    poly_contact(cell, 0.36, 3.76, stretch="y")
+    contact(cell, MCON, 0.36, 3.76)
+    box(cell, MET1, 0.2, 3.6, 0.52, 3.92)
+
+    xs = (0.845, 1.185, 1.525)
+    for x in xs:
+        contact(cell, LICON, x, (drain[0] + drain[1]) / 2 - 0.005)
+        contact(cell, LICON, x, (source[0] + source[1]) / 2 + 0.005)
+    box(cell, LI1, xs[0] - 0.17, 3.45, xs[-1] + 0.17, 3.62)
+    box(cell, LI1, xs[0] - 0.17, 3.90, xs[-1] + 0.17, VDD_RAIL[0] + 0.1)
+    for x in (xs[0], xs[-1]):
+        contact(cell, MCON, x, 3.535)
+    box(cell, MET1, xs[0] - 0.115, 3.39, xs[-1] + 0.115, 3.69)
+
+    # drain down to the match-line rail of the cells
+    box(cell, MET1, 1.0, ML_RAIL[0], 1.3, 3.685)
+    box(cell, MET1, 1.0, ML_RAIL[0], width, ML_RAIL[1])
+
+    label(cell, MET1, "ML", 1.0, ML_RAIL[0], 1.3, ML_RAIL[1])
+    label(cell, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
+    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds"))
+    args = parser.parse_args()
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+
+    cells = {"cam10t": draw_cam10t(), "ml_precharge": draw_ml_precharge()}
+    for name, cell in cells.items():
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(cell)
+        library.write_gds(out / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    main()

@@ -35,6 +35,10 @@ WL_RAIL = (1.835, 2.125)
 VDD_RAIL = (4.68, 4.97)
 NWELL_BOTTOM = 3.215
 PRECHARGE_WIDTH = 2.0
+CELLS_IN_ROW = 16
+
+# met2 columns of cam10t, from its left edge
+COLUMNS = {"SL": 0.385, "BL": 0.93, "BLB": CELL_WIDTH - 0.93, "SLB": CELL_WIDTH - 0.385}
 
 
 def snap(value):
@@ -111,11 +115,15 @@ def transistors(cell, x0, y0, width, segments, implant):
     return contacts, gates
 
 
-def tap_strip(cell, x0, x1, y0, kind):
-    """A full-width well or substrate tap under a supply rail."""
+def tap_strip(cell, width, y0, kind):
+    """A well or substrate tap under a supply rail, set in from the cell's sides.
+
+    Its implant runs to the sides, so that abutted cells share one implant strip.
+    """
+    x0, x1 = 0.2, width - 0.2
     box(cell, TAP, x0, y0, x1, y0 + 0.27)
     implant = NSDM if kind == "n" else PSDM
-    box(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.27 + 0.125)
+    box(cell, implant, 0, y0 - 0.125, width, y0 + 0.27 + 0.125)
     box(cell, LI1, x0, y0, x1, y0 + 0.27)
     x = x0 + 0.25
     while x + 0.085 + 0.12 <= x1:
@@ -136,13 +144,13 @@ def supply_frame(cell, width, rails=("VSS", "ML", "WL", "VDD")):
         low, high = spans[name]
         box(cell, MET1, 0, low, width, high)
     box(cell, NWELL, 0, NWELL_BOTTOM, width, CELL_HEIGHT)
-    tap_strip(cell, 0.2, width - 0.2, VDD_RAIL[0] + 0.01, "n")
+    tap_strip(cell, width, VDD_RAIL[0] + 0.01, "n")
     if "VSS" in rails:
-        tap_strip(cell, 0.2, width - 0.2, VSS_RAIL[0], "p")
+        tap_strip(cell, width, VSS_RAIL[0], "p")
     box(cell, BOUNDARY, 0, 0, width, CELL_HEIGHT)
 
 
-def draw_cam10t():
+def draw_cam10t(labels=True):
     cell = gdstk.Cell("cam10t")
     supply_frame(cell, CELL_WIDTH)
     middle = CELL_WIDTH / 2
@@ -217,7 +225,7 @@ def draw_cam10t():
     contact(cell, MCON, compare_contacts[1], compare_mid)
 
     # search gates, brought out under the stacks to the SL and SLB columns
-    sl_x = 0.385
+    sl_x = COLUMNS["SL"]
     bar = (compare_y - 0.41, compare_y - 0.14)
     for gate, column in ((compare_gates[0], sl_x), (compare_gates[3], CELL_WIDTH - sl_x)):
         x, length = gate
@@ -232,16 +240,17 @@ def draw_cam10t():
         via_stack(cell, x, storage_mid)
 
     # pin columns and labels
-    columns = {"SL": sl_x, "BL": bl_x, "BLB": blb_x, "SLB": CELL_WIDTH - sl_x}
-    for name, x in columns.items():
+    for x in COLUMNS.values():
         box(cell, MET2, x - 0.1, 0, x + 0.1, CELL_HEIGHT)
-        label(cell, MET2, name, x - 0.1, CELL_HEIGHT - 0.4, x + 0.1, CELL_HEIGHT - 0.1)
-    for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
-        label(cell, MET1, name, 0.05, low, 0.3, high)
+    if labels:
+        for name, x in COLUMNS.items():
+            label(cell, MET2, name, x - 0.1, CELL_HEIGHT - 0.4, x + 0.1, CELL_HEIGHT - 0.1)
+        for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
+            label(cell, MET1, name, 0.05, low, 0.3, high)
     return cell
 
 
-def draw_ml_precharge():
+def draw_ml_precharge(labels=True):
     cell = gdstk.Cell("ml_precharge")
     width = PRECHARGE_WIDTH
     supply_frame(cell, width, rails=("VDD",))
@@ -272,10 +281,30 @@ def draw_ml_precharge():
     box(cell, MET1, 1.0, ML_RAIL[0], 1.3, 3.685)
     box(cell, MET1, 1.0, ML_RAIL[0], width, ML_RAIL[1])
 
-    label(cell, MET1, "ML", 1.0, ML_RAIL[0], 1.3, ML_RAIL[1])
-    label(cell, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
-    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    if labels:
+        label(cell, MET1, "ML", 1.0, ML_RAIL[0], 1.3, ML_RAIL[1])
+        label(cell, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
+        label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
+
+
+def draw_row_cells():
+    """The precharge and 16 cells abutted, as they start the row from its left end."""
+    precharge = draw_ml_precharge(labels=False)
+    cam = draw_cam10t(labels=False)
+    row = gdstk.Cell("row_cells")
+    row.add(gdstk.Reference(precharge, (0, 0)))
+    for index in range(CELLS_IN_ROW):
+        x0 = PRECHARGE_WIDTH + index * CELL_WIDTH
+        row.add(gdstk.Reference(cam, (x0, 0)))
+        for name, x in COLUMNS.items():
+            label(row, MET2, f"{name}{index}", x0 + x - 0.1, CELL_HEIGHT - 0.4, x0 + x + 0.1, CELL_HEIGHT - 0.1)
+    x0 = PRECHARGE_WIDTH
+    for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
+        label(row, MET1, name, x0 + 1.2, low, x0 + 1.6, high)
+    label(row, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
+    box(row, BOUNDARY, 0, 0, PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH, CELL_HEIGHT)
+    return row, [precharge, cam]
 
 
 def main():
@@ -285,10 +314,11 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    cells = {"cam10t": draw_cam10t(), "ml_precharge": draw_ml_precharge()}
-    for name, cell in cells.items():
+    row, parts = draw_row_cells()
+    cells = {"cam10t": [draw_cam10t()], "ml_precharge": [draw_ml_precharge()], "row_cells": [row, *parts]}
+    for name, members in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(cell)
+        library.add(*members)
         library.write_gds(out / f"{name}.gds")
 
 

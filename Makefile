@@ -5,13 +5,13 @@ BUILD := $(ROOT)/build
 PYTHON ?= python3
 CONFIG := signoff/dabtag.toml
 
-.PHONY: all build generated tables test signoff check pending times clean
+.PHONY: all build generated layout tables test signoff check pending times clean
 
 all: build
 
 include rtl/logic.mk
 
-build: generated cosim
+build: generated cosim layout
 
 # committed files that scripts write must match their scripts
 generated:
@@ -19,6 +19,10 @@ generated:
 	$(PYTHON) benches/decks.py --check
 	$(PYTHON) cells/strobe_gen.py --check
 	$(PYTHON) benches/strobe_deck.py --check
+
+# GDS of the drawn blocks for signoff/dabtag_row.toml, under build/gds
+layout:
+	$(PYTHON) layout/draw_row.py
 
 # regenerates the committed sizing tables (about 25 s)
 tables:

@@ -37,6 +37,19 @@ NWELL_BOTTOM = 3.215
 PRECHARGE_WIDTH = 2.0
 CELLS_IN_ROW = 16
 
+# Row floor plan from the left end, x in um. The reference line sits between the last cell and
+# the amplifiers, so that ML and RL enter both amplifiers side by side over the same length.
+REF_LINE_WIDTH = 8.0
+SENSE_AMP_WIDTH = 12.0
+CELLS_END = PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH
+FLOOR = [
+    ("ml_precharge", 0.0, PRECHARGE_WIDTH),
+    ("cam10t x 16", PRECHARGE_WIDTH, CELLS_END),
+    ("ref_line", CELLS_END, CELLS_END + REF_LINE_WIDTH),
+    ("sense_amp STN", CELLS_END + REF_LINE_WIDTH, CELLS_END + REF_LINE_WIDTH + SENSE_AMP_WIDTH),
+    ("sense_amp STL", CELLS_END + REF_LINE_WIDTH + SENSE_AMP_WIDTH, CELLS_END + REF_LINE_WIDTH + 2 * SENSE_AMP_WIDTH),
+]
+
 # met2 columns of cam10t, from its left edge
 COLUMNS = {"SL": 0.385, "BL": 0.93, "BLB": CELL_WIDTH - 0.93, "SLB": CELL_WIDTH - 0.385}
 
@@ -303,7 +316,7 @@ def draw_row_cells():
     for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
         label(row, MET1, name, x0 + 1.2, low, x0 + 1.6, high)
     label(row, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
-    box(row, BOUNDARY, 0, 0, PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH, CELL_HEIGHT)
+    box(row, BOUNDARY, 0, 0, CELLS_END, CELL_HEIGHT)
     return row, [precharge, cam]
 
 

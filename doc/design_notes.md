@@ -55,3 +55,15 @@ In the strobe bench at ss the shifted row reads mismatch at tT although a sweep 
 
 ## Whole-array runs ran out of memory
 The first full sign-off run started eleven whole-array runs (array at five corners, trim_mc with six samples) on eight cores, and the kernel killed them for lack of memory. Each such ngspice process holds about 3.7 GB from its start, almost all of it the kit's model cards, which are copied into every device instance because their parameters depend on the instance's size. Saving only the nodes that the figures read did not change this. Sign-off now runs at most five simulations at a time (`SIGNOFF_JOBS` in the Makefile), which keeps the worst case near 19 GB.
+
+## Cross-coupling contacts in cam10t
+The first cam10t placed both gate contacts of the cross-coupled pair between the two gate lines, 0.19 um from the pull-up diffusion, each with 0.05 um of poly on three sides. Magic and KLayout found three rules broken: licon.8a wants 0.08 um of poly on both sides in one direction, licon.9 with psdm.5a keeps a poly contact 0.235 um from P diffusion (not 0.19 as from N diffusion), and the upper pad came within 0.16 um of the pull-ups' 0.25 um gate ends (poly.2). The pads now take their 0.08 um along y and sit lower, and the pull-ups moved up by 0.3 um, so the cell is 5.15 um high instead of 4.9.
+
+## Search-gate contacts next to the substrate tap
+The SL and SLB gate contacts under the stacks were 0.225 um from the substrate tap strip, and licon.9 with psdm.5a counts a P tap as P diffusion. Both tap strips are now 0.27 um high, which still encloses their contacts by 0.05 um across and 0.12 um along the strip.
+
+## Tap implants at the cell sides
+Each cell's taps stop 0.2 um inside its sides so that a lone cell's well encloses them, and the first implants followed the tap with 0.125 um around it. Abutted in the row, the implants of two neighbours were 0.15 um apart, under the 0.38 um of nsdm.1 and psdm.1, though each cell passed alone. The tap implants now run to the cell sides and merge in the row.
+
+## Word-line and match-line load of the drawn cells
+Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.4 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and most of the excess is its coupling to VSS, ML and the stacks. The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.

@@ -66,4 +66,4 @@ The SL and SLB gate contacts under the stacks were 0.225 um from the substrate t
 Each cell's taps stop 0.2 um inside its sides so that a lone cell's well encloses them, and the first implants followed the tap with 0.125 um around it. Abutted in the row, the implants of two neighbours were 0.15 um apart, under the 0.38 um of nsdm.1 and psdm.1, though each cell passed alone. The tap implants now run to the cell sides and merge in the row.
 
 ## Word-line and match-line load of the drawn cells
-Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.4 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and most of the excess is its coupling to VSS, ML and the stacks. The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
+Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.4 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and most of the excess is its coupling to VSS (0.37 fF a cell) and ML (0.23 fF a cell). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.

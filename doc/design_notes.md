@@ -67,3 +67,5 @@ Each cell's taps stop 0.2 um inside its sides so that a lone cell's well enclose
 
 ## Word-line and match-line load of the drawn cells
 Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.4 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and most of the excess is its coupling to VSS (0.37 fF a cell) and ML (0.23 fF a cell). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
+
+On the ml_load bench of the row's configuration (matching word, ML stepped by 20 mV at VREF through 1 kOhm), the extracted cell part holds 46.1 fF at tt, 43.6 fF at ss and 41.7 fF at ff near VREF, against 36.0, 34.2 and 30.9 fF on its schematic without wire estimates (`signoff sim ... ml_load --schematic`). The drawing thus adds about 10 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.

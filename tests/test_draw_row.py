@@ -1,0 +1,50 @@
+"""The drawn blocks carry exactly their schematic's ports and abut on the cell pitch."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+import draw_row  # noqa: E402
+
+SCHEMATICS = {
+    "cam10t": ROOT / "cells" / "cam10t.sp",
+    "ml_precharge": ROOT / "cells" / "ml_precharge.sp",
+    "row_cells": ROOT / "tests" / "cases" / "row_cells.sp",
+}
+
+
+def ports(path, name):
+    text = path.read_text().replace("\n+", " ")
+    return re.search(rf"(?im)^\.subckt\s+{name}\s+(.*)$", text)[1].split()
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    subprocess.run([sys.executable, str(ROOT / "layout" / "draw_row.py"), "--out", str(out)], check=True)
+    return {name: gdstk.read_gds(out / f"{name}.gds") for name in SCHEMATICS}
+
+
+@pytest.mark.parametrize("name", list(SCHEMATICS))
+def test_labels_are_the_ports(drawn, name):
+    top = drawn[name].top_level()
+    assert [cell.name for cell in top] == [name]
+    labels = {label.text for label in top[0].labels}
+    assert labels == set(ports(SCHEMATICS[name], name))
+
+
+def test_row_spans_its_cells(drawn):
+    (low, high) = drawn["row_cells"].top_level()[0].bounding_box()
+    assert high[0] - low[0] == pytest.approx(draw_row.CELLS_END, abs=0.2)
+    assert draw_row.CELLS_END == pytest.approx(draw_row.PRECHARGE_WIDTH + 16 * draw_row.CELL_WIDTH)
+    cam = drawn["cam10t"].top_level()[0]
+    boundary = [p for p in cam.polygons if (p.layer, p.datatype) == draw_row.BOUNDARY]
+    assert len(boundary) == 1
+    (x0, y0), (x1, y1) = boundary[0].bounding_box()
+    assert (x1 - x0, y1 - y0) == pytest.approx((draw_row.CELL_WIDTH, draw_row.CELL_HEIGHT))

@@ -23,7 +23,7 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), simulated on the cells of this revision in the runs named under "Run", with the exceptions given below the table. The limits are the specification's.
+Every figure below is from the schematic netlists (the array benches do not use the drawn cells yet), simulated on the cells of this revision in the runs named under "Run", with the exceptions given below the table. The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -48,6 +48,23 @@ The full sign-off run named above is one `signoff run` on a clean clone of the r
 
 The plot is from the array bench at tt on the schematic (an earlier revision of the strobe chain, build/work/lead_array), written by `doc/plot_search.py`.
 
+## Layout
+
+`layout/draw_row.py` draws cam10t (4.0 x 5.15 um) and ml_precharge (2.0 x 5.15 um) with gdstk on the kit's logic layers up to met2, and abuts the precharge and 16 cells into the cell part of a row (66 x 5.15 um). `make layout` writes the GDS under build/gds. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1, so rows can be stacked with every other one mirrored. The reference line and the two sense amplifiers are not drawn yet, and they take the right end of the row.
+
+`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 15 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. These figures come from that run on the extracted layout.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| DRC errors (cam10t, ml_precharge, row_cells) | 0 | | | 0 |
+| write margin (write_row), mV | | 554.5 | | at least 200 at ss |
+| ML capacitance near VREF, matching word (ml_load), fF | 46.1 | 43.6 | 41.7 | printed |
+| ML capacitance from VDD to VREF (ml_load), fF | 30.7 | 29.3 | 31.8 | printed |
+
+![Drawn part of the row](doc/row_layout.png)
+
+The plot is written by `doc/plot_layout.py` from build/gds/row_cells.gds.
+
 ## Set-up and test
 
 ```
@@ -68,7 +85,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 | benches/ | ngspice decks, the controller's co-simulation wrapper (benches/cosim/), bench programs, and the measurement script searches.py |
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the list of open items |
-| tests/ | tests of the project's own scripts, with their inputs in tests/cases/ |
+| layout/ | the gdstk script that draws the row's blocks, and the decks of the row's configuration |
+| tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review and the design notes |
 
 ## Run times

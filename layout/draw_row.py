@@ -26,16 +26,18 @@ PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16)}
 
 GRID = 0.005
 
-# cell frame, shared by every block of the row
+# Cell frame, shared by every block of the row. The supply rails and their taps are centred on
+# the bottom and top edges, so that rows stack with every other one mirrored and share them.
 CELL_WIDTH = 4.0
-CELL_HEIGHT = 5.15
-VSS_RAIL = (0.0, 0.29)
+CELL_HEIGHT = 4.825
+VSS_RAIL = (-0.145, 0.145)
 ML_RAIL = (1.03, 1.32)
 WL_RAIL = (1.835, 2.125)
-VDD_RAIL = (4.68, 4.97)
+VDD_RAIL = (CELL_HEIGHT - 0.145, CELL_HEIGHT + 0.145)
 NWELL_BOTTOM = 3.215
 PRECHARGE_WIDTH = 2.0
 CELLS_IN_ROW = 16
+PREB_PAD = (0.2, 3.6, 0.52, 3.92)
 
 # Row floor plan from the left end, x in um. The reference line sits between the last cell and
 # the amplifiers, so that ML and RL enter both amplifiers side by side over the same length.
@@ -156,10 +158,10 @@ def supply_frame(cell, width, rails=("VSS", "ML", "WL", "VDD")):
     for name in rails:
         low, high = spans[name]
         box(cell, MET1, 0, low, width, high)
-    box(cell, NWELL, 0, NWELL_BOTTOM, width, CELL_HEIGHT)
-    tap_strip(cell, width, VDD_RAIL[0] + 0.01, "n")
+    box(cell, NWELL, 0, NWELL_BOTTOM, width, CELL_HEIGHT + 0.32)
+    tap_strip(cell, width, CELL_HEIGHT - 0.135, "n")
     if "VSS" in rails:
-        tap_strip(cell, width, VSS_RAIL[0], "p")
+        tap_strip(cell, width, -0.135, "p")
     box(cell, BOUNDARY, 0, 0, width, CELL_HEIGHT)
 
 
@@ -232,7 +234,7 @@ def draw_cam10t(labels=True):
     box(cell, LI1, left_ground - 0.085, vss_track[0], vss_x + 0.085, vss_track[1])
     for x in (left_ground, right_ground):
         top = vss_track[1] if x == left_ground else compare_mid + 0.085
-        box(cell, LI1, x - 0.085, VSS_RAIL[0], x + 0.085, top)
+        box(cell, LI1, x - 0.085, 0, x + 0.085, top)
 
     # match line
     contact(cell, MCON, compare_contacts[1], compare_mid)
@@ -278,7 +280,7 @@ def draw_ml_precharge(labels=True):
     box(cell, POLY, 0.22, gate[0], right + 0.13, gate[1])
     poly_contact(cell, 0.36, 3.76, stretch="y")
     contact(cell, MCON, 0.36, 3.76)
-    box(cell, MET1, 0.2, 3.6, 0.52, 3.92)
+    box(cell, MET1, *PREB_PAD)
 
     xs = (0.845, 1.185, 1.525)
     for x in xs:
@@ -296,28 +298,70 @@ def draw_ml_precharge(labels=True):
 
     if labels:
         label(cell, MET1, "ML", 1.0, ML_RAIL[0], 1.3, ML_RAIL[1])
-        label(cell, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
+        label(cell, MET1, "PREB", *PREB_PAD)
         label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
 
 
-def draw_row_cells():
+def draw_row_core():
     """The precharge and 16 cells abutted, as they start the row from its left end."""
     precharge = draw_ml_precharge(labels=False)
     cam = draw_cam10t(labels=False)
-    row = gdstk.Cell("row_cells")
-    row.add(gdstk.Reference(precharge, (0, 0)))
+    core = gdstk.Cell("row_core")
+    core.add(gdstk.Reference(precharge, (0, 0)))
     for index in range(CELLS_IN_ROW):
-        x0 = PRECHARGE_WIDTH + index * CELL_WIDTH
-        row.add(gdstk.Reference(cam, (x0, 0)))
-        for name, x in COLUMNS.items():
-            label(row, MET2, f"{name}{index}", x0 + x - 0.1, CELL_HEIGHT - 0.4, x0 + x + 0.1, CELL_HEIGHT - 0.1)
-    x0 = PRECHARGE_WIDTH
-    for name, (low, high) in (("VSS", VSS_RAIL), ("ML", ML_RAIL), ("WL", WL_RAIL), ("VDD", VDD_RAIL)):
-        label(row, MET1, name, x0 + 1.2, low, x0 + 1.6, high)
-    label(row, MET1, "PREB", 0.2, 3.6, 0.52, 3.92)
-    box(row, BOUNDARY, 0, 0, CELLS_END, CELL_HEIGHT)
-    return row, [precharge, cam]
+        core.add(gdstk.Reference(cam, (PRECHARGE_WIDTH + index * CELL_WIDTH, 0)))
+    box(core, BOUNDARY, 0, 0, CELLS_END, CELL_HEIGHT)
+    return core, [precharge, cam]
+
+
+def placed(y0, mirrored, low, high):
+    """A span of a row core's y, once the core stands at y0, mirrored about its middle or not."""
+    return (y0 + CELL_HEIGHT - high, y0 + CELL_HEIGHT - low) if mirrored else (y0 + low, y0 + high)
+
+
+def row_labels(cell, y0, mirrored, suffix, columns=True):
+    if columns:
+        low, high = placed(y0, mirrored, CELL_HEIGHT - 0.4, CELL_HEIGHT - 0.1)
+        for index in range(CELLS_IN_ROW):
+            x0 = PRECHARGE_WIDTH + index * CELL_WIDTH
+            for name, x in COLUMNS.items():
+                label(cell, MET2, f"{name}{index}", x0 + x - 0.1, low, x0 + x + 0.1, high)
+    for name, rail in (("ML", ML_RAIL), ("WL", WL_RAIL)):
+        low, high = placed(y0, mirrored, *rail)
+        label(cell, MET1, name + suffix, PRECHARGE_WIDTH + 1.2, low, PRECHARGE_WIDTH + 1.6, high)
+    left, bottom, right, top = PREB_PAD
+    low, high = placed(y0, mirrored, bottom, top)
+    label(cell, MET1, "PREB" + suffix, left, low, right, high)
+
+
+def supply_labels(cell, y0=0, mirrored=False):
+    for name, rail in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+        low, high = placed(y0, mirrored, *rail)
+        label(cell, MET1, name, PRECHARGE_WIDTH + 1.2, low, PRECHARGE_WIDTH + 1.6, high)
+
+
+def draw_row_cells(core):
+    row = gdstk.Cell("row_cells")
+    row.add(gdstk.Reference(core, (0, 0)))
+    row_labels(row, 0, False, "")
+    supply_labels(row)
+    return row
+
+
+def draw_row_stack(core):
+    """Three row cores, the middle one mirrored, to check that rows share rails and columns.
+
+    The outer rails stay apart as in the array, where they meet at its sides, so every rail is labelled.
+    """
+    stack = gdstk.Cell("row_stack")
+    for index in range(3):
+        mirrored = index % 2 == 1
+        y0 = index * CELL_HEIGHT
+        stack.add(gdstk.Reference(core, (0, y0 + CELL_HEIGHT if mirrored else y0), x_reflection=mirrored))
+        row_labels(stack, y0, mirrored, str(index), columns=index == 0)
+        supply_labels(stack, y0, mirrored)
+    return stack
 
 
 def main():
@@ -327,8 +371,13 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
 
-    row, parts = draw_row_cells()
-    cells = {"cam10t": [draw_cam10t()], "ml_precharge": [draw_ml_precharge()], "row_cells": [row, *parts]}
+    core, parts = draw_row_core()
+    cells = {
+        "cam10t": [draw_cam10t()],
+        "ml_precharge": [draw_ml_precharge()],
+        "row_cells": [draw_row_cells(core), core, *parts],
+        "row_stack": [draw_row_stack(core), core, *parts],
+    }
     for name, members in cells.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(*members)

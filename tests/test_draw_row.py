@@ -16,6 +16,7 @@ SCHEMATICS = {
     "cam10t": ROOT / "cells" / "cam10t.sp",
     "ml_precharge": ROOT / "cells" / "ml_precharge.sp",
     "row_cells": ROOT / "tests" / "cases" / "row_cells.sp",
+    "row_stack": ROOT / "tests" / "cases" / "row_stack.sp",
 }
 
 

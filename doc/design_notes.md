@@ -57,7 +57,7 @@ In the strobe bench at ss the shifted row reads mismatch at tT although a sweep 
 The first full sign-off run started eleven whole-array runs (array at five corners, trim_mc with six samples) on eight cores, and the kernel killed them for lack of memory. Each such ngspice process holds about 3.7 GB from its start, almost all of it the kit's model cards, which are copied into every device instance because their parameters depend on the instance's size. Saving only the nodes that the figures read did not change this. Sign-off now runs at most five simulations at a time (`SIGNOFF_JOBS` in the Makefile), which keeps the worst case near 19 GB.
 
 ## Cross-coupling contacts in cam10t
-The first cam10t placed both gate contacts of the cross-coupled pair between the two gate lines, 0.19 um from the pull-up diffusion, each with 0.05 um of poly on three sides. Magic and KLayout found three rules broken: licon.8a wants 0.08 um of poly on both sides in one direction, licon.9 with psdm.5a keeps a poly contact 0.235 um from P diffusion (not 0.19 as from N diffusion), and the upper pad came within 0.16 um of the pull-ups' 0.25 um gate ends (poly.2). The pads now take their 0.08 um along y and sit lower, and the pull-ups moved up by 0.3 um, so the cell is 5.15 um high instead of 4.9.
+The first cam10t placed both gate contacts of the cross-coupled pair between the two gate lines, 0.19 um from the pull-up diffusion, each with 0.05 um of poly on three sides. Magic and KLayout found three rules broken: licon.8a wants 0.08 um of poly on both sides in one direction, licon.9 with psdm.5a keeps a poly contact 0.235 um from P diffusion (not 0.19 as from N diffusion), and the upper pad came within 0.16 um of the pull-ups' 0.25 um gate ends (poly.2). The pads now take their 0.08 um along y and sit lower, and the pull-ups moved up by 0.3 um, which cost 0.25 um of cell height.
 
 ## Search-gate contacts next to the substrate tap
 The SL and SLB gate contacts under the stacks were 0.225 um from the substrate tap strip, and licon.9 with psdm.5a counts a P tap as P diffusion. Both tap strips are now 0.27 um high, which still encloses their contacts by 0.05 um across and 0.12 um along the strip.
@@ -66,6 +66,9 @@ The SL and SLB gate contacts under the stacks were 0.225 um from the substrate t
 Each cell's taps stop 0.2 um inside its sides so that a lone cell's well encloses them, and the first implants followed the tap with 0.125 um around it. Abutted in the row, the implants of two neighbours were 0.15 um apart, under the 0.38 um of nsdm.1 and psdm.1, though each cell passed alone. The tap implants now run to the cell sides and merge in the row.
 
 ## Word-line and match-line load of the drawn cells
-Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.4 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and most of the excess is its coupling to VSS (0.37 fF a cell) and ML (0.23 fF a cell). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
+Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.1 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and the largest parts are its coupling to VSS (5.4 fF) and to ML (3.7 fF). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
 
-On the ml_load bench of the row's configuration (matching word, ML stepped by 20 mV at VREF through 1 kOhm), the extracted cell part holds 46.1 fF at tt, 43.6 fF at ss and 41.7 fF at ff near VREF, against 36.0, 34.2 and 30.9 fF on its schematic without wire estimates (`signoff sim ... ml_load --schematic`). The drawing thus adds about 10 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
+On the ml_load bench of the row's configuration (matching word, ML stepped by 20 mV at VREF through 1 kOhm), the extracted cell part holds 45.8 fF at tt, 43.3 fF at ss and 41.5 fF at ff near VREF, against 36.0, 34.2 and 30.9 fF on its schematic without wire estimates (`signoff sim ... ml_load --schematic`). The drawing thus adds about 10 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
+
+## Mirrored rows
+Three rows stacked with the middle one mirrored, as the array stacks them, failed DRC where two cells met at their supply edges, though every row passed alone. At the VSS edge the substrate-tap contacts of the two rows were 0.10 um apart (licon.2, mcon.2), and at the VDD edge the well-tap implants were 0.13 um apart (nsdm.1). Both tap strips and their rails are now centred on the cell's bottom and top edges, so mirrored neighbours draw the same shapes on top of each other. That also set the row pitch to 4.825 um. The stack is now a cell of the row's configuration (row_stack), with its own reference netlist.

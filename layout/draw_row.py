@@ -39,18 +39,25 @@ PRECHARGE_WIDTH = 2.0
 CELLS_IN_ROW = 16
 PREB_PAD = (0.2, 3.6, 0.52, 3.92)
 
-# Row floor plan from the left end, x in um. The reference line sits between the last cell and
-# the amplifiers, so that ML and RL enter both amplifiers side by side over the same length.
-REF_LINE_WIDTH = 8.0
+# Row floor plan from the left end, x in um. ML enters the amplifiers from the cells and RL from
+# the reference line at the far end, so both lines span both amplifiers side by side, and ML
+# never runs over the reference line's own devices.
+REF_LINE_WIDTH = 11.5
 SENSE_AMP_WIDTH = 12.0
 CELLS_END = PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH
+AMPS_END = CELLS_END + 2 * SENSE_AMP_WIDTH
 FLOOR = [
     ("ml_precharge", 0.0, PRECHARGE_WIDTH),
     ("cam10t x 16", PRECHARGE_WIDTH, CELLS_END),
-    ("ref_line", CELLS_END, CELLS_END + REF_LINE_WIDTH),
-    ("sense_amp STN", CELLS_END + REF_LINE_WIDTH, CELLS_END + REF_LINE_WIDTH + SENSE_AMP_WIDTH),
-    ("sense_amp STL", CELLS_END + REF_LINE_WIDTH + SENSE_AMP_WIDTH, CELLS_END + REF_LINE_WIDTH + 2 * SENSE_AMP_WIDTH),
+    ("sense_amp STN", CELLS_END, CELLS_END + SENSE_AMP_WIDTH),
+    ("sense_amp STL", CELLS_END + SENSE_AMP_WIDTH, AMPS_END),
+    ("ref_line", AMPS_END, AMPS_END + REF_LINE_WIDTH),
 ]
+RL_RAIL = (1.89, 2.18)
+
+# ref_line sizes as in its schematic; the line's load devices are split into fingers of this width
+REF_LINE_SIZES = {"TGP": 1.0, "TGN": 1.0, "PREN": 0.42, "PREP": 0.84, "DON": 9.6, "SOFF": 9.6, "DOFF": 2.4}
+LOAD_FINGER = 1.2
 
 # met2 columns of cam10t, from its left edge
 COLUMNS = {"SL": 0.385, "BL": 0.93, "BLB": CELL_WIDTH - 0.93, "SLB": CELL_WIDTH - 0.385}
@@ -303,6 +310,145 @@ def draw_ml_precharge(labels=True):
     return cell
 
 
+def draw_ref_line(labels=True):
+    cell = gdstk.Cell("ref_line")
+    width = REF_LINE_WIDTH
+    supply_frame(cell, width, rails=("VSS", "VDD"))
+    sizes = REF_LINE_SIZES
+
+    # load strip: units of RL | on | inner | off | inner | off | inner | on, then the off devices on RL
+    on_fingers = round(sizes["DON"] / LOAD_FINGER)
+    rl_fingers = round(sizes["DOFF"] / LOAD_FINGER)
+    assert on_fingers % 2 == 0 and round(sizes["SOFF"] / LOAD_FINGER) == on_fingers
+    plan = []
+    for _ in range(on_fingers // 2):
+        plan += ["RL", "on", "inner", "off", "inner", "off", "inner", "on"]
+    plan += ["RL", "rl_off"] * rl_fingers + ["RL"]
+    segments = []
+    for index, part in enumerate(plan):
+        if part in ("RL", "inner"):
+            segments.append(("c", 0.29 if index in (0, len(plan) - 1) else 0.28))
+        else:
+            segments.append(("g", 0.18))
+    bottom, finger = 0.75, LOAD_FINGER
+    top = bottom + finger
+    mid = bottom + finger / 2
+    contacts, gates = transistors(cell, 0.3, bottom, finger, segments, NSDM)
+    regions = [part for part in plan if part in ("RL", "inner")]
+    kinds = [part for part in plan if part not in ("RL", "inner")]
+
+    # RL regions up to the RL rail, inner groups strapped in li1 and joined by an inner bus below
+    inner_taps = []
+    for x, net in zip(contacts, regions):
+        if net == "RL":
+            box(cell, LI1, x - 0.085, mid - 0.17, x + 0.085, RL_RAIL[0] + 0.23)
+            contact(cell, MCON, x, RL_RAIL[0] + 0.145)
+    for start in range(0, len(regions) - 2):
+        if regions[start:start + 3] == ["inner"] * 3:
+            left, right = contacts[start], contacts[start + 2]
+            box(cell, LI1, left - 0.085, mid - 0.085, right + 0.085, mid + 0.085)
+            box(cell, LI1, left - 0.085, 0.72, left + 0.085, mid + 0.17)
+            contact(cell, MCON, left, 0.805)
+            inner_taps.append(left)
+    box(cell, MET1, inner_taps[0] - 0.115, 0.66, inner_taps[-1] + 0.115, 0.95)
+
+    # on devices: one poly bar above, tied to VDD; it clears the other gates' ends by 0.21
+    on_gates = [gate for gate, kind in zip(gates, kinds) if kind == "on"]
+    bar = (top + 0.34, top + 0.61)
+    for x, length in on_gates:
+        box(cell, POLY, x - length / 2, top, x + length / 2, bar[0])
+    box(cell, POLY, on_gates[0][0] - 0.09, bar[0], on_gates[-1][0] + 0.09, bar[1])
+    for x, net in zip(contacts, regions):
+        if net == "RL" and on_gates[0][0] < x < on_gates[-1][0]:
+            contact(cell, LICON, x, (bar[0] + bar[1]) / 2, None, LI1)
+            box(cell, NPC, x - 0.185, bar[0] - 0.05, x + 0.185, bar[1] + 0.05)
+            box(cell, LI1, x - 0.085, (bar[0] + bar[1]) / 2, x + 0.085, VDD_RAIL[0] + 0.1)
+
+    # off devices: bars below each group between on gates, tied to the substrate tap
+    groups, current = [], []
+    for gate, kind in zip(gates, kinds):
+        if kind == "on":
+            if current:
+                groups.append(current)
+            current = []
+        else:
+            current.append(gate)
+    groups.append(current)
+    low = (0.32, 0.59)
+    for group in groups:
+        left = group[0][0] - 0.09
+        right = group[-1][0] + 0.09
+        for x, length in group:
+            box(cell, POLY, x - length / 2, low[0], x + length / 2, bottom)
+        box(cell, POLY, left, low[0], right, low[1])
+        centre = (left + right) / 2
+        contact(cell, LICON, centre, 0.455, None, LI1, stretch="y")
+        box(cell, NPC, centre - 0.185, 0.27, centre + 0.185, 0.64)
+        box(cell, LI1, centre - 0.085, 0, centre + 0.085, 0.455)
+
+    # transmission gate and PREB inverter: TGN under TGP, XPREN under XPREP on one PREB line
+    x_gate = 0.3 + sum(length for _, length in segments) + 0.5
+    x_inverter = x_gate + 0.73 + 0.3
+    n_top = bottom + sizes["TGN"]
+    p_bottom = NWELL_BOTTOM + 0.18
+    (vref_x, rl_x), (pre_gate,) = transistors(cell, x_gate, bottom, sizes["TGN"],
+                                              [("c", 0.29), ("g", 0.15), ("c", 0.29)], NSDM)
+    transistors(cell, x_gate, p_bottom, sizes["TGP"], [("c", 0.29), ("g", 0.15), ("c", 0.29)], PSDM)
+    (vss_x, pre_x), (preb_gate,) = transistors(cell, x_inverter, bottom, sizes["PREN"],
+                                               [("c", 0.29), ("g", 0.15), ("c", 0.29)], NSDM)
+    transistors(cell, x_inverter, p_bottom, sizes["PREP"], [("c", 0.29), ("g", 0.15), ("c", 0.29)], PSDM)
+    tg_x, preb_x = pre_gate[0], preb_gate[0]
+    end = x_inverter + 0.73
+
+    # one implant over each band, since the strips sit closer than twice the implant spacing
+    box(cell, NSDM, 0.3 - 0.125, bottom - 0.125, end + 0.125, top + 0.125)
+    box(cell, PSDM, x_gate - 0.125, p_bottom - 0.125, end + 0.125, p_bottom + sizes["TGP"] + 0.125)
+
+    # PREB: one line through the inverter, a bar over to TGP's gate, a pad between them
+    box(cell, POLY, preb_x - 0.075, bottom - 0.13, preb_x + 0.075, p_bottom + sizes["PREP"] + 0.13)
+    box(cell, POLY, tg_x - 0.075, 3.0, tg_x + 0.075, p_bottom)
+    box(cell, POLY, tg_x - 0.075, 3.0, preb_x + 0.075, 3.15)
+    preb_pad, preb_y = (rl_x + preb_x) / 2 + 0.05, 2.915
+    box(cell, POLY, preb_pad - 0.135, preb_y - 0.165, preb_x + 0.075, 3.0)
+    contact(cell, LICON, preb_pad, preb_y, None, LI1, stretch="y", stretch_above="x")
+    box(cell, NPC, preb_pad - 0.185, preb_y - 0.185, preb_pad + 0.185, preb_y + 0.185)
+    via_stack(cell, preb_pad, preb_y)
+
+    # pre: TGN's gate brought over above the VREF side, to a met1 track over to the inverter output
+    pre_y = 2.465
+    box(cell, POLY, tg_x - 0.075, n_top, tg_x + 0.075, pre_y - 0.135)
+    box(cell, POLY, vref_x - 0.165, pre_y - 0.135, tg_x + 0.075, pre_y + 0.135)
+    contact(cell, LICON, vref_x, pre_y, None, LI1, stretch="x", stretch_above="y")
+    box(cell, NPC, vref_x - 0.185, pre_y - 0.185, vref_x + 0.185, pre_y + 0.185)
+    contact(cell, MCON, vref_x, pre_y)
+    contact(cell, MCON, pre_x, pre_y)
+    box(cell, MET1, vref_x - 0.115, pre_y - 0.145, pre_x + 0.115, pre_y + 0.145)
+    box(cell, LI1, pre_x - 0.085, bottom + sizes["PREN"] / 2, pre_x + 0.085, p_bottom + sizes["PREP"] / 2)
+
+    # RL: both TG drains in one li1 column onto the RL rail, which runs out at the left side
+    box(cell, LI1, rl_x - 0.085, n_top - 0.5 - 0.17, rl_x + 0.085, p_bottom + 0.5 + 0.17)
+    contact(cell, MCON, rl_x, RL_RAIL[0] + 0.145)
+    box(cell, MET1, 0, RL_RAIL[0], rl_x + 0.145, RL_RAIL[1])
+
+    # supplies of the inverter
+    box(cell, LI1, vss_x - 0.085, 0, vss_x + 0.085, bottom + sizes["PREN"] / 2)
+    box(cell, LI1, vss_x - 0.085, p_bottom + sizes["PREP"] / 2, vss_x + 0.085, VDD_RAIL[0] + 0.1)
+
+    # VREF and PREB columns on met2, shared by the rows above and below
+    for y in (bottom + sizes["TGN"] / 2, p_bottom + sizes["TGP"] / 2):
+        via_stack(cell, vref_x, y)
+    for x in (vref_x, preb_pad):
+        box(cell, MET2, x - 0.1, 0, x + 0.1, CELL_HEIGHT)
+
+    if labels:
+        label(cell, MET1, "RL", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+        label(cell, MET2, "VREF", vref_x - 0.1, CELL_HEIGHT - 0.4, vref_x + 0.1, CELL_HEIGHT - 0.1)
+        label(cell, MET2, "PREB", preb_pad - 0.1, CELL_HEIGHT - 0.4, preb_pad + 0.1, CELL_HEIGHT - 0.1)
+        label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+        label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return cell
+
+
 def draw_row_core():
     """The precharge and 16 cells abutted, as they start the row from its left end."""
     precharge = draw_ml_precharge(labels=False)
@@ -375,6 +521,7 @@ def main():
     cells = {
         "cam10t": [draw_cam10t()],
         "ml_precharge": [draw_ml_precharge()],
+        "ref_line": [draw_ref_line()],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

@@ -41,7 +41,8 @@ PREB_PAD = (0.2, 3.6, 0.52, 3.92)
 
 # Row floor plan from the left end, x in um. ML enters the amplifiers from the cells and RL from
 # the reference line at the far end, so both lines span both amplifiers side by side, and ML
-# never runs over the reference line's own devices.
+# never runs over the reference line's own devices. The STN amplifier is mirrored, so the two
+# input pairs meet in the middle and each line crosses one amplifier's latch to reach them.
 REF_LINE_WIDTH = 11.5
 SENSE_AMP_WIDTH = 12.0
 CELLS_END = PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH
@@ -54,6 +55,13 @@ FLOOR = [
     ("ref_line", AMPS_END, AMPS_END + REF_LINE_WIDTH),
 ]
 RL_RAIL = (1.89, 2.18)
+
+# sense_amp input pair and tail as in its schematic. Each input device is split into four fingers
+# set A A B B B B A A between two dummies, so both have one centroid.
+SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0}
+PAIR_FINGERS = 4
+TAIL_TRACK = (1.46, 1.75)
+PAIR_WIDTH = 6.5
 
 # ref_line sizes as in its schematic; the line's load devices are split into fingers of this width
 REF_LINE_SIZES = {"TGP": 1.0, "TGN": 1.0, "PREN": 0.42, "PREP": 0.84, "DON": 9.6, "SOFF": 9.6, "DOFF": 2.4}
@@ -114,17 +122,25 @@ def wire(cell, layer, x0, y0, x1, y1, width):
     box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
 
 
-def transistors(cell, x0, y0, width, segments, implant):
+def transistors(cell, x0, y0, width, segments, implant, stacked=False):
     """A horizontal diffusion strip of the given width (channel width) crossed by vertical gates.
 
     segments lists ("c", length) for a contacted region, ("d", length) for a plain one and
-    ("g", length) for a gate. Returns the centres of the contacts and gates in order.
+    ("g", length) for a gate. Returns the centres of the contacts and gates in order. A stacked
+    strip gets a column of contacts over its whole width in each contacted region.
     """
     x = x0
     contacts, gates = [], []
     for kind, length in segments:
         centre = x + length / 2
-        if kind == "c":
+        if kind == "c" and stacked:
+            y = y0 + 0.06
+            while y + 0.17 + 0.04 <= y0 + width:
+                contact(cell, LICON, centre, y + 0.085)
+                y += 0.34
+            box(cell, LI1, centre - 0.085, y0 - 0.02, centre + 0.085, y - 0.34 + 0.17 + 0.08)
+            contacts.append(centre)
+        elif kind == "c":
             contact(cell, LICON, centre, y0 + width / 2, None, LI1, stretch="y")
             contacts.append(centre)
         elif kind == "g":
@@ -161,7 +177,7 @@ def label(cell, layer, text, x0, y0, x1, y1):
 
 
 def supply_frame(cell, width, rails=("VSS", "ML", "WL", "VDD")):
-    spans = {"VSS": VSS_RAIL, "ML": ML_RAIL, "WL": WL_RAIL, "VDD": VDD_RAIL}
+    spans = {"VSS": VSS_RAIL, "ML": ML_RAIL, "WL": WL_RAIL, "VDD": VDD_RAIL, "RL": RL_RAIL}
     for name in rails:
         low, high = spans[name]
         box(cell, MET1, 0, low, width, high)
@@ -449,6 +465,90 @@ def draw_ref_line(labels=True):
     return cell
 
 
+def draw_sense_pair(labels=True):
+    """The input pair and tail of sense_amp, with ML (IN) and RL (REF) passing over them."""
+    cell = gdstk.Cell("sense_amp_pair")
+    supply_frame(cell, PAIR_WIDTH, rails=("VSS", "ML", "RL", "VDD"))
+    finger = SENSE_AMP_SIZES["pair"] / PAIR_FINGERS
+    tail_fingers = round(SENSE_AMP_SIZES["tail"] / finger)
+    assert PAIR_FINGERS == 4
+    plan = ["t", "dummy", "t", "A", "da", "A", "t", "B", "db", "B", "t", "B", "db", "B", "t", "A", "da", "A", "t", "dummy", "t"]
+    for index in range(tail_fingers):
+        plan += ["T", "vss" if index % 2 == 0 else "t"]
+    gate_kinds = ("A", "B", "T", "dummy")
+    segments = []
+    for index, part in enumerate(plan):
+        if part in gate_kinds:
+            segments.append(("g", 0.15))
+        else:
+            segments.append(("c", 0.29 if index in (0, len(plan) - 1) else 0.28))
+    bottom = 0.73
+    top = bottom + finger
+    contacts, gates = transistors(cell, 0.3, bottom, finger, segments, NSDM, stacked=True)
+    regions = [part for part in plan if part not in gate_kinds]
+    kinds = [part for part in plan if part in gate_kinds]
+
+    # drains, tail and ground of the strip
+    tracks = {"t": TAIL_TRACK, "da": (2.32, 2.61), "db": (0.52, 0.81)}
+    for net, (low, high) in tracks.items():
+        xs = [x for x, region in zip(contacts, regions) if region == net]
+        for x in xs:
+            box(cell, LI1, x - 0.085, low + 0.06, x + 0.085, high - 0.06)
+            contact(cell, MCON, x, (low + high) / 2)
+        box(cell, MET1, xs[0] - 0.115, low, xs[-1] + 0.115, high)
+    for x, region in zip(contacts, regions):
+        if region == "vss":
+            box(cell, LI1, x - 0.085, 0, x + 0.085, bottom)
+
+    # gates above the strip in groups: A down to ML, B down to RL, T to the STB column
+    groups = []
+    for gate, kind in zip(gates, kinds):
+        if groups and groups[-1][0] == kind and kind != "dummy":
+            groups[-1][1].append(gate)
+        else:
+            groups.append((kind, [gate]))
+    bar = (top + 0.14, top + 0.41)
+    pad_y = (bar[0] + bar[1]) / 2
+    stb_x = None
+    for kind, members in groups:
+        if kind == "dummy":
+            # The gate goes to the tail region on its right, so the dummy is shorted on every
+            # terminal and drops out of LVS; a gate on VSS left it in as a fourth device.
+            (x, length), = members
+            box(cell, POLY, x - 0.135, 0.29, x + 0.135, bottom - 0.1)
+            contact(cell, LICON, x, 0.455, None, LI1)
+            box(cell, NPC, x - 0.185, 0.27, x + 0.185, 0.64)
+            box(cell, LI1, x + 0.13, 0.37, x + 0.3, bottom)
+            continue
+        left, right = members[0][0] - 0.075, members[-1][0] + 0.075
+        for x, length in members:
+            box(cell, POLY, x - length / 2, top, x + length / 2, bar[0])
+        box(cell, POLY, left, bar[0], right, bar[1])
+        centre = (left + right) / 2
+        contact(cell, LICON, centre, pad_y, None, LI1)
+        box(cell, NPC, centre - 0.185, bar[0] - 0.05, centre + 0.185, bar[1] + 0.05)
+        via_stack(cell, centre, pad_y)
+        if kind == "T":
+            stb_x = centre
+            box(cell, MET2, centre - 0.1, 0, centre + 0.1, CELL_HEIGHT)
+            continue
+        rail = ML_RAIL if kind == "A" else RL_RAIL
+        rail_y = (rail[0] + rail[1]) / 2
+        box(cell, MET2, centre - 0.1, rail_y, centre + 0.1, pad_y)
+        contact(cell, VIA, centre, rail_y, None, MET2)
+
+    if labels:
+        label(cell, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
+        label(cell, MET1, "REF", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+        label(cell, MET2, "STB", stb_x - 0.1, CELL_HEIGHT - 0.4, stb_x + 0.1, CELL_HEIGHT - 0.1)
+        for name, net in (("in_drain", "da"), ("ref_drain", "db")):
+            x = next(x for x, region in zip(contacts, regions) if region == net)
+            label(cell, MET1, name, x - 0.085, tracks[net][0], x + 0.085, tracks[net][1])
+        label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+        label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return cell
+
+
 def draw_row_core():
     """The precharge and 16 cells abutted, as they start the row from its left end."""
     precharge = draw_ml_precharge(labels=False)
@@ -522,6 +622,7 @@ def main():
         "cam10t": [draw_cam10t()],
         "ml_precharge": [draw_ml_precharge()],
         "ref_line": [draw_ref_line()],
+        "sense_amp_pair": [draw_sense_pair()],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

@@ -17,6 +17,7 @@ SCHEMATICS = {
     "ml_precharge": ROOT / "cells" / "ml_precharge.sp",
     "row_cells": ROOT / "tests" / "cases" / "row_cells.sp",
     "row_stack": ROOT / "tests" / "cases" / "row_stack.sp",
+    "sense_amp_pair": ROOT / "tests" / "cases" / "sense_amp_pair.sp",
 }
 
 

@@ -72,3 +72,9 @@ On the ml_load bench of the row's configuration (matching word, ML stepped by 20
 
 ## Mirrored rows
 Three rows stacked with the middle one mirrored, as the array stacks them, failed DRC where two cells met at their supply edges, though every row passed alone. At the VSS edge the substrate-tap contacts of the two rows were 0.10 um apart (licon.2, mcon.2), and at the VDD edge the well-tap implants were 0.13 um apart (nsdm.1). Both tap strips and their rails are now centred on the cell's bottom and top edges, so mirrored neighbours draw the same shapes on top of each other. That also set the row pitch to 4.825 um. The stack is now a cell of the row's configuration (row_stack), with its own reference netlist.
+
+## Dummies of the sense-amplifier input pair
+The input pair is drawn as four fingers per device in the order A A B B B B A A, with a dummy finger at each end whose source and drain both sit on the tail. With the dummies' gates on VSS, netgen kept them as a fourth device class on the tail and LVS failed against the pair's schematic, which has no dummies. signoff drops a dummy only when all its terminals are on one net, so the dummies' gates now go to the tail region beside them. They stay off (zero gate-source voltage) and add only their overlap capacitance to the tail.
+
+## Coupling between ML and RL in the input pair
+ML and RL cross the pair on met1, 0.57 um apart with the tail track between them, and the IN gates reach ML on met2 drops that pass over RL. The extraction of the pair cell (pex of sense_amp_pair) gives 0.40 fF from IN to REF, against 2.9 fF and 2.5 fF of wiring on IN and REF in all. Across two amplifiers that is about 0.8 fF, so RL follows a falling ML by roughly 1.6% of its drop, some 14 mV when a mismatching ML has fallen by 0.9 V. It is left as it is in the first cut. A VSS shield track, or contacting the IN gates below the strip, would cut it if the differential at ss needs the margin.

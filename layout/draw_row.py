@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draws cam10t and ml_precharge on sky130 and places them as the cell part of one row."""
+"""Draws the blocks of one DABTAG row on sky130 and places its cell part, under build/gds."""
 import argparse
 from pathlib import Path
 
@@ -33,6 +33,7 @@ CELL_HEIGHT = 4.825
 VSS_RAIL = (-0.145, 0.145)
 ML_RAIL = (1.03, 1.32)
 WL_RAIL = (1.835, 2.125)
+RL_RAIL = (1.89, 2.18)
 VDD_RAIL = (CELL_HEIGHT - 0.145, CELL_HEIGHT + 0.145)
 NWELL_BOTTOM = 3.215
 PRECHARGE_WIDTH = 2.0
@@ -54,7 +55,6 @@ FLOOR = [
     ("sense_amp STL", CELLS_END + SENSE_AMP_WIDTH, AMPS_END),
     ("ref_line", AMPS_END, AMPS_END + REF_LINE_WIDTH),
 ]
-RL_RAIL = (1.89, 2.18)
 
 # sense_amp input pair and tail as in its schematic. Each input device is split into four fingers
 # set A A B B B B A A between two dummies, so both have one centroid.
@@ -108,18 +108,11 @@ def poly_contact(cell, x, y, stretch="x", stretch_above=None):
     box(cell, NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
 
 
-def via_stack(cell, x, y, to=MET2):
-    """li1 up to met1 or met2 on one spot, as for a pin column."""
+def via_stack(cell, x, y):
+    """li1 up to met2 on one spot."""
     contact(cell, MCON, x, y, None, None)
     box(cell, MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    if to == MET2:
-        contact(cell, VIA, x, y, None, MET2)
-
-
-def wire(cell, layer, x0, y0, x1, y1, width):
-    """A straight wire between two centre points."""
-    half = width / 2
-    box(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+    contact(cell, VIA, x, y, None, MET2)
 
 
 def transistors(cell, x0, y0, width, segments, implant, stacked=False):
@@ -223,10 +216,10 @@ def draw_cam10t(labels=True):
         box(cell, POLY, min(x - 0.075, cx - 0.09), 1.815, max(x + 0.075, cx + 0.09), 1.965)
         box(cell, POLY, cx - 0.09, compare_y + 0.6, cx + 0.09, 1.965)
 
-    # cross-coupling: both gate contacts sit between the gate lines
+    # Cross-coupling: both gate contacts sit between the gate lines, one above the other. Each
+    # pad takes its wide enclosure along y, and the upper one keeps licon.9 and poly.2 clear
+    # of the pull-ups' wider gate ends.
     vr_gate_x, vl_gate_x = gates[1][0], gates[2][0]
-    # They stack in y, so each pad gets its wide enclosure along y, and the upper one keeps
-    # licon.9 and poly.2 clear of the pull-ups' wider gate ends.
     vr_pad_y, vl_pad_y = pull_y - 1.05, pull_y - 0.51
     box(cell, POLY, vr_gate_x + 0.075, vr_pad_y - 0.165, middle + 0.135, vr_pad_y + 0.165)
     box(cell, POLY, middle - 0.135, vl_pad_y - 0.165, vl_gate_x - 0.075, vl_pad_y + 0.165)
@@ -301,9 +294,11 @@ def draw_ml_precharge(labels=True):
     box(cell, DIFF, left, drain[0], right, source[1])
     box(cell, PSDM, left - 0.125, drain[0] - 0.125, right + 0.125, source[1] + 0.125)
     box(cell, POLY, 0.22, gate[0], right + 0.13, gate[1])
-    poly_contact(cell, 0.36, 3.76, stretch="y")
-    contact(cell, MCON, 0.36, 3.76)
+    preb_x = (PREB_PAD[0] + PREB_PAD[2]) / 2
+    poly_contact(cell, preb_x, 3.76, stretch="y")
+    via_stack(cell, preb_x, 3.76)
     box(cell, MET1, *PREB_PAD)
+    box(cell, MET2, preb_x - 0.1, 0, preb_x + 0.1, CELL_HEIGHT)
 
     xs = (0.845, 1.185, 1.525)
     for x in xs:
@@ -321,7 +316,7 @@ def draw_ml_precharge(labels=True):
 
     if labels:
         label(cell, MET1, "ML", 1.0, ML_RAIL[0], 1.3, ML_RAIL[1])
-        label(cell, MET1, "PREB", *PREB_PAD)
+        preb_label(cell, 0, False)
         label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
 
@@ -576,9 +571,12 @@ def row_labels(cell, y0, mirrored, suffix, columns=True):
     for name, rail in (("ML", ML_RAIL), ("WL", WL_RAIL)):
         low, high = placed(y0, mirrored, *rail)
         label(cell, MET1, name + suffix, PRECHARGE_WIDTH + 1.2, low, PRECHARGE_WIDTH + 1.6, high)
-    left, bottom, right, top = PREB_PAD
-    low, high = placed(y0, mirrored, bottom, top)
-    label(cell, MET1, "PREB" + suffix, left, low, right, high)
+
+
+def preb_label(cell, y0, mirrored):
+    x = (PREB_PAD[0] + PREB_PAD[2]) / 2
+    low, high = placed(y0, mirrored, CELL_HEIGHT - 0.4, CELL_HEIGHT - 0.1)
+    label(cell, MET2, "PREB", x - 0.1, low, x + 0.1, high)
 
 
 def supply_labels(cell, y0=0, mirrored=False):
@@ -591,6 +589,7 @@ def draw_row_cells(core):
     row = gdstk.Cell("row_cells")
     row.add(gdstk.Reference(core, (0, 0)))
     row_labels(row, 0, False, "")
+    preb_label(row, 0, False)
     supply_labels(row)
     return row
 
@@ -607,6 +606,7 @@ def draw_row_stack(core):
         stack.add(gdstk.Reference(core, (0, y0 + CELL_HEIGHT if mirrored else y0), x_reflection=mirrored))
         row_labels(stack, y0, mirrored, str(index), columns=index == 0)
         supply_labels(stack, y0, mirrored)
+    preb_label(stack, 0, False)
     return stack
 
 

@@ -321,7 +321,7 @@ def draw_ml_precharge(labels=True):
     return cell
 
 
-def draw_ref_line(labels=True):
+def draw_ref_line():
     cell = gdstk.Cell("ref_line")
     width = REF_LINE_WIDTH
     supply_frame(cell, width, rails=("VSS", "VDD"))
@@ -451,16 +451,15 @@ def draw_ref_line(labels=True):
     for x in (vref_x, preb_pad):
         box(cell, MET2, x - 0.1, 0, x + 0.1, CELL_HEIGHT)
 
-    if labels:
-        label(cell, MET1, "RL", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
-        label(cell, MET2, "VREF", vref_x - 0.1, CELL_HEIGHT - 0.4, vref_x + 0.1, CELL_HEIGHT - 0.1)
-        label(cell, MET2, "PREB", preb_pad - 0.1, CELL_HEIGHT - 0.4, preb_pad + 0.1, CELL_HEIGHT - 0.1)
-        label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
-        label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    label(cell, MET1, "RL", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+    label(cell, MET2, "VREF", vref_x - 0.1, CELL_HEIGHT - 0.4, vref_x + 0.1, CELL_HEIGHT - 0.1)
+    label(cell, MET2, "PREB", preb_pad - 0.1, CELL_HEIGHT - 0.4, preb_pad + 0.1, CELL_HEIGHT - 0.1)
+    label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
 
 
-def draw_sense_pair(labels=True):
+def draw_sense_pair():
     """The input pair and tail of sense_amp, with ML (IN) and RL (REF) passing over them."""
     cell = gdstk.Cell("sense_amp_pair")
     supply_frame(cell, PAIR_WIDTH, rails=("VSS", "ML", "RL", "VDD"))
@@ -532,15 +531,14 @@ def draw_sense_pair(labels=True):
         box(cell, MET2, centre - 0.1, rail_y, centre + 0.1, pad_y)
         contact(cell, VIA, centre, rail_y, None, MET2)
 
-    if labels:
-        label(cell, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
-        label(cell, MET1, "REF", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
-        label(cell, MET2, "STB", stb_x - 0.1, CELL_HEIGHT - 0.4, stb_x + 0.1, CELL_HEIGHT - 0.1)
-        for name, net in (("in_drain", "da"), ("ref_drain", "db")):
-            x = next(x for x, region in zip(contacts, regions) if region == net)
-            label(cell, MET1, name, x - 0.085, tracks[net][0], x + 0.085, tracks[net][1])
-        label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
-        label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    label(cell, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
+    label(cell, MET1, "REF", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+    label(cell, MET2, "STB", stb_x - 0.1, CELL_HEIGHT - 0.4, stb_x + 0.1, CELL_HEIGHT - 0.1)
+    for name, net in (("in_drain", "da"), ("ref_drain", "db")):
+        x = next(x for x, region in zip(contacts, regions) if region == net)
+        label(cell, MET1, name, x - 0.085, tracks[net][0], x + 0.085, tracks[net][1])
+    label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
 
 

@@ -76,25 +76,29 @@ RSL14 SL14 VSS 1k
 RSLB15 SLB15 VDDR 1k
 RSL15 SL15 VSS 1k
 
-* ML from VDD down to VREF, then a 20 mV step, through 1 kOhm
-VML MLS 0 pwl(0 {vdd} 1n {vdd} 2n {vdd/2} 6n {vdd/2} 7n {vdd/2+0.02})
+* ML from VDD down to VREF, settled there, then 20 mV lower, through 1 kOhm.
+* The inner nodes of the on data devices follow ML through a channel near threshold at the
+* slow-NMOS corners, so ML is held at VREF for 40 ns before the step. The leakage charge, taken
+* from an equal window before the step, is subtracted from both figures.
+VML MLS 0 pwl(0 {vdd} 1n {vdd} 2n {vdd/2} 40n {vdd/2} 40.1n {vdd/2-0.02})
 RML MLS ML 1k
 XROW ML WL PREB SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15 SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15 BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VDDR VSS row_cells
 
 .ic v(ml)={vdd} v(xrow.xc0.vl)={vdd} v(xrow.xc0.vr)={0} v(xrow.xc1.vl)={vdd} v(xrow.xc1.vr)={0} v(xrow.xc2.vl)={vdd} v(xrow.xc2.vr)={0} v(xrow.xc3.vl)={vdd} v(xrow.xc3.vr)={0} v(xrow.xc4.vl)={vdd} v(xrow.xc4.vr)={0} v(xrow.xc5.vl)={vdd} v(xrow.xc5.vr)={0} v(xrow.xc6.vl)={vdd} v(xrow.xc6.vr)={0} v(xrow.xc7.vl)={vdd} v(xrow.xc7.vr)={0} v(xrow.xc8.vl)={0} v(xrow.xc8.vr)={vdd} v(xrow.xc9.vl)={0} v(xrow.xc9.vr)={vdd} v(xrow.xc10.vl)={0} v(xrow.xc10.vr)={vdd} v(xrow.xc11.vl)={0} v(xrow.xc11.vr)={vdd} v(xrow.xc12.vl)={0} v(xrow.xc12.vr)={vdd} v(xrow.xc13.vl)={0} v(xrow.xc13.vr)={vdd} v(xrow.xc14.vl)={0} v(xrow.xc14.vr)={vdd} v(xrow.xc15.vl)={0} v(xrow.xc15.vr)={vdd}
-.tran 10p 11n uic
+.tran 10p 45n uic
 
 .control
 set num_threads=1
 run
 meas tran supply find v(vddr) at=0.5n
 meas tran high find v(ml) at=0.9n
-meas tran mid find v(ml) at=5.9n
-meas tran step find v(ml) at=10.9n
-meas tran swing_charge integ i(vml) from=0.9n to=5.9n
-meas tran step_charge integ i(vml) from=5.9n to=10.9n
-let swing_ff = swing_charge / (high - mid) * 1e15
-let step_ff = -step_charge / (step - mid) * 1e15
+meas tran mid find v(ml) at=39.9n
+meas tran step find v(ml) at=45n
+meas tran swing_charge integ i(vml) from=0.9n to=39.9n
+meas tran step_charge integ i(vml) from=39.9n to=45n
+meas tran leak_charge integ i(vml) from=34.8n to=39.9n
+let swing_ff = (swing_charge - leak_charge * 39 / 5.1) / (high - mid) * 1e15
+let step_ff = (step_charge - leak_charge) / (mid - step) * 1e15
 echo "ml_swing_ff = $&swing_ff"
 echo "ml_vref_ff = $&step_ff"
 .endc

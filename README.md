@@ -57,8 +57,8 @@ The plot is from the array bench at tt on the schematic (an earlier revision of 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | write margin (write_row), mV | | 554.5 | | at least 200 at ss |
-| ML capacitance near VREF, matching word (ml_load), fF | 45.8 | 43.3 | 41.5 | printed |
-| ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.0 | 31.6 | printed |
+| ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | printed |
+| ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | printed |
 
 ![Drawn part of the row](doc/row_layout.png)
 

@@ -68,7 +68,7 @@ Each cell's taps stop 0.2 um inside its sides so that a lone cell's well enclose
 ## Word-line and match-line load of the drawn cells
 Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.1 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and the largest parts are its coupling to VSS (5.4 fF) and to ML (3.7 fF). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
 
-On the ml_load bench of the row's configuration (matching word, ML stepped by 20 mV at VREF through 1 kOhm), the extracted cell part holds 45.8 fF at tt, 43.3 fF at ss and 41.5 fF at ff near VREF, against 36.0, 34.2 and 30.9 fF on its schematic without wire estimates (`signoff sim ... ml_load --schematic`). The drawing thus adds about 10 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
+On the ml_load bench of the row's configuration (matching word, ML settled at VREF through 1 kOhm and stepped 20 mV lower), the extracted cell part holds 46.3 fF at tt, 44.6 fF at ss, 45.7 fF at ff, 43.9 fF at nslow_pfast_cold and 44.9 fF at nfast_pslow_hot near VREF. Its schematic without wire estimates gives 36.4, 35.4, 35.1, 34.9 and 34.0 fF (`signoff sim ... ml_load --schematic`). The drawing thus adds 9 to 11 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
 
 ## Mirrored rows
 Three rows stacked with the middle one mirrored, as the array stacks them, failed DRC where two cells met at their supply edges, though every row passed alone. At the VSS edge the substrate-tap contacts of the two rows were 0.10 um apart (licon.2, mcon.2), and at the VDD edge the well-tap implants were 0.13 um apart (nsdm.1). Both tap strips and their rails are now centred on the cell's bottom and top edges, so mirrored neighbours draw the same shapes on top of each other. That also set the row pitch to 4.825 um. The stack is now a cell of the row's configuration (row_stack), with its own reference netlist.
@@ -78,3 +78,6 @@ The input pair is drawn as four fingers per device in the order A A B B B B A A,
 
 ## Coupling between ML and RL in the input pair
 ML and RL cross the pair on met1, 0.57 um apart with the tail track between them, and the IN gates reach ML on met2 drops that pass over RL. The extraction of the pair cell (pex of sense_amp_pair) gives 0.40 fF from IN to REF, against 2.9 fF and 2.5 fF of wiring on IN and REF in all. Across two amplifiers that is about 0.8 fF, so RL follows a falling ML by roughly 1.6% of its drop, some 14 mV when a mismatching ML has fallen by 0.9 V. It is left as it is in the first cut. A VSS shield track, or contacting the IN gates below the strip, would cut it if the differential at ss needs the margin.
+
+## Match-line capacitance read too early at the slow-NMOS corner
+The first ml_load bench stepped ML by 20 mV 4 ns after bringing it down to VREF and read 21.9 fF at nslow_pfast_cold against 42 to 46 fF elsewhere. The inner nodes of the on data devices start near VDD - Vth and follow ML only through a channel near threshold at that corner (0.77 V of gate drive at -40 C), so 4 ns after the ramp they were still 30 mV above ML and gave charge back during the step. The bench now holds ML at VREF for 40 ns, steps it down as a mismatching line moves, and subtracts the leakage charge of an equal window before the step. The same lag means that a matching line's inner nodes take several nanoseconds to follow a fast disturbance of ML at that corner.

@@ -52,13 +52,13 @@ The plot is from the array bench at tt on the schematic (an earlier revision of 
 
 `layout/draw_row.py` draws cam10t (4.0 x 4.825 um) and ml_precharge (2.0 x 4.825 um) with gdstk on the kit's logic layers up to met2, and abuts the precharge and 16 cells into the cell part of a row (66 x 4.825 um). `make layout` writes the GDS under build/gds. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1, and the supply rails are centred on the cells' edges, so rows stack with every other one mirrored. The sense amplifiers take the right end of the row, with the reference line (11.5 x 4.825 um) after them, so that ML and RL both run through the two amplifiers. Of each amplifier only the input pair and tail are drawn (sense_amp_pair, 6.5 x 4.825 um), interdigitated between dummies under ML and RL. The reference line is drawn too, but its schematic is not part of this revision, so signoff/dabtag_row.toml does not list it yet.
 
-`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 15 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (161 devices), a stack of three rows (row_stack, 483 devices) and sense_amp_pair, and these figures come from it, on the extracted layout.
+`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 30 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (161 devices), a stack of three rows (row_stack, 483 devices) and sense_amp_pair, and these figures come from it, on the extracted layout.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| write margin (write_row), mV | | 554.5 | | at least 200 at ss |
-| ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | printed |
-| ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | printed |
+| Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Limit |
+|---|---|---|---|---|---|---|
+| write margin (write_row), mV | | 554.5 | | | | at least 200 at ss |
+| ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | 43.9 | 44.9 | printed |
+| ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | 28.5 | 31.6 | printed |
 
 ![Drawn part of the row](doc/row_layout.png)
 

@@ -62,7 +62,7 @@ The plot is from the array bench at tt on the schematic (an earlier revision of 
 
 ![Drawn part of the row](doc/row_layout.png)
 
-The plot is written by `doc/plot_layout.py` from build/gds/row_cells.gds.
+The plot is written by `doc/plot_layout.py` from the GDS under build/gds.
 
 ## Set-up and test
 

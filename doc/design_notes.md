@@ -66,7 +66,7 @@ The SL and SLB gate contacts under the stacks were 0.225 um from the substrate t
 Each cell's taps stop 0.2 um inside its sides so that a lone cell's well encloses them, and the first implants followed the tap with 0.125 um around it. Abutted in the row, the implants of two neighbours were 0.15 um apart, under the 0.38 um of nsdm.1 and psdm.1, though each cell passed alone. The tap implants now run to the cell sides and merge in the row.
 
 ## Word-line and match-line load of the drawn cells
-Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.1 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and the largest parts are its coupling to VSS (5.4 fF) and to ML (3.7 fF). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
+Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.2 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and the largest parts are its coupling to VSS (5.4 fF) and to ML (3.7 fF). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
 
 On the ml_load bench of the row's configuration (matching word, ML settled at VREF through 1 kOhm and stepped 20 mV lower), the extracted cell part holds 46.3 fF at tt, 44.6 fF at ss, 45.7 fF at ff, 43.9 fF at nslow_pfast_cold and 44.9 fF at nfast_pslow_hot near VREF. Its schematic without wire estimates gives 36.4, 35.4, 35.1, 34.9 and 34.0 fF (`signoff sim ... ml_load --schematic`). The drawing thus adds 9 to 11 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
 

@@ -58,10 +58,18 @@ FLOOR = [
 
 # sense_amp input pair and tail as in its schematic. Each input device is split into four fingers
 # set A A B B B B A A between two dummies, so both have one centroid.
-SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0}
+SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0, "latch_n": 0.75, "latch_p": 0.42, "reset_out": 0.6, "reset_drain": 0.42}
 PAIR_FINGERS = 4
-TAIL_TRACK = (1.46, 1.75)
 PAIR_WIDTH = 6.5
+LATCH_WIDTH = 6.1
+
+# met1 tracks of the amplifier, besides ML and RL
+TAIL_TRACK = (1.46, 1.75)
+IN_DRAIN_TRACK = (2.32, 2.61)
+REF_DRAIN_TRACK = (0.52, 0.81)
+REF_OUT_TRACK = (2.75, 3.04)
+IN_OUT_TRACK = (3.18, 3.47)
+STB_TRACK = (4.17, 4.46)
 
 # ref_line sizes as in its schematic; the line's load devices are split into fingers of this width
 REF_LINE_SIZES = {"TGP": 1.0, "TGN": 1.0, "PREN": 0.42, "PREP": 0.84, "DON": 9.6, "SOFF": 9.6, "DOFF": 2.4}
@@ -483,13 +491,14 @@ def draw_sense_pair():
     kinds = [part for part in plan if part in gate_kinds]
 
     # drains, tail and ground of the strip
-    tracks = {"t": TAIL_TRACK, "da": (2.32, 2.61), "db": (0.52, 0.81)}
+    # the drain tracks run on to the latch beside the pair
+    tracks = {"t": TAIL_TRACK, "da": IN_DRAIN_TRACK, "db": REF_DRAIN_TRACK}
     for net, (low, high) in tracks.items():
         xs = [x for x, region in zip(contacts, regions) if region == net]
         for x in xs:
             box(cell, LI1, x - 0.085, low + 0.06, x + 0.085, high - 0.06)
             contact(cell, MCON, x, (low + high) / 2)
-        box(cell, MET1, xs[0] - 0.115, low, xs[-1] + 0.115, high)
+        box(cell, MET1, xs[0] - 0.115, low, PAIR_WIDTH if net != "t" else xs[-1] + 0.115, high)
     for x, region in zip(contacts, regions):
         if region == "vss":
             box(cell, LI1, x - 0.085, 0, x + 0.085, bottom)
@@ -537,6 +546,97 @@ def draw_sense_pair():
     for name, net in (("in_drain", "da"), ("ref_drain", "db")):
         x = next(x for x, region in zip(contacts, regions) if region == net)
         label(cell, MET1, name, x - 0.085, tracks[net][0], x + 0.085, tracks[net][1])
+    label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return cell
+
+
+def draw_sense_latch():
+    """The cross-coupled latch of sense_amp and its resets, beside the pair, with ML and RL passing."""
+    cell = gdstk.Cell("sense_amp_latch")
+    width = LATCH_WIDTH
+    sizes = SENSE_AMP_SIZES
+    supply_frame(cell, width, rails=("VSS", "ML", "RL", "VDD"))
+    mid = lambda track: (track[0] + track[1]) / 2  # noqa: E731
+    two = [("c", 0.29), ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.29)]
+
+    # latch NMOS as two islands, since their sources differ, under the latch PMOS on the same gate lines
+    n_bottom, p_bottom = 1.8, NWELL_BOTTOM + 0.18
+    n_top = n_bottom + sizes["latch_n"]
+    (io_x, da_x), (ref_gate,) = transistors(cell, 0.9, n_bottom, sizes["latch_n"],
+                                            [("c", 0.29), ("g", 0.15), ("c", 0.28)], NSDM)
+    (db_x, ro_x), (in_gate,) = transistors(cell, 1.89, n_bottom, sizes["latch_n"],
+                                           [("c", 0.28), ("g", 0.15), ("c", 0.29)], NSDM)
+    box(cell, NSDM, 0.9 - 0.125, n_bottom - 0.125, ro_x + 0.145 + 0.125, n_top + 0.125)
+    (_, vdd_x, _), _ = transistors(cell, 0.9, p_bottom, sizes["latch_p"],
+                                   [("c", 0.29), ("g", 0.15), ("c", 0.83), ("g", 0.15), ("c", 0.29)], PSDM)
+    for x, _ in (ref_gate, in_gate):
+        box(cell, POLY, x - 0.075, n_top, x + 0.075, p_bottom)
+    n_mid, p_mid = n_bottom + sizes["latch_n"] / 2, p_bottom + sizes["latch_p"] / 2
+    for x in (io_x, ro_x):
+        box(cell, LI1, x - 0.085, n_mid - 0.17, x + 0.085, p_mid + 0.17)
+    box(cell, LI1, vdd_x - 0.085, p_mid, vdd_x + 0.085, VDD_RAIL[0] + 0.1)
+
+    # Cross-coupling between the bands: the in_out gate reaches the in_out column in li1, and
+    # the ref_out gate, brought out to the left of that column, reaches ref_out on its met1 track.
+    pad_y = mid(REF_OUT_TRACK)
+    in_pad = in_gate[0] - 0.205
+    box(cell, POLY, in_pad - 0.135, pad_y - 0.165, in_gate[0] + 0.075, pad_y + 0.165)
+    contact(cell, LICON, in_pad, pad_y, None, None)
+    box(cell, NPC, in_pad - 0.185, pad_y - 0.185, in_pad + 0.185, pad_y + 0.185)
+    box(cell, LI1, io_x - 0.085, pad_y - 0.085, in_pad + 0.165, pad_y + 0.085)
+    ref_pad = io_x - 0.42
+    box(cell, POLY, ref_pad - 0.135, pad_y - 0.165, ref_gate[0] + 0.075, pad_y + 0.165)
+    contact(cell, LICON, ref_pad, pad_y, None, LI1, stretch="y")
+    box(cell, NPC, ref_pad - 0.185, pad_y - 0.185, ref_pad + 0.185, pad_y + 0.185)
+
+    # resets: output nodes and drain nodes to VDD on STB, gates joined by one bar above
+    reset_x = 3.1
+    (p2_io, p2_vdd, p2_ro), p2_gates = transistors(cell, reset_x, p_bottom, sizes["reset_out"], two, PSDM)
+    drain_x = reset_x + 1.16 + 0.27
+    (p3_da, p3_vdd, p3_db), p3_gates = transistors(cell, drain_x, p_bottom, sizes["reset_drain"], two, PSDM)
+    box(cell, PSDM, 0.9 - 0.125, p_bottom - 0.125, drain_x + 1.16 + 0.125,
+        p_bottom + max(sizes["reset_out"], sizes["latch_p"]) + 0.125)
+    p2_top = p_bottom + sizes["reset_out"]
+    bar = (p2_top + 0.185, p2_top + 0.455)
+    for x, length in p2_gates + p3_gates:
+        box(cell, POLY, x - length / 2, p_bottom, x + length / 2, bar[0])
+    box(cell, POLY, p2_gates[0][0] - 0.075, bar[0], p3_gates[-1][0] + 0.075, bar[1])
+    stb_x = p2_ro
+    contact(cell, LICON, stb_x, mid(bar), None, LI1)
+    box(cell, NPC, stb_x - 0.185, bar[0] - 0.05, stb_x + 0.185, bar[1] + 0.05)
+    for x in (p2_vdd, p3_vdd):
+        box(cell, LI1, x - 0.085, p_bottom + 0.1, x + 0.085, VDD_RAIL[0] + 0.1)
+    via_stack(cell, stb_x, mid(STB_TRACK))
+    box(cell, MET2, stb_x - 0.1, 0, stb_x + 0.1, CELL_HEIGHT)
+
+    # tracks: ref_out and in_out between the bands, the drains from the pair, STB above
+    p2_mid = p_bottom + sizes["reset_out"] / 2
+    box(cell, LI1, p2_io - 0.085, mid(IN_OUT_TRACK) - 0.085, p2_io + 0.085, p2_mid)
+    box(cell, LI1, p2_ro - 0.085, mid(REF_OUT_TRACK) - 0.085, p2_ro + 0.085, p2_mid)
+    box(cell, LI1, p3_da - 0.085, mid(IN_DRAIN_TRACK) - 0.085, p3_da + 0.085, p_mid)
+    box(cell, LI1, da_x - 0.085, n_mid, da_x + 0.085, mid(IN_DRAIN_TRACK) + 0.085)
+    box(cell, LI1, db_x - 0.085, mid(REF_DRAIN_TRACK) - 0.085, db_x + 0.085, n_mid)
+    for x, track in ((ref_pad, REF_OUT_TRACK), (ro_x, REF_OUT_TRACK), (p2_ro, REF_OUT_TRACK),
+                     (io_x, IN_OUT_TRACK), (p2_io, IN_OUT_TRACK),
+                     (da_x, IN_DRAIN_TRACK), (p3_da, IN_DRAIN_TRACK), (db_x, REF_DRAIN_TRACK)):
+        contact(cell, MCON, x, mid(track))
+    via_stack(cell, p3_db, p_mid)
+    box(cell, MET2, p3_db - 0.1, mid(REF_DRAIN_TRACK), p3_db + 0.1, p_mid)
+    contact(cell, VIA, p3_db, mid(REF_DRAIN_TRACK), None, MET2)
+    box(cell, MET1, ref_pad - 0.115, REF_OUT_TRACK[0], p2_ro + 0.115, REF_OUT_TRACK[1])
+    box(cell, MET1, io_x - 0.115, IN_OUT_TRACK[0], p2_io + 0.115, IN_OUT_TRACK[1])
+    box(cell, MET1, 0, IN_DRAIN_TRACK[0], p3_da + 0.115, IN_DRAIN_TRACK[1])
+    box(cell, MET1, 0, REF_DRAIN_TRACK[0], p3_db + 0.16, REF_DRAIN_TRACK[1])
+    box(cell, MET1, 0, STB_TRACK[0], stb_x + 0.16, STB_TRACK[1])
+
+    label(cell, MET1, "IN", width - 0.3, ML_RAIL[0], width - 0.05, ML_RAIL[1])
+    label(cell, MET1, "REF", width - 0.3, RL_RAIL[0], width - 0.05, RL_RAIL[1])
+    label(cell, MET1, "in_drain", 0.05, IN_DRAIN_TRACK[0], 0.3, IN_DRAIN_TRACK[1])
+    label(cell, MET1, "ref_drain", 0.05, REF_DRAIN_TRACK[0], 0.3, REF_DRAIN_TRACK[1])
+    label(cell, MET1, "in_out", p2_io - 0.085, IN_OUT_TRACK[0], p2_io + 0.085, IN_OUT_TRACK[1])
+    label(cell, MET1, "ref_out", p2_ro - 0.3, REF_OUT_TRACK[0], p2_ro - 0.15, REF_OUT_TRACK[1])
+    label(cell, MET2, "STB", stb_x - 0.1, 0.1, stb_x + 0.1, 0.4)
     label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
     label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
@@ -621,6 +721,7 @@ def main():
         "ml_precharge": [draw_ml_precharge()],
         "ref_line": [draw_ref_line()],
         "sense_amp_pair": [draw_sense_pair()],
+        "sense_amp_latch": [draw_sense_latch()],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

@@ -18,6 +18,7 @@ SCHEMATICS = {
     "row_cells": ROOT / "tests" / "cases" / "row_cells.sp",
     "row_stack": ROOT / "tests" / "cases" / "row_stack.sp",
     "sense_amp_pair": ROOT / "tests" / "cases" / "sense_amp_pair.sp",
+    "sense_amp_latch": ROOT / "tests" / "cases" / "sense_amp_latch.sp",
 }
 
 

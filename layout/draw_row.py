@@ -45,7 +45,10 @@ PREB_PAD = (0.2, 3.6, 0.52, 3.92)
 # never runs over the reference line's own devices. The STN amplifier is mirrored, so the two
 # input pairs meet in the middle and each line crosses one amplifier's latch to reach them.
 REF_LINE_WIDTH = 11.5
-SENSE_AMP_WIDTH = 12.0
+PAIR_WIDTH = 6.5
+LATCH_WIDTH = 6.1
+SR_WIDTH = 6.4
+SENSE_AMP_WIDTH = PAIR_WIDTH + LATCH_WIDTH + SR_WIDTH
 CELLS_END = PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH
 AMPS_END = CELLS_END + 2 * SENSE_AMP_WIDTH
 FLOOR = [
@@ -58,10 +61,9 @@ FLOOR = [
 
 # sense_amp input pair and tail as in its schematic. Each input device is split into four fingers
 # set A A B B B B A A between two dummies, so both have one centroid.
-SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0, "latch_n": 0.75, "latch_p": 0.42, "reset_out": 0.6, "reset_drain": 0.42}
+SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0, "latch_n": 0.75, "latch_p": 0.42, "reset_out": 0.6, "reset_drain": 0.42,
+                   "sr_n": 0.42, "sr_hold": 0.42, "sr_set_finger": 0.75}
 PAIR_FINGERS = 4
-PAIR_WIDTH = 6.5
-LATCH_WIDTH = 6.1
 
 # met1 tracks of the amplifier, besides ML and RL
 TAIL_TRACK = (1.46, 1.75)
@@ -70,6 +72,8 @@ REF_DRAIN_TRACK = (0.52, 0.81)
 REF_OUT_TRACK = (2.75, 3.04)
 IN_OUT_TRACK = (3.18, 3.47)
 STB_TRACK = (4.17, 4.46)
+OUT_TRACK = (3.64, 3.87)
+OUTB_TRACK = (4.02, 4.25)
 
 # ref_line sizes as in its schematic; the line's load devices are split into fingers of this width
 REF_LINE_SIZES = {"TGP": 1.0, "TGN": 1.0, "PREN": 0.42, "PREP": 0.84, "DON": 9.6, "SOFF": 9.6, "DOFF": 2.4}
@@ -621,11 +625,13 @@ def draw_sense_latch():
                      (io_x, IN_OUT_TRACK), (p2_io, IN_OUT_TRACK),
                      (da_x, IN_DRAIN_TRACK), (p3_da, IN_DRAIN_TRACK), (db_x, REF_DRAIN_TRACK)):
         contact(cell, MCON, x, mid(track))
-    via_stack(cell, p3_db, p_mid)
-    box(cell, MET2, p3_db - 0.1, mid(REF_DRAIN_TRACK), p3_db + 0.1, p_mid)
+    db_via = IN_OUT_TRACK[1] + 0.53
+    box(cell, LI1, p3_db - 0.085, p_mid, p3_db + 0.085, db_via + 0.085)
+    via_stack(cell, p3_db, db_via)
+    box(cell, MET2, p3_db - 0.1, mid(REF_DRAIN_TRACK), p3_db + 0.1, db_via)
     contact(cell, VIA, p3_db, mid(REF_DRAIN_TRACK), None, MET2)
-    box(cell, MET1, ref_pad - 0.115, REF_OUT_TRACK[0], p2_ro + 0.115, REF_OUT_TRACK[1])
-    box(cell, MET1, io_x - 0.115, IN_OUT_TRACK[0], p2_io + 0.115, IN_OUT_TRACK[1])
+    box(cell, MET1, ref_pad - 0.115, REF_OUT_TRACK[0], width, REF_OUT_TRACK[1])
+    box(cell, MET1, io_x - 0.115, IN_OUT_TRACK[0], width, IN_OUT_TRACK[1])
     box(cell, MET1, 0, IN_DRAIN_TRACK[0], p3_da + 0.115, IN_DRAIN_TRACK[1])
     box(cell, MET1, 0, REF_DRAIN_TRACK[0], p3_db + 0.16, REF_DRAIN_TRACK[1])
     box(cell, MET1, 0, STB_TRACK[0], stb_x + 0.16, STB_TRACK[1])
@@ -640,6 +646,146 @@ def draw_sense_latch():
     label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
     label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
+
+
+def draw_sense_sr():
+    """The set-reset latch of sense_amp: two NAND gates on in_out and ref_out, beside the latch."""
+    cell = gdstk.Cell("sense_amp_sr")
+    width = SR_WIDTH
+    sizes = SENSE_AMP_SIZES
+    supply_frame(cell, width, rails=("VSS", "ML", "RL", "VDD"))
+    mid = lambda track: (track[0] + track[1]) / 2  # noqa: E731
+    p_bottom = NWELL_BOTTOM + 0.18
+    out_track, outb_track = OUT_TRACK, OUTB_TRACK
+
+    # NMOS stacks OUT-[OUTB]-set_mid-[in_out]-VSS-[ref_out]-reset_mid-[OUT]-OUTB under the hold
+    # PMOS, which share the OUTB and OUT gate lines; wide ends leave room for li1 beside the gates
+    n_bottom = 0.42
+    ends = [("c", 0.6), ("g", 0.15), ("d", 0.26), ("g", 0.15), ("c", 0.35), ("g", 0.15), ("d", 0.26), ("g", 0.15), ("c", 0.6)]
+    (out_x, vss_x, outb_x), gates = transistors(cell, 0.5, n_bottom, sizes["sr_n"], ends, NSDM)
+    (g_outb, _), (g_in, _), (g_ref, _), (g_out, _) = gates
+    hold = [("c", 0.6), ("g", 0.15), ("c", g_out - g_outb - 0.15), ("g", 0.15), ("c", 0.6)]
+    (_, hold_vdd, _), _ = transistors(cell, 0.5, p_bottom, sizes["sr_hold"], hold, PSDM)
+    for x in (g_outb, g_out):
+        box(cell, POLY, x - 0.075, n_bottom + sizes["sr_n"], x + 0.075, p_bottom)
+    n_mid, p_mid = n_bottom + sizes["sr_n"] / 2, p_bottom + sizes["sr_hold"] / 2
+    box(cell, LI1, out_x - 0.085, n_mid - 0.17, out_x + 0.085, mid(out_track) + 0.085)
+    box(cell, LI1, outb_x - 0.085, n_mid - 0.17, outb_x + 0.085, mid(outb_track) + 0.085)
+    box(cell, LI1, vss_x - 0.085, 0, vss_x + 0.085, n_mid)
+    box(cell, LI1, hold_vdd - 0.085, p_mid, hold_vdd + 0.085, VDD_RAIL[0] + 0.1)
+
+    # in_out gate: pad between ML and RL, up to the in_out track on met2
+    in_pad = g_in + 0.045
+    box(cell, POLY, g_in - 0.075, n_bottom + sizes["sr_n"], g_in + 0.075, mid(TAIL_TRACK))
+    box(cell, POLY, in_pad - 0.165, mid(TAIL_TRACK) - 0.135, in_pad + 0.165, mid(TAIL_TRACK) + 0.135)
+    contact(cell, LICON, in_pad, mid(TAIL_TRACK), None, LI1)
+    box(cell, NPC, in_pad - 0.185, mid(TAIL_TRACK) - 0.185, in_pad + 0.185, mid(TAIL_TRACK) + 0.185)
+    for y in (mid(TAIL_TRACK), mid(IN_OUT_TRACK)):
+        contact(cell, VIA, in_pad, y, None, None)
+        box(cell, MET2, in_pad - 0.16, y - 0.13, in_pad + 0.16, y + 0.13)
+    contact(cell, MCON, in_pad, mid(TAIL_TRACK))
+    box(cell, MET1, in_pad - 0.16, mid(TAIL_TRACK) - 0.13, in_pad + 0.16, mid(TAIL_TRACK) + 0.13)
+    box(cell, MET2, in_pad - 0.1, mid(TAIL_TRACK), in_pad + 0.1, mid(IN_OUT_TRACK))
+
+    # ref_out gate: pad on the ref_out track
+    ref_pad = g_ref - 0.045
+    box(cell, POLY, g_ref - 0.075, n_bottom + sizes["sr_n"], g_ref + 0.075, mid(REF_OUT_TRACK))
+    box(cell, POLY, ref_pad - 0.135, mid(REF_OUT_TRACK) - 0.165, ref_pad + 0.135, mid(REF_OUT_TRACK) + 0.165)
+    contact(cell, LICON, ref_pad, mid(REF_OUT_TRACK), None, LI1)
+    contact(cell, MCON, ref_pad, mid(REF_OUT_TRACK))
+
+    # OUT gate to the OUT column in li1 above RL
+    hop_y = mid(IN_DRAIN_TRACK)
+    out_pad = g_out + 0.035
+    box(cell, POLY, out_pad - 0.135, hop_y - 0.165, out_pad + 0.135, hop_y + 0.165)
+    contact(cell, LICON, out_pad, hop_y, None, None)
+    box(cell, LI1, out_pad - 0.085, hop_y - 0.165, out_pad + 0.085, hop_y + 0.165)
+    box(cell, LI1, out_x - 0.085, hop_y - 0.085, out_pad + 0.085, hop_y + 0.085)
+    box(cell, NPC, ref_pad - 0.185, hop_y - 0.185, out_pad + 0.185, mid(REF_OUT_TRACK) + 0.185)
+
+    # OUTB gate to the OUTB track above the hold PMOS
+    top_pad = p_bottom + sizes["sr_hold"] + 0.32
+    box(cell, POLY, g_outb - 0.075, p_bottom + sizes["sr_hold"], g_outb + 0.075, top_pad)
+    box(cell, POLY, g_outb - 0.135, top_pad - 0.165, g_outb + 0.135, top_pad + 0.165)
+    contact(cell, LICON, g_outb, top_pad, None, LI1, stretch="y", stretch_above="x")
+    box(cell, NPC, g_outb - 0.185, top_pad - 0.185, g_outb + 0.185, top_pad + 0.185)
+    contact(cell, MCON, g_outb, mid(outb_track))
+
+    # set and reset PMOS of two fingers each, gates joined below onto in_out and ref_out
+    x = 0.5 + sum(length for _, length in ends) + 0.27
+    two = [("c", 0.29), ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.29)]
+    finger = sizes["sr_set_finger"]
+    p_top = p_bottom + finger
+    pad_y = p_bottom - 0.32
+    outs = []
+    for track, net in ((IN_OUT_TRACK, "out"), (REF_OUT_TRACK, "outb")):
+        (left, vdd, right), (first, second) = transistors(cell, x, p_bottom, finger, two, PSDM)
+        box(cell, POLY, first[0] - 0.075, pad_y - 0.135, second[0] + 0.075, pad_y + 0.135)
+        for gate_x, _ in (first, second):
+            box(cell, POLY, gate_x - 0.075, pad_y, gate_x + 0.075, p_bottom)
+        contact(cell, LICON, vdd, pad_y, None, None)
+        box(cell, NPC, vdd - 0.185, pad_y - 0.185, vdd + 0.185, pad_y + 0.185)
+        box(cell, LI1, vdd - 0.085, min(pad_y - 0.08, mid(track)) - 0.085, vdd + 0.085, max(pad_y + 0.08, mid(track)) + 0.085)
+        contact(cell, MCON, vdd, mid(track))
+        box(cell, LI1, vdd - 0.085, p_bottom + finger / 2, vdd + 0.085, VDD_RAIL[0] + 0.1)
+        drain_track = out_track if net == "out" else outb_track
+        for drain in (left, right):
+            box(cell, LI1, drain - 0.085, p_bottom + finger / 2, drain + 0.085, mid(drain_track) + 0.085)
+            contact(cell, MCON, drain, mid(drain_track))
+        outs.append((left, vdd, right))
+        x += 1.16 + 0.27
+    box(cell, PSDM, 0.5 - 0.125, p_bottom - 0.125, x - 0.27 + 0.125, p_top + 0.125)
+
+    # tracks
+    contact(cell, MCON, out_x, mid(out_track))
+    contact(cell, MCON, outb_x, mid(outb_track))
+    box(cell, MET1, 0, IN_OUT_TRACK[0], outs[0][1] + 0.145, IN_OUT_TRACK[1])
+    box(cell, MET1, 0, REF_OUT_TRACK[0], outs[1][1] + 0.145, REF_OUT_TRACK[1])
+    box(cell, MET1, out_x - 0.145, out_track[0], outs[0][2] + 0.145, out_track[1])
+    box(cell, MET1, g_outb - 0.145, outb_track[0], outs[1][2] + 0.145, outb_track[1])
+
+    label(cell, MET1, "in_out", 0.05, IN_OUT_TRACK[0], 0.3, IN_OUT_TRACK[1])
+    label(cell, MET1, "ref_out", 0.05, REF_OUT_TRACK[0], 0.3, REF_OUT_TRACK[1])
+    label(cell, MET1, "OUT", outs[0][2] - 0.085, out_track[0], outs[0][2] + 0.085, out_track[1])
+    label(cell, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
+    label(cell, MET1, "REF", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+    label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+    label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return cell
+
+
+def unlabelled(cell):
+    """A copy without labels and pins, to place inside a larger cell."""
+    copy = cell.copy(cell.name)
+    copy.remove(*copy.labels)
+    copy.remove(*[polygon for polygon in copy.polygons if (polygon.layer, polygon.datatype) in PIN.values()])
+    return copy
+
+
+def label_x(cell, text):
+    return next(label.origin[0] for label in cell.labels if label.text == text)
+
+
+def draw_sense_amp_core():
+    """sense_amp's transistors: pair, latch and set-reset latch abutted, with STB joined."""
+    pair, latch, sr = draw_sense_pair(), draw_sense_latch(), draw_sense_sr()
+    stb_x, out_x = label_x(pair, "STB"), PAIR_WIDTH + LATCH_WIDTH + label_x(sr, "OUT")
+    parts = [unlabelled(part) for part in (pair, latch, sr)]
+    amp = gdstk.Cell("sense_amp_core")
+    for part, x in zip(parts, (0, PAIR_WIDTH, PAIR_WIDTH + LATCH_WIDTH)):
+        amp.add(gdstk.Reference(part, (x, 0)))
+    stb_y = (STB_TRACK[0] + STB_TRACK[1]) / 2
+    contact(amp, VIA, stb_x, stb_y, None, MET2)
+    box(amp, MET1, stb_x - 0.16, STB_TRACK[0], PAIR_WIDTH + 0.3, STB_TRACK[1])
+    box(amp, BOUNDARY, 0, 0, SENSE_AMP_WIDTH, CELL_HEIGHT)
+
+    label(amp, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
+    label(amp, MET1, "REF", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
+    label(amp, MET2, "STB", stb_x - 0.1, CELL_HEIGHT - 0.4, stb_x + 0.1, CELL_HEIGHT - 0.1)
+    label(amp, MET1, "OUT", out_x - 0.085, OUT_TRACK[0], out_x + 0.085, OUT_TRACK[1])
+    label(amp, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
+    label(amp, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
+    return amp, parts
 
 
 def draw_row_core():
@@ -716,12 +862,15 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     core, parts = draw_row_core()
+    amp, amp_parts = draw_sense_amp_core()
     cells = {
         "cam10t": [draw_cam10t()],
         "ml_precharge": [draw_ml_precharge()],
         "ref_line": [draw_ref_line()],
         "sense_amp_pair": [draw_sense_pair()],
         "sense_amp_latch": [draw_sense_latch()],
+        "sense_amp_sr": [draw_sense_sr()],
+        "sense_amp_core": [amp, *amp_parts],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

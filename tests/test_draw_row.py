@@ -19,6 +19,8 @@ SCHEMATICS = {
     "row_stack": ROOT / "tests" / "cases" / "row_stack.sp",
     "sense_amp_pair": ROOT / "tests" / "cases" / "sense_amp_pair.sp",
     "sense_amp_latch": ROOT / "tests" / "cases" / "sense_amp_latch.sp",
+    "sense_amp_sr": ROOT / "tests" / "cases" / "sense_amp_sr.sp",
+    "sense_amp_core": ROOT / "tests" / "cases" / "sense_amp_core.sp",
 }
 
 

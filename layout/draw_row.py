@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Draws the blocks of one DABTAG row on sky130 and places its cell part, under build/gds."""
 import argparse
+import math
 from pathlib import Path
 
 import gdstk
@@ -50,12 +51,14 @@ LATCH_WIDTH = 6.1
 SR_WIDTH = 6.4
 SENSE_AMP_WIDTH = PAIR_WIDTH + LATCH_WIDTH + SR_WIDTH
 CELLS_END = PRECHARGE_WIDTH + CELLS_IN_ROW * CELL_WIDTH
-AMPS_END = CELLS_END + 2 * SENSE_AMP_WIDTH
+AMP_GAP = 0.4
+AMPS_START = CELLS_END + AMP_GAP
+AMPS_END = AMPS_START + 2 * SENSE_AMP_WIDTH
 FLOOR = [
     ("ml_precharge", 0.0, PRECHARGE_WIDTH),
     ("cam10t x 16", PRECHARGE_WIDTH, CELLS_END),
-    ("sense_amp STN", CELLS_END, CELLS_END + SENSE_AMP_WIDTH),
-    ("sense_amp STL", CELLS_END + SENSE_AMP_WIDTH, AMPS_END),
+    ("sense_amp STN", AMPS_START, AMPS_START + SENSE_AMP_WIDTH),
+    ("sense_amp STL", AMPS_START + SENSE_AMP_WIDTH, AMPS_END),
     ("ref_line", AMPS_END, AMPS_END + REF_LINE_WIDTH),
 ]
 
@@ -491,6 +494,8 @@ def draw_sense_pair():
     bottom = 0.73
     top = bottom + finger
     contacts, gates = transistors(cell, 0.3, bottom, finger, segments, NSDM, stacked=True)
+    # implant out to the side where the other amplifier's pair abuts, so the two merge
+    box(cell, NSDM, 0, bottom - 0.125, 0.3, top + 0.125)
     regions = [part for part in plan if part not in gate_kinds]
     kinds = [part for part in plan if part in gate_kinds]
 
@@ -788,6 +793,37 @@ def draw_sense_amp_core():
     return amp, parts
 
 
+def draw_row_amps(core, amp):
+    """The row's cell part with both amplifiers: STN mirrored, so the two input pairs meet."""
+    row = gdstk.Cell("row_amps")
+    row.add(gdstk.Reference(core, (0, 0)))
+
+    # gap after the cells keeps WL off RL; rails, well and tap implants run through it
+    for low, high in (VSS_RAIL, ML_RAIL, VDD_RAIL):
+        box(row, MET1, CELLS_END, low, AMPS_START, high)
+    box(row, NWELL, CELLS_END, NWELL_BOTTOM, AMPS_START, CELL_HEIGHT + 0.32)
+    box(row, NSDM, CELLS_END, CELL_HEIGHT - 0.26, AMPS_START, CELL_HEIGHT + 0.26)
+    box(row, PSDM, CELLS_END, -0.26, AMPS_START, 0.26)
+
+    stb_x, out_x = label_x(amp, "STB"), label_x(amp, "OUT")
+    placed_amp = unlabelled(amp)
+    middle = AMPS_START + SENSE_AMP_WIDTH
+    row.add(gdstk.Reference(placed_amp, (middle, 0), rotation=math.pi, x_reflection=True))
+    row.add(gdstk.Reference(placed_amp, (middle, 0)))
+    box(row, BOUNDARY, 0, 0, AMPS_END, CELL_HEIGHT)
+
+    row_labels(row, 0, False, "")
+    preb_label(row, 0, False)
+    supply_labels(row)
+    top = (CELL_HEIGHT - 0.4, CELL_HEIGHT - 0.1)
+    for name, x in (("STN", middle - stb_x), ("STL", middle + stb_x)):
+        label(row, MET2, name, x - 0.1, top[0], x + 0.1, top[1])
+    for name, x in (("MN", middle - out_x), ("MT", middle + out_x)):
+        label(row, MET1, name, x - 0.085, OUT_TRACK[0], x + 0.085, OUT_TRACK[1])
+    label(row, MET1, "RL", middle + 0.05, RL_RAIL[0], middle + 0.3, RL_RAIL[1])
+    return row, placed_amp
+
+
 def draw_row_core():
     """The precharge and 16 cells abutted, as they start the row from its left end."""
     precharge = draw_ml_precharge(labels=False)
@@ -863,6 +899,7 @@ def main():
 
     core, parts = draw_row_core()
     amp, amp_parts = draw_sense_amp_core()
+    row_amps, placed_amp = draw_row_amps(core, amp)
     cells = {
         "cam10t": [draw_cam10t()],
         "ml_precharge": [draw_ml_precharge()],
@@ -871,6 +908,7 @@ def main():
         "sense_amp_latch": [draw_sense_latch()],
         "sense_amp_sr": [draw_sense_sr()],
         "sense_amp_core": [amp, *amp_parts],
+        "row_amps": [row_amps, core, *parts, placed_amp, *amp_parts],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

@@ -21,6 +21,7 @@ SCHEMATICS = {
     "sense_amp_latch": ROOT / "tests" / "cases" / "sense_amp_latch.sp",
     "sense_amp_sr": ROOT / "tests" / "cases" / "sense_amp_sr.sp",
     "sense_amp_core": ROOT / "tests" / "cases" / "sense_amp_core.sp",
+    "row_amps": ROOT / "tests" / "cases" / "row_amps.sp",
 }
 
 

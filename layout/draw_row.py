@@ -640,6 +640,7 @@ def draw_sense_latch():
     box(cell, MET1, 0, IN_DRAIN_TRACK[0], p3_da + 0.115, IN_DRAIN_TRACK[1])
     box(cell, MET1, 0, REF_DRAIN_TRACK[0], p3_db + 0.16, REF_DRAIN_TRACK[1])
     box(cell, MET1, 0, STB_TRACK[0], stb_x + 0.16, STB_TRACK[1])
+    shield(cell, 0, width, [0.3])
 
     label(cell, MET1, "IN", width - 0.3, ML_RAIL[0], width - 0.05, ML_RAIL[1])
     label(cell, MET1, "REF", width - 0.3, RL_RAIL[0], width - 0.05, RL_RAIL[1])
@@ -651,6 +652,15 @@ def draw_sense_latch():
     label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
     label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell
+
+
+def shield(cell, x0, x1, taps):
+    """A VSS track between ML and RL, tied down to the substrate tap strip in li1 at taps."""
+    box(cell, MET1, x0, TAIL_TRACK[0], x1, TAIL_TRACK[1])
+    y = (TAIL_TRACK[0] + TAIL_TRACK[1]) / 2
+    for x in taps:
+        box(cell, LI1, x - 0.085, 0, x + 0.085, y + 0.085)
+        contact(cell, MCON, x, y)
 
 
 def draw_sense_sr():
@@ -748,6 +758,8 @@ def draw_sense_sr():
     box(cell, MET1, 0, REF_OUT_TRACK[0], outs[1][1] + 0.145, REF_OUT_TRACK[1])
     box(cell, MET1, out_x - 0.145, out_track[0], outs[0][2] + 0.145, out_track[1])
     box(cell, MET1, g_outb - 0.145, outb_track[0], outs[1][2] + 0.145, outb_track[1])
+    shield(cell, 0, in_pad - 0.3, [0.3])
+    shield(cell, in_pad + 0.3, width, [0.5 + sum(length for _, length in ends) + 0.135])
 
     label(cell, MET1, "in_out", 0.05, IN_OUT_TRACK[0], 0.3, IN_OUT_TRACK[1])
     label(cell, MET1, "ref_out", 0.05, REF_OUT_TRACK[0], 0.3, REF_OUT_TRACK[1])

@@ -76,8 +76,8 @@ Three rows stacked with the middle one mirrored, as the array stacks them, faile
 ## Dummies of the sense-amplifier input pair
 The input pair is drawn as four fingers per device in the order A A B B B B A A, with a dummy finger at each end whose source and drain both sit on the tail. With the dummies' gates on VSS, netgen kept them as a fourth device class on the tail and LVS failed against the pair's schematic, which has no dummies. signoff drops a dummy only when all its terminals are on one net, so the dummies' gates now go to the tail region beside them. They stay off (zero gate-source voltage) and add only their overlap capacitance to the tail.
 
-## Coupling between ML and RL in the input pair
-ML and RL cross the pair on met1, 0.57 um apart with the tail track between them, and the IN gates reach ML on met2 drops that pass over RL. The extraction of the pair cell (pex of sense_amp_pair) gives 0.40 fF from IN to REF, against 2.9 fF and 2.5 fF of wiring on IN and REF in all. Across two amplifiers that is about 0.8 fF, so RL follows a falling ML by roughly 1.6% of its drop, some 14 mV when a mismatching ML has fallen by 0.9 V. It is left as it is in the first cut. A VSS shield track, or contacting the IN gates below the strip, would cut it if the differential at ss needs the margin.
+## Coupling between ML and RL over the amplifiers
+ML and RL run side by side through both amplifiers on met1, 0.57 um apart. With the amplifiers placed after the cells (row_amps), the extraction gave 2.1 fF from ML to RL, against some 55 fF on each line, so RL would follow a falling ML by about 4% of its drop, some 35 mV when a mismatching ML has fallen by 0.9 V. A VSS track between the two lines in the latch and set-reset parts of each amplifier cut it to 0.83 fF. The rest is in the input pairs, where the tail track lies between the lines and the IN gates reach ML on met2 drops that pass over RL (0.40 fF in each pair).
 
 ## Match-line capacitance read too early at the slow-NMOS corner
 The first ml_load bench stepped ML by 20 mV 4 ns after bringing it down to VREF and read 21.9 fF at nslow_pfast_cold against 42 to 46 fF elsewhere. The inner nodes of the on data devices start near VDD - Vth and follow ML only through a channel near threshold at that corner (0.77 V of gate drive at -40 C), so 4 ns after the ramp they were still 30 mV above ML and gave charge back during the step. The bench now holds ML at VREF for 40 ns, steps it down as a mismatching line moves, and subtracts the leakage charge of an equal window before the step. The same lag means that a matching line's inner nodes take several nanoseconds to follow a fast disturbance of ML at that corner.

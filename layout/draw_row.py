@@ -836,6 +836,29 @@ def draw_row_amps(core, amp):
     return row, placed_amp
 
 
+def draw_row(row_amps, ref_line):
+    """The whole row: the cell part and amplifiers, then the reference line at the far end."""
+    amps_part, line_part = unlabelled(row_amps), unlabelled(ref_line)
+    row = gdstk.Cell("dabtag_row")
+    row.add(gdstk.Reference(amps_part, (0, 0)))
+    row.add(gdstk.Reference(line_part, (AMPS_END, 0)))
+    box(row, BOUNDARY, 0, 0, AMPS_END + REF_LINE_WIDTH, CELL_HEIGHT)
+
+    # the labels of the row so far, less RL, which is now inside; VREF and PREB from the line
+    kept = [text for text in row_amps.labels if text.text != "RL"]
+    for text in kept:
+        row.add(text.copy())
+    pins = [polygon for polygon in row_amps.polygons if (polygon.layer, polygon.datatype) in PIN.values()]
+    for polygon in pins:
+        if not any(polygon.contain(text.origin) for text in row_amps.labels if text.text == "RL"):
+            row.add(polygon.copy())
+    for text in ref_line.labels:
+        if text.text in ("VREF", "PREB"):
+            x, y = text.origin
+            label(row, MET2, text.text, AMPS_END + x - 0.1, y - 0.15, AMPS_END + x + 0.1, y + 0.15)
+    return row, [amps_part, line_part]
+
+
 def draw_row_core():
     """The precharge and 16 cells abutted, as they start the row from its left end."""
     precharge = draw_ml_precharge(labels=False)
@@ -912,15 +935,18 @@ def main():
     core, parts = draw_row_core()
     amp, amp_parts = draw_sense_amp_core()
     row_amps, placed_amp = draw_row_amps(core, amp)
+    line = draw_ref_line()
+    whole, whole_parts = draw_row(row_amps, line)
     cells = {
         "cam10t": [draw_cam10t()],
         "ml_precharge": [draw_ml_precharge()],
-        "ref_line": [draw_ref_line()],
+        "ref_line": [line],
         "sense_amp_pair": [draw_sense_pair()],
         "sense_amp_latch": [draw_sense_latch()],
         "sense_amp_sr": [draw_sense_sr()],
         "sense_amp_core": [amp, *amp_parts],
         "row_amps": [row_amps, core, *parts, placed_amp, *amp_parts],
+        "dabtag_row": [whole, *whole_parts, core, *parts, placed_amp, *amp_parts],
         "row_cells": [draw_row_cells(core), core, *parts],
         "row_stack": [draw_row_stack(core), core, *parts],
     }

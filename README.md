@@ -50,9 +50,11 @@ The plot is from the array bench at tt on the schematic (an earlier revision of 
 
 ## Layout
 
-`layout/draw_row.py` draws cam10t (4.0 x 4.825 um) and ml_precharge (2.0 x 4.825 um) with gdstk on the kit's logic layers up to met2, and abuts the precharge and 16 cells into the cell part of a row (66 x 4.825 um). `make layout` writes the GDS under build/gds. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1, and the supply rails are centred on the cells' edges, so rows stack with every other one mirrored. The sense amplifiers take the right end of the row, with the reference line (11.5 x 4.825 um) after them, so that ML and RL both run through the two amplifiers. Of each amplifier only the input pair and tail are drawn (sense_amp_pair, 6.5 x 4.825 um), interdigitated between dummies under ML and RL. The reference line is drawn too, but its schematic is not part of this revision, so signoff/dabtag_row.toml does not list it yet.
+`layout/draw_row.py` draws the row's blocks with gdstk on the kit's logic layers up to met2, and `make layout` writes them under build/gds. cam10t is 4.0 x 4.825 um and ml_precharge 2.0 x 4.825 um. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1. The supply rails are centred on the cells' edges, so rows stack with every other one mirrored.
 
-`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 30 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (161 devices), a stack of three rows (row_stack, 483 devices) and sense_amp_pair, and these figures come from it, on the extracted layout.
+The whole row is 115.9 um long: the precharge, the 16 cells, the two sense amplifiers (19.0 um each) and the reference line (11.5 um) at the far end. The STN amplifier is mirrored, so the two input pairs meet in the middle, and ML and RL run side by side through both amplifiers with a VSS track between them over the latches. Each input pair is drawn as four fingers per device, A A B B B B A A, between dummies. STN, STL, VREF and PREB are vertical met2 columns, shared by the rows of the array.
+
+`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (the precharge and 16 cells, 161 devices), a stack of three rows (row_stack, 483 devices), the amplifier's transistors in three parts and as a whole (sense_amp_core, 19 devices), and row_amps (the cells and both amplifiers, 199 devices). The amplifier is compared with references of its parts under tests/cases, not with cells/sense_amp.sp, which still has the tail reset device XMRT. The reference line has no schematic in this revision, so it and the whole row (build/gds/dabtag_row.gds) are drawn and pass DRC in Magic and KLayout, but are not compared with a schematic. These figures come from that run, on the extracted layout.
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Limit |
 |---|---|---|---|---|---|---|

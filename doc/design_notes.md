@@ -81,3 +81,6 @@ ML and RL run side by side through both amplifiers on met1, 0.57 um apart. With 
 
 ## Match-line capacitance read too early at the slow-NMOS corner
 The first ml_load bench stepped ML by 20 mV 4 ns after bringing it down to VREF and read 21.9 fF at nslow_pfast_cold against 42 to 46 fF elsewhere. The inner nodes of the on data devices start near VDD - Vth and follow ML only through a channel near threshold at that corner (0.77 V of gate drive at -40 C), so 4 ns after the ramp they were still 30 mV above ML and gave charge back during the step. The bench now holds ML at VREF for 40 ns, steps it down as a mismatching line moves, and subtracts the leakage charge of an equal window before the step. The same lag means that a matching line's inner nodes take several nanoseconds to follow a fast disturbance of ML at that corner.
+
+## ML and RL wiring differ in the drawn row
+The row's schematic gives ML and RL the same 11 fF wire estimate, on the idea that RL runs beside ML over the same length. Drawn, ML crosses the 16 cells before it reaches the amplifiers and RL does not. The extraction of row_amps puts 25.6 fF of wiring on ML and 11.1 fF on RL, and the reference line's own drawing adds about 2.3 fF to RL, so RL has some 12 fF less wiring than ML. The reference line's load devices have to make up that difference, and the amplifiers' gates and kick are the same on both lines.

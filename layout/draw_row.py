@@ -86,6 +86,10 @@ LOAD_FINGER = 1.2
 COLUMNS = {"SL": 0.385, "BL": 0.93, "BLB": CELL_WIDTH - 0.93, "SLB": CELL_WIDTH - 0.385}
 
 
+def centre(span):
+    return (span[0] + span[1]) / 2
+
+
 def snap(value):
     return round(round(value / GRID) * GRID, 4)
 
@@ -566,7 +570,6 @@ def draw_sense_latch():
     width = LATCH_WIDTH
     sizes = SENSE_AMP_SIZES
     supply_frame(cell, width, rails=("VSS", "ML", "RL", "VDD"))
-    mid = lambda track: (track[0] + track[1]) / 2  # noqa: E731
     two = [("c", 0.29), ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.29)]
 
     # latch NMOS as two islands, since their sources differ, under the latch PMOS on the same gate lines
@@ -588,7 +591,7 @@ def draw_sense_latch():
 
     # Cross-coupling between the bands: the in_out gate reaches the in_out column in li1, and
     # the ref_out gate, brought out to the left of that column, reaches ref_out on its met1 track.
-    pad_y = mid(REF_OUT_TRACK)
+    pad_y = centre(REF_OUT_TRACK)
     in_pad = in_gate[0] - 0.205
     box(cell, POLY, in_pad - 0.135, pad_y - 0.165, in_gate[0] + 0.075, pad_y + 0.165)
     contact(cell, LICON, in_pad, pad_y, None, None)
@@ -612,29 +615,29 @@ def draw_sense_latch():
         box(cell, POLY, x - length / 2, p_bottom, x + length / 2, bar[0])
     box(cell, POLY, p2_gates[0][0] - 0.075, bar[0], p3_gates[-1][0] + 0.075, bar[1])
     stb_x = p2_ro
-    contact(cell, LICON, stb_x, mid(bar), None, LI1)
+    contact(cell, LICON, stb_x, centre(bar), None, LI1)
     box(cell, NPC, stb_x - 0.185, bar[0] - 0.05, stb_x + 0.185, bar[1] + 0.05)
     for x in (p2_vdd, p3_vdd):
         box(cell, LI1, x - 0.085, p_bottom + 0.1, x + 0.085, VDD_RAIL[0] + 0.1)
-    via_stack(cell, stb_x, mid(STB_TRACK))
+    via_stack(cell, stb_x, centre(STB_TRACK))
     box(cell, MET2, stb_x - 0.1, 0, stb_x + 0.1, CELL_HEIGHT)
 
     # tracks: ref_out and in_out between the bands, the drains from the pair, STB above
     p2_mid = p_bottom + sizes["reset_out"] / 2
-    box(cell, LI1, p2_io - 0.085, mid(IN_OUT_TRACK) - 0.085, p2_io + 0.085, p2_mid)
-    box(cell, LI1, p2_ro - 0.085, mid(REF_OUT_TRACK) - 0.085, p2_ro + 0.085, p2_mid)
-    box(cell, LI1, p3_da - 0.085, mid(IN_DRAIN_TRACK) - 0.085, p3_da + 0.085, p_mid)
-    box(cell, LI1, da_x - 0.085, n_mid, da_x + 0.085, mid(IN_DRAIN_TRACK) + 0.085)
-    box(cell, LI1, db_x - 0.085, mid(REF_DRAIN_TRACK) - 0.085, db_x + 0.085, n_mid)
+    box(cell, LI1, p2_io - 0.085, centre(IN_OUT_TRACK) - 0.085, p2_io + 0.085, p2_mid)
+    box(cell, LI1, p2_ro - 0.085, centre(REF_OUT_TRACK) - 0.085, p2_ro + 0.085, p2_mid)
+    box(cell, LI1, p3_da - 0.085, centre(IN_DRAIN_TRACK) - 0.085, p3_da + 0.085, p_mid)
+    box(cell, LI1, da_x - 0.085, n_mid, da_x + 0.085, centre(IN_DRAIN_TRACK) + 0.085)
+    box(cell, LI1, db_x - 0.085, centre(REF_DRAIN_TRACK) - 0.085, db_x + 0.085, n_mid)
     for x, track in ((ref_pad, REF_OUT_TRACK), (ro_x, REF_OUT_TRACK), (p2_ro, REF_OUT_TRACK),
                      (io_x, IN_OUT_TRACK), (p2_io, IN_OUT_TRACK),
                      (da_x, IN_DRAIN_TRACK), (p3_da, IN_DRAIN_TRACK), (db_x, REF_DRAIN_TRACK)):
-        contact(cell, MCON, x, mid(track))
+        contact(cell, MCON, x, centre(track))
     db_via = IN_OUT_TRACK[1] + 0.53
     box(cell, LI1, p3_db - 0.085, p_mid, p3_db + 0.085, db_via + 0.085)
     via_stack(cell, p3_db, db_via)
-    box(cell, MET2, p3_db - 0.1, mid(REF_DRAIN_TRACK), p3_db + 0.1, db_via)
-    contact(cell, VIA, p3_db, mid(REF_DRAIN_TRACK), None, MET2)
+    box(cell, MET2, p3_db - 0.1, centre(REF_DRAIN_TRACK), p3_db + 0.1, db_via)
+    contact(cell, VIA, p3_db, centre(REF_DRAIN_TRACK), None, MET2)
     box(cell, MET1, ref_pad - 0.115, REF_OUT_TRACK[0], width, REF_OUT_TRACK[1])
     box(cell, MET1, io_x - 0.115, IN_OUT_TRACK[0], width, IN_OUT_TRACK[1])
     box(cell, MET1, 0, IN_DRAIN_TRACK[0], p3_da + 0.115, IN_DRAIN_TRACK[1])
@@ -669,7 +672,6 @@ def draw_sense_sr():
     width = SR_WIDTH
     sizes = SENSE_AMP_SIZES
     supply_frame(cell, width, rails=("VSS", "ML", "RL", "VDD"))
-    mid = lambda track: (track[0] + track[1]) / 2  # noqa: E731
     p_bottom = NWELL_BOTTOM + 0.18
     out_track, outb_track = OUT_TRACK, OUTB_TRACK
 
@@ -684,39 +686,39 @@ def draw_sense_sr():
     for x in (g_outb, g_out):
         box(cell, POLY, x - 0.075, n_bottom + sizes["sr_n"], x + 0.075, p_bottom)
     n_mid, p_mid = n_bottom + sizes["sr_n"] / 2, p_bottom + sizes["sr_hold"] / 2
-    box(cell, LI1, out_x - 0.085, n_mid - 0.17, out_x + 0.085, mid(out_track) + 0.085)
-    box(cell, LI1, outb_x - 0.085, n_mid - 0.17, outb_x + 0.085, mid(outb_track) + 0.085)
+    box(cell, LI1, out_x - 0.085, n_mid - 0.17, out_x + 0.085, centre(out_track) + 0.085)
+    box(cell, LI1, outb_x - 0.085, n_mid - 0.17, outb_x + 0.085, centre(outb_track) + 0.085)
     box(cell, LI1, vss_x - 0.085, 0, vss_x + 0.085, n_mid)
     box(cell, LI1, hold_vdd - 0.085, p_mid, hold_vdd + 0.085, VDD_RAIL[0] + 0.1)
 
     # in_out gate: pad between ML and RL, up to the in_out track on met2
     in_pad = g_in + 0.045
-    box(cell, POLY, g_in - 0.075, n_bottom + sizes["sr_n"], g_in + 0.075, mid(TAIL_TRACK))
-    box(cell, POLY, in_pad - 0.165, mid(TAIL_TRACK) - 0.135, in_pad + 0.165, mid(TAIL_TRACK) + 0.135)
-    contact(cell, LICON, in_pad, mid(TAIL_TRACK), None, LI1)
-    box(cell, NPC, in_pad - 0.185, mid(TAIL_TRACK) - 0.185, in_pad + 0.185, mid(TAIL_TRACK) + 0.185)
-    for y in (mid(TAIL_TRACK), mid(IN_OUT_TRACK)):
+    box(cell, POLY, g_in - 0.075, n_bottom + sizes["sr_n"], g_in + 0.075, centre(TAIL_TRACK))
+    box(cell, POLY, in_pad - 0.165, centre(TAIL_TRACK) - 0.135, in_pad + 0.165, centre(TAIL_TRACK) + 0.135)
+    contact(cell, LICON, in_pad, centre(TAIL_TRACK), None, LI1)
+    box(cell, NPC, in_pad - 0.185, centre(TAIL_TRACK) - 0.185, in_pad + 0.185, centre(TAIL_TRACK) + 0.185)
+    for y in (centre(TAIL_TRACK), centre(IN_OUT_TRACK)):
         contact(cell, VIA, in_pad, y, None, None)
         box(cell, MET2, in_pad - 0.16, y - 0.13, in_pad + 0.16, y + 0.13)
-    contact(cell, MCON, in_pad, mid(TAIL_TRACK))
-    box(cell, MET1, in_pad - 0.16, mid(TAIL_TRACK) - 0.13, in_pad + 0.16, mid(TAIL_TRACK) + 0.13)
-    box(cell, MET2, in_pad - 0.1, mid(TAIL_TRACK), in_pad + 0.1, mid(IN_OUT_TRACK))
+    contact(cell, MCON, in_pad, centre(TAIL_TRACK))
+    box(cell, MET1, in_pad - 0.16, centre(TAIL_TRACK) - 0.13, in_pad + 0.16, centre(TAIL_TRACK) + 0.13)
+    box(cell, MET2, in_pad - 0.1, centre(TAIL_TRACK), in_pad + 0.1, centre(IN_OUT_TRACK))
 
     # ref_out gate: pad on the ref_out track
     ref_pad = g_ref - 0.045
-    box(cell, POLY, g_ref - 0.075, n_bottom + sizes["sr_n"], g_ref + 0.075, mid(REF_OUT_TRACK))
-    box(cell, POLY, ref_pad - 0.135, mid(REF_OUT_TRACK) - 0.165, ref_pad + 0.135, mid(REF_OUT_TRACK) + 0.165)
-    contact(cell, LICON, ref_pad, mid(REF_OUT_TRACK), None, LI1)
-    contact(cell, MCON, ref_pad, mid(REF_OUT_TRACK))
+    box(cell, POLY, g_ref - 0.075, n_bottom + sizes["sr_n"], g_ref + 0.075, centre(REF_OUT_TRACK))
+    box(cell, POLY, ref_pad - 0.135, centre(REF_OUT_TRACK) - 0.165, ref_pad + 0.135, centre(REF_OUT_TRACK) + 0.165)
+    contact(cell, LICON, ref_pad, centre(REF_OUT_TRACK), None, LI1)
+    contact(cell, MCON, ref_pad, centre(REF_OUT_TRACK))
 
     # OUT gate to the OUT column in li1 above RL
-    hop_y = mid(IN_DRAIN_TRACK)
+    hop_y = centre(IN_DRAIN_TRACK)
     out_pad = g_out + 0.035
     box(cell, POLY, out_pad - 0.135, hop_y - 0.165, out_pad + 0.135, hop_y + 0.165)
     contact(cell, LICON, out_pad, hop_y, None, None)
     box(cell, LI1, out_pad - 0.085, hop_y - 0.165, out_pad + 0.085, hop_y + 0.165)
     box(cell, LI1, out_x - 0.085, hop_y - 0.085, out_pad + 0.085, hop_y + 0.085)
-    box(cell, NPC, ref_pad - 0.185, hop_y - 0.185, out_pad + 0.185, mid(REF_OUT_TRACK) + 0.185)
+    box(cell, NPC, ref_pad - 0.185, hop_y - 0.185, out_pad + 0.185, centre(REF_OUT_TRACK) + 0.185)
 
     # OUTB gate to the OUTB track above the hold PMOS
     top_pad = p_bottom + sizes["sr_hold"] + 0.32
@@ -724,7 +726,7 @@ def draw_sense_sr():
     box(cell, POLY, g_outb - 0.135, top_pad - 0.165, g_outb + 0.135, top_pad + 0.165)
     contact(cell, LICON, g_outb, top_pad, None, LI1, stretch="y", stretch_above="x")
     box(cell, NPC, g_outb - 0.185, top_pad - 0.185, g_outb + 0.185, top_pad + 0.185)
-    contact(cell, MCON, g_outb, mid(outb_track))
+    contact(cell, MCON, g_outb, centre(outb_track))
 
     # set and reset PMOS of two fingers each, gates joined below onto in_out and ref_out
     x = 0.5 + sum(length for _, length in ends) + 0.27
@@ -740,20 +742,20 @@ def draw_sense_sr():
             box(cell, POLY, gate_x - 0.075, pad_y, gate_x + 0.075, p_bottom)
         contact(cell, LICON, vdd, pad_y, None, None)
         box(cell, NPC, vdd - 0.185, pad_y - 0.185, vdd + 0.185, pad_y + 0.185)
-        box(cell, LI1, vdd - 0.085, min(pad_y - 0.08, mid(track)) - 0.085, vdd + 0.085, max(pad_y + 0.08, mid(track)) + 0.085)
-        contact(cell, MCON, vdd, mid(track))
+        box(cell, LI1, vdd - 0.085, min(pad_y - 0.08, centre(track)) - 0.085, vdd + 0.085, max(pad_y + 0.08, centre(track)) + 0.085)
+        contact(cell, MCON, vdd, centre(track))
         box(cell, LI1, vdd - 0.085, p_bottom + finger / 2, vdd + 0.085, VDD_RAIL[0] + 0.1)
         drain_track = out_track if net == "out" else outb_track
         for drain in (left, right):
-            box(cell, LI1, drain - 0.085, p_bottom + finger / 2, drain + 0.085, mid(drain_track) + 0.085)
-            contact(cell, MCON, drain, mid(drain_track))
+            box(cell, LI1, drain - 0.085, p_bottom + finger / 2, drain + 0.085, centre(drain_track) + 0.085)
+            contact(cell, MCON, drain, centre(drain_track))
         outs.append((left, vdd, right))
         x += 1.16 + 0.27
     box(cell, PSDM, 0.5 - 0.125, p_bottom - 0.125, x - 0.27 + 0.125, p_top + 0.125)
 
     # tracks
-    contact(cell, MCON, out_x, mid(out_track))
-    contact(cell, MCON, outb_x, mid(outb_track))
+    contact(cell, MCON, out_x, centre(out_track))
+    contact(cell, MCON, outb_x, centre(outb_track))
     box(cell, MET1, 0, IN_OUT_TRACK[0], outs[0][1] + 0.145, IN_OUT_TRACK[1])
     box(cell, MET1, 0, REF_OUT_TRACK[0], outs[1][1] + 0.145, REF_OUT_TRACK[1])
     box(cell, MET1, out_x - 0.145, out_track[0], outs[0][2] + 0.145, out_track[1])

@@ -5,13 +5,13 @@ BUILD := $(ROOT)/build
 PYTHON ?= python3
 CONFIG := signoff/dabtag.toml
 
-.PHONY: all build generated stimulus tables test signoff check pending times crossings clean
+.PHONY: all build generated stimulus layout tables test signoff check pending times crossings clean
 
 all: build
 
 include rtl/logic.mk
 
-build: generated cosim stimulus
+build: generated cosim stimulus layout
 
 # Trim benches run in two passes: the controller's RTL launches the stimulus here, with MN
 # and MT low, and replays the sampled MN and MT after each run (benches/searches.py).
@@ -37,6 +37,10 @@ generated:
 	$(PYTHON) benches/decks.py --check
 	$(PYTHON) cells/strobe_gen.py --check
 	$(PYTHON) benches/strobe_deck.py --check
+
+# GDS of the drawn blocks for signoff/dabtag_row.toml, under build/gds
+layout:
+	$(PYTHON) layout/draw_row.py
 
 # regenerates the committed sizing tables (about 25 s)
 tables:

@@ -23,7 +23,7 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is drawn yet), simulated on the cells of this revision in the runs named under "Run", with the exceptions given below the table. The limits are the specification's.
+Every figure below is from the schematic netlists (the array benches do not use the drawn cells yet), simulated on the cells of this revision in the runs named under "Run", with the exceptions given below the table. The limits are the specification's.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -48,6 +48,24 @@ The full sign-off run named above is one `signoff run` on a clean clone of the r
 
 The plot is from the array bench at tt on the schematic (an earlier revision of the strobe chain, build/work/lead_array), written by `doc/plot_search.py`.
 
+## Layout
+
+`layout/draw_row.py` draws the row's blocks with gdstk on the kit's logic layers up to met2, and `make layout` writes them under build/gds. cam10t is 4.0 x 4.825 um and ml_precharge 2.0 x 4.825 um. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1. The supply rails are centred on the cells' edges, so rows stack with every other one mirrored.
+
+The whole row is 115.9 um long: the precharge, the 16 cells, the two sense amplifiers (19.0 um each) and the reference line (11.5 um) at the far end. The STN amplifier is mirrored, so the two input pairs meet in the middle, and ML and RL run side by side through both amplifiers with a VSS track between them over the latches. Each input pair is drawn as four fingers per device, A A B B B B A A, between dummies. STN, STL, VREF and PREB are vertical met2 columns, shared by the rows of the array.
+
+`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (the precharge and 16 cells, 161 devices), a stack of three rows (row_stack, 483 devices), the amplifier's transistors in three parts and as a whole (sense_amp_core, 19 devices), and row_amps (the cells and both amplifiers, 199 devices). The amplifier is compared with references of its parts under tests/cases, not with cells/sense_amp.sp, which still has the tail reset device XMRT. The reference line has no schematic in this revision, so it and the whole row (build/gds/dabtag_row.gds) are drawn and pass DRC in Magic and KLayout, but are not compared with a schematic. These figures come from that run, on the extracted layout.
+
+| Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Limit |
+|---|---|---|---|---|---|---|
+| write margin (write_row), mV | | 554.5 | | | | at least 200 at ss |
+| ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | 43.9 | 44.9 | printed |
+| ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | 28.5 | 31.6 | printed |
+
+![Drawn part of the row](doc/row_layout.png)
+
+The plot is written by `doc/plot_layout.py` from the GDS under build/gds.
+
 ## Set-up and test
 
 ```
@@ -68,7 +86,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 | benches/ | ngspice decks, the controller's co-simulation wrapper (benches/cosim/), bench programs, and the measurement script searches.py |
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
 | signoff/ | the sign-off configuration, a copy of the specification's limits, and the list of open items |
-| tests/ | tests of the project's own scripts, with their inputs in tests/cases/ |
+| layout/ | the gdstk script that draws the row's blocks, and the decks of the row's configuration |
+| tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review and the design notes |
 
 ## Run times

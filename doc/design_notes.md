@@ -79,3 +79,32 @@ Each planted bug is a patch in tests/cases/ctrl_bugs/ that is applied to a scrat
 | macro_depends_on_mt | test mode stops launching once FAIL_WORD is all ones | 419 |
 
 The last bug is caught only by the comparison with the controller that sees random MN and MT, since FAIL_WORD never fills in the DUT.
+
+## Cross-coupling contacts in cam10t
+The first cam10t placed both gate contacts of the cross-coupled pair between the two gate lines, 0.19 um from the pull-up diffusion, each with 0.05 um of poly on three sides. Magic and KLayout found three rules broken: licon.8a wants 0.08 um of poly on both sides in one direction, licon.9 with psdm.5a keeps a poly contact 0.235 um from P diffusion (not 0.19 as from N diffusion), and the upper pad came within 0.16 um of the pull-ups' 0.25 um gate ends (poly.2). The pads now take their 0.08 um along y and sit lower, and the pull-ups moved up by 0.3 um, which cost 0.25 um of cell height.
+
+## Search-gate contacts next to the substrate tap
+The SL and SLB gate contacts under the stacks were 0.225 um from the substrate tap strip, and licon.9 with psdm.5a counts a P tap as P diffusion. Both tap strips are now 0.27 um high, which still encloses their contacts by 0.05 um across and 0.12 um along the strip.
+
+## Tap implants at the cell sides
+Each cell's taps stop 0.2 um inside its sides so that a lone cell's well encloses them, and the first implants followed the tap with 0.125 um around it. Abutted in the row, the implants of two neighbours were 0.15 um apart, under the 0.38 um of nsdm.1 and psdm.1, though each cell passed alone. The tap implants now run to the cell sides and merge in the row.
+
+## Word-line and match-line load of the drawn cells
+Extracted with capacitance only, the precharge and 16 cells put 17.9 fF of wiring on WL and 14.2 fF on ML (signoff run on the row's configuration, pex of row_cells). The row's schematic estimates 10 fF on WL and 11 fF on ML, the latter including the 10 um to the sense amplifiers. The WL rail runs 0.29 um wide between the ML rail and the bit-line pads, and the largest parts are its coupling to VSS (5.4 fF) and to ML (3.7 fF). The drawn cell also has 0.21 um2 of ML diffusion against the 0.35 um2 of its schematic, which gives back part of the ML load.
+
+On the ml_load bench of the row's configuration (matching word, ML settled at VREF through 1 kOhm and stepped 20 mV lower), the extracted cell part holds 46.3 fF at tt, 44.6 fF at ss, 45.7 fF at ff, 43.9 fF at nslow_pfast_cold and 44.9 fF at nfast_pslow_hot near VREF. Its schematic without wire estimates gives 36.4, 35.4, 35.1, 34.9 and 34.0 fF (`signoff sim ... ml_load --schematic`). The drawing thus adds 9 to 11 fF, nearly all of the 11 fF that the row's estimate meant to cover the wire to the amplifiers as well. The reference line must copy ML with this wiring and with the wire and amplifier gates still to come at the right end.
+
+## Mirrored rows
+Three rows stacked with the middle one mirrored, as the array stacks them, failed DRC where two cells met at their supply edges, though every row passed alone. At the VSS edge the substrate-tap contacts of the two rows were 0.10 um apart (licon.2, mcon.2), and at the VDD edge the well-tap implants were 0.13 um apart (nsdm.1). Both tap strips and their rails are now centred on the cell's bottom and top edges, so mirrored neighbours draw the same shapes on top of each other. That also set the row pitch to 4.825 um. The stack is now a cell of the row's configuration (row_stack), with its own reference netlist.
+
+## Dummies of the sense-amplifier input pair
+The input pair is drawn as four fingers per device in the order A A B B B B A A, with a dummy finger at each end whose source and drain both sit on the tail. With the dummies' gates on VSS, netgen kept them as a fourth device class on the tail and LVS failed against the pair's schematic, which has no dummies. signoff drops a dummy only when all its terminals are on one net, so the dummies' gates now go to the tail region beside them. They stay off (zero gate-source voltage) and add only their overlap capacitance to the tail.
+
+## Coupling between ML and RL over the amplifiers
+ML and RL run side by side through both amplifiers on met1, 0.57 um apart. With the amplifiers placed after the cells (row_amps), the extraction gave 2.1 fF from ML to RL, against some 55 fF on each line, so RL would follow a falling ML by about 4% of its drop, some 35 mV when a mismatching ML has fallen by 0.9 V. A VSS track between the two lines in the latch and set-reset parts of each amplifier cut it to 0.83 fF. The rest is in the input pairs, where the tail track lies between the lines and the IN gates reach ML on met2 drops that pass over RL (0.40 fF in each pair).
+
+## Match-line capacitance read too early at the slow-NMOS corner
+The first ml_load bench stepped ML by 20 mV 4 ns after bringing it down to VREF and read 21.9 fF at nslow_pfast_cold against 42 to 46 fF elsewhere. The inner nodes of the on data devices start near VDD - Vth and follow ML only through a channel near threshold at that corner (0.77 V of gate drive at -40 C), so 4 ns after the ramp they were still 30 mV above ML and gave charge back during the step. The bench now holds ML at VREF for 40 ns, steps it down as a mismatching line moves, and subtracts the leakage charge of an equal window before the step. The same lag means that a matching line's inner nodes take several nanoseconds to follow a fast disturbance of ML at that corner.
+
+## ML and RL wiring differ in the drawn row
+The row's schematic gives ML and RL the same 11 fF wire estimate, on the idea that RL runs beside ML over the same length. Drawn, ML crosses the 16 cells before it reaches the amplifiers and RL does not. The extraction of row_amps puts 25.6 fF of wiring on ML and 11.1 fF on RL, and the reference line's own drawing adds about 2.3 fF to RL, so RL has some 12 fF less wiring than ML. The reference line's load devices have to make up that difference, and the amplifiers' gates and kick are the same on both lines.

@@ -240,15 +240,19 @@ def worst_differential(fine, program, cycles, speed_word, rows, period, high):
 
 
 def hit_cycle(program, cycles, rows):
+    """The first search with exactly one hit whose row missed the search before, so that its
+    MN rises in that cycle."""
+    previous = None
     for search, rise in zip(program.searches, cycles):
         hits = [row for row in range(rows) if search.tags.get(row) == search.key]
-        if len(hits) == 1:
+        if len(hits) == 1 and previous is not None and previous.tags.get(hits[0]) != previous.key:
             return rise, hits[0]
+        previous = search
     return None, None
 
 
 def hit_figures(fine, program, cycles, rows, period, high):
-    """delay_ns, droop_mv and energy_pj of the first search with exactly one hit; nan where not measurable."""
+    """delay_ns, droop_mv and energy_pj of the search that hit_cycle picks; nan where not measurable."""
     rise, row = hit_cycle(program, cycles, rows)
     figures = dict.fromkeys(("delay_ns", "droop_mv", "energy_pj"), math.nan)
     if rise is None:
@@ -268,22 +272,28 @@ def hit_figures(fine, program, cycles, rows, period, high):
 
 
 def timing_figures(fine, rises, searching, high):
-    """VREF at the first search, and the median delay of STN and of SL (or SLB) from the clock."""
+    """VREF at the first search, and the median delays of STN and of SL (or SLB) from the clock in
+    the searches in use and, apart, in those of test mode, where STN comes at tT."""
     cycles = [rise for rise in rises if searching(rise)]
     if not cycles:
         raise Failed("no cycle searched")
     period = float(np.median(np.diff(rises)))
-    stn = [strobe_time(fine, "stn", rise, period, high) for rise in cycles]
-    lines = []
-    for rise in cycles:
-        found = [first_after(crossings(fine.time, fine[net], high / 2), rise, rise + period / 2) for net in ("sl0", "slb0")]
-        found = [when for when in found if when is not None]
-        lines.append(min(found) if found else None)
-    if None in stn or None in lines:
-        raise Failed("a search cycle has no STN or no search-line edge")
-    return {"vref_first_search_v": fine.at("vref", cycles[0]),
-            "stn_ns": float(np.median(np.array(stn) - cycles)) * 1e9,
-            "sl_ns": float(np.median(np.array(lines) - cycles)) * 1e9}
+    out = {"vref_first_search_v": fine.at("vref", cycles[0])}
+    for suffix, testing in (("", False), ("_test", True)):
+        chosen = [rise for rise in cycles if (fine.at("test", rise + CONTROL_SAMPLE) > high / 2) == testing]
+        if not chosen:
+            continue
+        stn, lines = [], []
+        for rise in chosen:
+            stn.append(strobe_time(fine, "stn", rise, period, high))
+            found = [first_after(crossings(fine.time, fine[net], high / 2), rise, rise + period / 2) for net in ("sl0", "slb0")]
+            found = [when for when in found if when is not None]
+            lines.append(min(found) if found else None)
+        if None in stn or None in lines:
+            raise Failed("a search cycle has no STN or no search-line edge")
+        out[f"stn{suffix}_ns"] = float(np.median(np.array(stn) - chosen)) * 1e9
+        out[f"sl{suffix}_ns"] = float(np.median(np.array(lines) - chosen)) * 1e9
+    return out
 
 
 def array_figures(bench, fine, coarse, program):

@@ -11,6 +11,14 @@ XMREF ref_drain REF tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 
 XMTAIL tail STB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * W=6: holds the tail within 20 mV of ground, so the pair sets the speed
 
+* Kick compensation. When the strobe rises the tail falls from about VDD - Vth and pulls both
+* floating lines down through the pair, which leaves the conducting device little overdrive at
+* 0.5 x VDD and -40 C. Equal MIM capacitors from the strobe give back a like charge on both inputs.
+XCCI IN STB sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* 1.6x1.6 um, about 5 fF: a decision with ML at 0.1 V takes 280 ps instead of 490 ps at ss
+XCCR REF STB sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+* same as XCCI
+
 * cross-coupled latch
 XMLNI in_out ref_out in_drain VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 * W=0.75: fastest regeneration at 1.60 V, -40 C, wider loads the drains more than it helps
@@ -30,11 +38,6 @@ XMRID in_drain STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * minimum: light drain nodes for speed
 XMRRD ref_drain STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * same as XMRID
-
-* Reset the tail to VDD as well. Left to the pair, it recovers by subthreshold current and
-* leaves 10 to 30 mV of kickback on a floating match line when the late strobe fires.
-XMRT tail STB VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
-* W=0.6: tail within 50 mV of VDD 300 ps after the strobe at 1.95 V, 105 C
 
 * Set-reset latch. The latch output drives the lower device of each NAND stack, so its load
 * is the same whichever state the latch holds. With the input on the upper device the load

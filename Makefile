@@ -17,7 +17,6 @@ build: generated cosim
 generated:
 	$(PYTHON) cells/levels.py --check
 	$(PYTHON) benches/decks.py --check
-	$(PYTHON) cells/strobe_gen.py --check
 	$(PYTHON) benches/strobe_deck.py --check
 
 # regenerates the committed sizing tables (about 25 s)

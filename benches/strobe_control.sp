@@ -1,162 +1,340 @@
 .control
 set num_threads=1
-save v(CLK) v(STN) v(STL) v(ML) v(PHI) v(VREF) v(MN) v(MT) v(VDD)
+set ok = 1
 
-* nominal row, two cycles with TEST low and two with TEST high
-tran 5p 40n
-meas tran supply find v(vdd) at=4n
+save v(VDD) v(CLK) v(STN) v(STL) v(PHI) v(VREF) v(ML_A) v(ML_B) v(xrowa.rl) v(xrowb.rl)
++ v(MN_A) v(MT_A) v(MN_B) v(MT_B) v(xrowa.xsan.ref_out) v(xrowa.xsan.in_out)
++ v(xrowa.xsal.ref_out) v(xrowa.xsal.in_out) v(ml_q) v(rl_q) v(xqsn.ref_out) v(xqsn.in_out)
+
+* row B 150 mV slow in both devices of its column-0 stack
+let base_data = @m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto]
+let base_search = @m.xrowb.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto]
+set base_data = "$&base_data"
+set base_search = "$&base_search"
+let shifted = $base_data + 0.15
+alter @m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let shifted = $base_search + 0.15
+alter @m.xrowb.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
+let shift_applied_mv = 1000*(@m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] - $base_data)
+set shift_applied_mv = "$&shift_applied_mv"
+
+* two searches: miss at tT, hit at tN and tL
+tran 200p 13.4n 0 200p
+meas tran supply find v(vdd) at=0.5n
 let half = supply/2
-let clk_rise2 = -1
-let clk_fall2 = -1
-let clk_rise4 = -1
-let stn_rise2 = -1
-let stn_fall2 = -1
-let stl_rise2 = -1
-let stl_fall2 = -1
-let stn_rise4 = -1
-let ml_fall2 = -1
-let phi_fall2 = -1
-meas tran clk_rise2 when v(clk)=$&half rise=2
-meas tran clk_fall2 when v(clk)=$&half fall=2
-meas tran clk_rise4 when v(clk)=$&half rise=4
-meas tran stn_rise2 when v(stn)=$&half rise=2
-meas tran stn_fall2 when v(stn)=$&half fall=2
-meas tran stl_rise2 when v(stl)=$&half rise=2
-meas tran stl_fall2 when v(stl)=$&half fall=2
-meas tran stn_rise4 when v(stn)=$&half rise=4
-meas tran ml_fall2 when v(ml)=$&half fall=2
-meas tran phi_fall2 when v(phi)=$&half fall=2
-let mn_read = -1
-let mt_read = -1
-let mn_test = -1
-meas tran mn_read find v(mn) at=19.8n
-meas tran mt_read find v(mt) at=19.8n
-meas tran mn_test find v(mn) at=39.8n
+let tenth = supply/10
+set half = "$&half"
+meas tran vref_idle find v(vref) at=0.9n
+meas tran vref_low min v(vref) from=1n to=13.4n
+meas tran vref_high max v(vref) from=1n to=13.4n
+let diff_a = v(ml_a) - v(xrowa.rl)
+let diff_b = v(ml_b) - v(xrowb.rl)
+let rl_a_error = v(xrowa.rl) - v(vref)
+let rl_b_error = v(xrowb.rl) - v(vref)
 
-* same row with both devices of the mismatching stack 150 mV slower, three cycles:
-* the crossing is taken in the second and the tT answer in the third (TEST high)
-let delvto_data = @m.xrow.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto]
-let delvto_search = @m.xrow.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto]
-let shifted_data = delvto_data + 0.15
-let shifted_search = delvto_search + 0.15
-alter @m.xrow.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] = $&shifted_data
-alter @m.xrow.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto] = $&shifted_search
-let shift_applied_mv = 1000*(@m.xrow.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] - delvto_data)
-tran 5p 30n
-let half = tran1.half
-let clk_rise2_shifted = -1
-let ml_fall2_shifted = -1
-let stn_rise3_shifted = -1
-let stl_fall3_shifted = -1
-meas tran clk_rise2_shifted when v(clk)=$&half rise=2
-meas tran ml_fall2_shifted when v(ml)=$&half fall=2
-meas tran stn_rise3_shifted when v(stn)=$&half rise=3
-meas tran stl_fall3_shifted when v(stl)=$&half fall=3
-let mn_test_shifted = -1
-let mt_test_shifted = -1
-meas tran mn_test_shifted find v(mn) at=29.8n
-meas tran mt_test_shifted find v(mt) at=29.8n
+let late_decisions = 0
+let worst_decision_ps = 0
+let rl_error_mv = 0
+let rl_miss_mv = 0
+let vref_at_strobe_mv = 0
+let cycle = 1
+repeat 2
+  let start = 1n + 10n*(cycle - 1) - 0.1n
+  let clk_rise = -1
+  let stn_rise = -1
+  let stn_fall = -1
+  let stn_start = -1
+  let stl_rise = -1
+  let stl_fall = -1
+  let phi_rise = -1
+  let phi_fall = -1
+  meas tran clk_rise when v(clk)=$&half rise=1 td=$&start
+  meas tran stn_rise when v(stn)=$&half rise=1 td=$&start
+  meas tran stn_start when v(stn)=$&tenth rise=1 td=$&start
+  meas tran stn_fall when v(stn)=$&half fall=1 td=$&stn_rise
+  meas tran stl_rise when v(stl)=$&half rise=1 td=$&start
+  meas tran stl_fall when v(stl)=$&half fall=1 td=$&stl_rise
+  meas tran phi_rise when v(phi)=$&half rise=1 td=$&start
+  meas tran phi_fall when v(phi)=$&half fall=1 td=$&phi_rise
+  let cycle_end = start + 5n
+  if clk_rise < start | stn_rise < clk_rise | stn_fall < stn_rise | stl_rise < stn_fall | stl_fall < stl_rise
+    echo "strobe: strobe pulses missing or out of order in search $&cycle"
+    set ok = 0
+  end
+  if phi_fall < stl_rise | phi_fall > cycle_end
+    echo "strobe: evaluate phase did not end after STL in search $&cycle"
+    set ok = 0
+  end
+  let delay_n = 1e9*(stn_rise - clk_rise)
+  let delay_l = 1e9*(stl_rise - clk_rise)
+  set delay_n_$&cycle = "$&delay_n"
+  set delay_l_$&cycle = "$&delay_l"
+  set clk_rise_$&cycle = "$&clk_rise"
+  set stn_rise_$&cycle = "$&stn_rise"
+  set stn_start_$&cycle = "$&stn_start"
+  set stn_fall_$&cycle = "$&stn_fall"
+  let width_n = 1e12*(stn_fall - stn_rise)
+  let width_l = 1e12*(stl_fall - stl_rise)
+  set width_n_$&cycle = "$&width_n"
+  set width_l_$&cycle = "$&width_l"
 
-* back to the nominal plot with the shifted results
-let shifted_crossing_ns = 1e9*(ml_fall2_shifted - clk_rise2_shifted)
-let shifted_ok = 1
-if clk_rise2_shifted < 0 | ml_fall2_shifted < clk_rise2_shifted | mn_test_shifted < 0 | mt_test_shifted < 0 | stn_rise3_shifted < 20n | stl_fall3_shifted < stn_rise3_shifted
-  let shifted_ok = 0
+  * each decision of row A against its previous answer, inside its pulse
+  let odd = cycle - 2*floor(cycle/2)
+  let mn_cross = -1
+  let mt_cross = -1
+  if odd = 1
+    meas tran mn_cross when v(mn_a)=$&half fall=1 td=$&start
+    meas tran mt_cross when v(mt_a)=$&half fall=1 td=$&start
+  else
+    meas tran mn_cross when v(mn_a)=$&half rise=1 td=$&start
+    meas tran mt_cross when v(mt_a)=$&half rise=1 td=$&start
+  end
+  if mn_cross < stn_rise | mn_cross > cycle_end | mt_cross < stl_rise | mt_cross > cycle_end
+    echo "strobe: row A did not change its answer in search $&cycle"
+    set ok = 0
+  end
+  let decision_n = 1e12*(mn_cross - stn_rise)
+  let decision_l = 1e12*(mt_cross - stl_rise)
+  set decision_n_$&cycle = "$&decision_n"
+  set decision_l_$&cycle = "$&decision_l"
+  if mn_cross > stn_fall
+    let late_decisions = late_decisions + 1
+  end
+  if mt_cross > stl_fall
+    let late_decisions = late_decisions + 1
+  end
+  if decision_n > worst_decision_ps
+    let worst_decision_ps = decision_n
+  end
+  if decision_l > worst_decision_ps
+    let worst_decision_ps = decision_l
+  end
+
+  * RL against VREF once the evaluate phase has opened its transmission gate, and VREF at both strobes
+  let at = phi_rise + 0.3n
+  meas tran rl_a_start find rl_a_error at=$&at
+  meas tran rl_b_start find rl_b_error at=$&at
+  * The miss search also carries what ML's fall couples into RL through the amplifiers' tails.
+  let rl_worst = abs(rl_a_start)
+  if abs(rl_b_start) > rl_worst
+    let rl_worst = abs(rl_b_start)
+  end
+  if odd = 1
+    let rl_miss_mv = 1000*rl_worst
+  else
+    let rl_error_mv = 1000*rl_worst
+  end
+  meas tran vref_n find v(vref) at=$&stn_rise
+  meas tran vref_l find v(vref) at=$&stl_rise
+  if abs(vref_n - vref_idle) > vref_at_strobe_mv/1000
+    let vref_at_strobe_mv = 1000*abs(vref_n - vref_idle)
+  end
+  if abs(vref_l - vref_idle) > vref_at_strobe_mv/1000
+    let vref_at_strobe_mv = 1000*abs(vref_l - vref_idle)
+  end
+  let cycle = cycle + 1
+end
+
+* answers: A misses, hits, misses, hits; B is flagged if it hits at tT and misses at tL
+let mn_a1 = -1
+let mt_a1 = -1
+let mn_b1 = -1
+let mt_b1 = -1
+meas tran mn_a1 find v(mn_a) at=5.8n
+meas tran mt_a1 find v(mt_a) at=5.8n
+meas tran mn_b1 find v(mn_b) at=5.8n
+meas tran mt_b1 find v(mt_b) at=5.8n
+let nominal_match_at_tt = 0
+if mn_a1 > half
+  let nominal_match_at_tt = 1
 end
 let shifted_match_at_tt = 0
-if mn_test_shifted > half
+if mn_b1 > half
   let shifted_match_at_tt = 1
 end
 let shifted_match_at_tl = 0
-if mt_test_shifted > half
+if mt_b1 > half
   let shifted_match_at_tl = 1
 end
+
+* crossings of ML through RL in the first search, and the slope of row B there
+let crossing_a = -1
+let crossing_b = -1
+meas tran crossing_a when diff_a=0 fall=1 td=1n
+meas tran crossing_b when diff_b=0 fall=1 td=1n
+if crossing_a < 1n | crossing_b < crossing_a
+  echo "strobe: a match line did not cross its reference in the first search"
+  set ok = 0
+end
+let before = crossing_b - 20p
+let after = crossing_b + 20p
+meas tran ml_b_before find v(ml_b) at=$&before
+meas tran ml_b_after find v(ml_b) at=$&after
+let slope_b = (ml_b_before - ml_b_after)/40p
+set slope_b = "$&slope_b"
+let crossing_a_ns = 1e9*(crossing_a - $clk_rise_1)
+let crossing_b_ns = 1e9*(crossing_b - $clk_rise_1)
+set crossing_a = "$&crossing_a_ns"
+set crossing_b = "$&crossing_b_ns"
+
+* Kick left in ML - RL of the probe, floating from VREF - 30 mV and VREF, from STN starting
+* to rise to its amplifier's decision; RL of row A floats too, so all it moves is kick.
+let diff_q = v(ml_q) - v(rl_q)
+let decided = -1
+let decided_a = -1
+meas tran decided when v(xqsn.ref_out)=$&half fall=1 td=1n
+meas tran decided_a when v(xrowa.xsan.ref_out)=$&half fall=1 td=1n
+if decided < $stn_start_1 | decided_a < $stn_start_1
+  echo "strobe: no decision of the probe or of row A at tT"
+  set ok = 0
+end
+meas tran diff_q_start find diff_q at=$stn_start_1
+meas tran diff_q_decided find diff_q at=$&decided
+meas tran ml_q_start find v(ml_q) at=$stn_start_1
+meas tran ml_q_decided find v(ml_q) at=$&decided
+meas tran rl_a_kick_start find v(xrowa.rl) at=$stn_start_1
+meas tran rl_a_kick_decided find v(xrowa.rl) at=$&decided_a
+let kick_left_mv = 1000*(diff_q_decided - diff_q_start)
+let kick_ml_mv = 1000*(ml_q_decided - ml_q_start)
+let kick_rl_row_mv = 1000*(rl_a_kick_decided - rl_a_kick_start)
+
+let late_ratio = $delay_l_2/$delay_n_2
+let tn_over_tt = $delay_n_2/$delay_n_1
+let tt_edge_over_crossing = $delay_n_1/$crossing_a
+let vref_level_mv = 1000*(vref_idle - half)
+let vref_dip_mv = 1000*vref_idle - 1000*vref_low
+if 1000*vref_high - 1000*vref_idle > vref_dip_mv
+  let vref_dip_mv = 1000*vref_high - 1000*vref_idle
+end
+* capacitance of the probe lines from the 1 fC each takes at 8.1 ns
+meas tran ml_q_before find v(ml_q) at=8.05n
+meas tran ml_q_after find v(ml_q) at=8.4n
+meas tran rl_q_before find v(rl_q) at=8.05n
+meas tran rl_q_after find v(rl_q) at=8.4n
+let c_ml_ff = 1/(ml_q_after - ml_q_before)
+let c_rl_ff = 1/(rl_q_after - rl_q_before)
+let c_ratio = c_rl_ff/c_ml_ff
+
+* Slide row B's crossing by its stack shift until its STN amplifier flips at tT. Each run is the
+* first search alone, after the latch has held a match. The flip instant lies between the
+* crossings of the last shift read as a miss and the first read as a hit.
+set low_shift = 0
+set high_shift = 0.15
+set low_crossing = $crossing_a
+set high_crossing = $crossing_b
+if mn_a1 > half
+  set low_shift = -0.3
+  set low_crossing = -1
+end
+if mn_b1 < half
+  set high_shift = 0.3
+  set high_crossing = -1
+end
+set slides = 0
+let slide_stop = $stn_fall_1 + 0.12n
+let slide_read = slide_stop - 0.02n
+set slide_stop = "$&slide_stop"
+set slide_read = "$&slide_read"
+
+set trial = 0
+if $ok = 1
+  repeat 4
+    if $low_crossing < 0
+      let shift = $low_shift
+    else
+      if $high_crossing < 0
+        let shift = $high_shift
+      else
+        let shift = ($low_shift + $high_shift)/2
+      end
+    end
+    let trial_next = $trial + 1
+    set trial = "$&trial_next"
+    let value = $base_data + shift
+    alter @m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] = $&value
+    let value = $base_search + shift
+    alter @m.xrowb.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto] = $&value
+    set shift_now = "$&shift"
+    tran 100p $slide_stop 0 100p
+    let slide_diff = v(ml_b) - v(xrowb.rl)
+    let slide_clk = -1
+    let slide_crossing = -1
+    let slide_mn = -1
+    meas tran slide_clk when v(clk)=$half rise=1
+    meas tran slide_crossing when slide_diff=0 fall=1 td=1n
+    meas tran slide_mn find v(mn_b) at=$slide_read
+    let slide_ns = 1e9*(slide_crossing - slide_clk)
+    if slide_clk < 0 | slide_crossing < slide_clk | slide_mn < -0.5
+      echo "strobe: slide $trial found no crossing or answer"
+      set ok = 0
+    end
+    if slide_mn > $half
+      set high_shift = $shift_now
+      set high_crossing = "$&slide_ns"
+    else
+      set low_shift = $shift_now
+      set low_crossing = "$&slide_ns"
+    end
+    set slides = $trial
+    destroy
+  end
+end
 setplot tran1
-let shifted_crossing_ns = tran2.shifted_crossing_ns
-let shifted_ok = tran2.shifted_ok
-let shifted_match_at_tt = tran2.shifted_match_at_tt
-let shifted_match_at_tl = tran2.shifted_match_at_tl
-
-* every event must be found, in its own cycle
-let found = 1
-if clk_rise2 < 0 | clk_fall2 < 0 | clk_rise4 < 0
-  echo "strobe: clock edge not found"
-  let found = 0
-end
-if stn_rise2 < clk_rise2 | stn_fall2 < stn_rise2 | stl_rise2 < stn_rise2 | stl_fall2 < stl_rise2
-  echo "strobe: strobe pulse missing in the second cycle"
-  let found = 0
-end
-if stn_rise4 < clk_rise4 | stl_fall2 > clk_fall2
-  echo "strobe: strobe outside its evaluate phase"
-  let found = 0
-end
-if ml_fall2 < clk_rise2 | ml_fall2 > clk_fall2 | shifted_ok = 0
-  echo "strobe: match line did not cross VREF in the second cycle"
-  let found = 0
-end
-if phi_fall2 < stl_rise2 | phi_fall2 > clk_fall2
-  echo "strobe: evaluate phase did not end after STL"
-  let found = 0
-end
-if mn_read < 0 | mt_read < 0 | mn_test < 0
-  echo "strobe: match output not sampled"
-  let found = 0
-end
-if shift_applied_mv < 149 | shift_applied_mv > 151
-  echo "strobe: threshold shift not applied"
-  let found = 0
+if $low_crossing < 0 | $high_crossing < 0
+  echo "strobe: sliding row B did not bracket the flip of its amplifier at tT"
+  set ok = 0
 end
 
-* the row mismatches, so both answers must be low, and with TEST high
-* the nominal row must still read a mismatch at tT
-let row_errors = 0
-if mn_read > half
-  let row_errors = row_errors + 1
-end
-if mt_read > half
-  let row_errors = row_errors + 1
-end
-let nominal_match_at_tt = 0
-if mn_test > half
-  let nominal_match_at_tt = 1
+if $ok = 0
+  echo "strobe: run void"
+  quit 1
 end
 
-let tn_ns = 1e9*(stn_rise2 - clk_rise2)
-let tl_ns = 1e9*(stl_rise2 - clk_rise2)
-let tt_ns = 1e9*(stn_rise4 - clk_rise4)
-let crossing_ns = 1e9*(ml_fall2 - clk_rise2)
-let phase_end_ns = 1e9*(phi_fall2 - clk_rise2)
-let phase_margin_ns = 1e9*(clk_fall2 - phi_fall2)
-let stn_width_ps = 1e12*(stn_fall2 - stn_rise2)
-let stl_width_ps = 1e12*(stl_fall2 - stl_rise2)
-let late_ratio = tl_ns/tn_ns
-let tt_over_crossing = tt_ns/crossing_ns
-let tt_over_shifted = tt_ns/shifted_crossing_ns
-let tn_over_tt = tn_ns/tt_ns
-if found = 0
-  let late_ratio = 0
-  let tt_over_crossing = 0
-  let tt_over_shifted = 1e3
-  let nominal_match_at_tt = 1
-  let shifted_match_at_tt = 0
-end
-echo "shift_applied_mv = $&shift_applied_mv"
-echo "tn_ns = $&tn_ns"
-echo "tl_ns = $&tl_ns"
-echo "tt_ns = $&tt_ns"
-echo "crossing_ns = $&crossing_ns"
-echo "shifted_crossing_ns = $&shifted_crossing_ns"
-echo "phase_end_ns = $&phase_end_ns"
-echo "phase_margin_ns = $&phase_margin_ns"
-echo "stn_width_ps = $&stn_width_ps"
-echo "stl_width_ps = $&stl_width_ps"
-echo "tn_over_tt = $&tn_over_tt"
-echo "row_errors = $&row_errors"
-echo "shifted_match_at_tl = $&shifted_match_at_tl"
+let sampling_ns = ($low_crossing + $high_crossing)/2
+let sampling_spread_ns = ($high_crossing - $low_crossing)/2
+let tt_over_crossing = sampling_ns/$crossing_a
+let tt_over_shifted = sampling_ns/$crossing_b
+let shifted_margin_mv = 1000*($crossing_b - sampling_ns)*1e-9*$slope_b
+let sampling_lag_ps = 1000*(sampling_ns - $delay_n_1)
+
+echo "shift_applied_mv = $shift_applied_mv"
+echo "tt_ns = $delay_n_1"
+echo "tn_ns = $delay_n_2"
+echo "tl_ns = $delay_l_2"
+echo "stn_width_ps = $width_n_2"
+echo "stl_width_ps = $width_l_2"
+echo "stn_width_test_ps = $width_n_1"
+echo "crossing_ns = $crossing_a"
+echo "shifted_crossing_ns = $crossing_b"
+echo "sampling_ns = $&sampling_ns"
+echo "sampling_spread_ns = $&sampling_spread_ns"
+echo "sampling_lag_ps = $&sampling_lag_ps"
+echo "slides = $slides"
+echo "decision_tt_miss_ps = $decision_n_1"
+echo "decision_tn_hit_ps = $decision_n_2"
+echo "decision_tl_miss_ps = $decision_l_1"
+echo "decision_tl_hit_ps = $decision_l_2"
+echo "worst_decision_ps = $&worst_decision_ps"
+echo "late_decisions = $&late_decisions"
+echo "kick_left_mv = $&kick_left_mv"
+echo "kick_ml_mv = $&kick_ml_mv"
+echo "kick_rl_row_mv = $&kick_rl_row_mv"
+echo "vref_dip_mv = $&vref_dip_mv"
+echo "vref_at_strobe_mv = $&vref_at_strobe_mv"
+echo "vref_level_mv = $&vref_level_mv"
+echo "rl_error_mv = $&rl_error_mv"
+echo "rl_miss_mv = $&rl_miss_mv"
+echo "c_ml_ff = $&c_ml_ff"
+echo "c_rl_ff = $&c_rl_ff"
+echo "c_ratio = $&c_ratio"
 echo "nominal_match_at_tt = $&nominal_match_at_tt"
 echo "shifted_match_at_tt = $&shifted_match_at_tt"
-echo "late_ratio = $&late_ratio"
-echo "tt_over_crossing = $&tt_over_crossing"
+echo "shifted_match_at_tl = $&shifted_match_at_tl"
+echo "shifted_margin_mv = $&shifted_margin_mv"
+echo "tn_over_tt = $&tn_over_tt"
+echo "tt_edge_over_crossing = $&tt_edge_over_crossing"
 echo "tt_over_shifted = $&tt_over_shifted"
+echo "tt_over_crossing = $&tt_over_crossing"
+echo "late_ratio = $&late_ratio"
+rusage everything
 .endc

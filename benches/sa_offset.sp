@@ -1,5 +1,7 @@
 * sa_offset: sense-amplifier input offset by slow input ramp
 
+.include cells/ref_line.sp
+
 .param ramp=1 step=0 center=0
 
 * supplies, the amplifier on its own source for energy

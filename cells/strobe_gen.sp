@@ -10,11 +10,15 @@ XPRE NODE START VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 XSD NODE VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.1 pd=1.78 ps=0.9
 XSS stack START VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.1 as=0.174 pd=0.9 ps=1.78
 
-* Ratioed detector: a 2/0.15 NMOS on the node against a 1/0.15 PMOS load that is on only while
-* the stage evaluates. It trips near 0.4 x VDD within 20 to 30 ps. A CMOS inverter is near
-* threshold at mid-rail at 1.60 V, -40 C and a comparator against VDD/2 took 260 ps there.
+* Ratioed detector: a 2/0.15 NMOS on the node against a load that is on only while the stage
+* evaluates. It trips near 0.4 x VDD within 20 to 30 ps. A CMOS inverter is near threshold at
+* mid-rail at 1.60 V, -40 C, and a comparator against VDD/2 took 260 ps there.
 XDETN rise NODE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The PMOS alone made the trip follow the N to P ratio: tT came at 1.02 x the crossing with the
+* fast PMOS and at 1.12 with the slow one. The NMOS pull-up beside it carries most of the load
+* current near the trip, so the trip follows the NMOS, while the PMOS takes the output to VDD.
 XDETP rise START_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDETU VDD START rise VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * buffers: one light gate on the detector, the tap drives the next stage and the pulse gates
 XB1N rise_b rise VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -23,7 +27,7 @@ XB2N TAP rise_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 XB2P TAP rise_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends strobe_stage
 
-.subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=19 cells_n=28 cells_l=64
+.subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=20 cells_n=28 cells_l=64
 
 * evaluate signals for the detector loads
 * 0.42/0.84: each drives one or two 1/0.15 loads

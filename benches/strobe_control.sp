@@ -19,14 +19,14 @@ let shift_applied_mv = 1000*(@m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] 
 set shift_applied_mv = "$&shift_applied_mv"
 
 * two searches: miss at tT, hit at tN and tL
-tran 200p 13.4n 0 200p
-meas tran supply find v(vdd) at=0.5n
+tran 200p 12.9n 0 200p
+meas tran supply find v(vdd) at=0.3n
 let half = supply/2
 let tenth = supply/10
 set half = "$&half"
-meas tran vref_idle find v(vref) at=0.9n
-meas tran vref_low min v(vref) from=1n to=13.4n
-meas tran vref_high max v(vref) from=1n to=13.4n
+meas tran vref_idle find v(vref) at=0.4n
+meas tran vref_low min v(vref) from=0.5n to=12.9n
+meas tran vref_high max v(vref) from=0.5n to=12.9n
 let diff_a = v(ml_a) - v(xrowa.rl)
 let diff_b = v(ml_b) - v(xrowb.rl)
 let rl_a_error = v(xrowa.rl) - v(vref)
@@ -39,7 +39,7 @@ let rl_miss_mv = 0
 let vref_at_strobe_mv = 0
 let cycle = 1
 repeat 2
-  let start = 1n + 10n*(cycle - 1) - 0.1n
+  let start = 0.5n + 10n*(cycle - 1) - 0.1n
   let clk_rise = -1
   let stn_rise = -1
   let stn_fall = -1
@@ -110,7 +110,7 @@ repeat 2
     let worst_decision_ps = decision_l
   end
 
-  * RL against VREF once the evaluate phase has opened its transmission gate, and VREF at both strobes
+  * RL against VREF once the evaluate phase has opened its transmission gate, and VREF from STN to the end of STL
   let at = phi_rise + 0.3n
   meas tran rl_a_start find rl_a_error at=$&at
   meas tran rl_b_start find rl_b_error at=$&at
@@ -124,13 +124,14 @@ repeat 2
   else
     let rl_error_mv = 1000*rl_worst
   end
-  meas tran vref_n find v(vref) at=$&stn_rise
-  meas tran vref_l find v(vref) at=$&stl_rise
-  if abs(vref_n - vref_idle) > vref_at_strobe_mv/1000
-    let vref_at_strobe_mv = 1000*abs(vref_n - vref_idle)
+  let strobes_start = stn_rise - 0.1n
+  meas tran vref_n min v(vref) from=$&strobes_start to=$&stl_fall
+  meas tran vref_l max v(vref) from=$&strobes_start to=$&stl_fall
+  if vref_idle - vref_n > vref_at_strobe_mv/1000
+    let vref_at_strobe_mv = 1000*(vref_idle - vref_n)
   end
-  if abs(vref_l - vref_idle) > vref_at_strobe_mv/1000
-    let vref_at_strobe_mv = 1000*abs(vref_l - vref_idle)
+  if vref_l - vref_idle > vref_at_strobe_mv/1000
+    let vref_at_strobe_mv = 1000*(vref_l - vref_idle)
   end
   let cycle = cycle + 1
 end
@@ -140,10 +141,10 @@ let mn_a1 = -1
 let mt_a1 = -1
 let mn_b1 = -1
 let mt_b1 = -1
-meas tran mn_a1 find v(mn_a) at=5.8n
-meas tran mt_a1 find v(mt_a) at=5.8n
-meas tran mn_b1 find v(mn_b) at=5.8n
-meas tran mt_b1 find v(mt_b) at=5.8n
+meas tran mn_a1 find v(mn_a) at=5.3n
+meas tran mt_a1 find v(mt_a) at=5.3n
+meas tran mn_b1 find v(mn_b) at=5.3n
+meas tran mt_b1 find v(mt_b) at=5.3n
 let nominal_match_at_tt = 0
 if mn_a1 > half
   let nominal_match_at_tt = 1
@@ -160,9 +161,9 @@ end
 * crossings of ML through RL in the first search, and the slope of row B there
 let crossing_a = -1
 let crossing_b = -1
-meas tran crossing_a when diff_a=0 fall=1 td=1n
-meas tran crossing_b when diff_b=0 fall=1 td=1n
-if crossing_a < 1n | crossing_b < crossing_a
+meas tran crossing_a when diff_a=0 fall=1 td=0.5n
+meas tran crossing_b when diff_b=0 fall=1 td=0.5n
+if crossing_a < 0.5n | crossing_b < crossing_a
   echo "strobe: a match line did not cross its reference in the first search"
   set ok = 0
 end
@@ -182,8 +183,8 @@ set crossing_b = "$&crossing_b_ns"
 let diff_q = v(ml_q) - v(rl_q)
 let decided = -1
 let decided_a = -1
-meas tran decided when v(xqsn.ref_out)=$&half fall=1 td=1n
-meas tran decided_a when v(xrowa.xsan.ref_out)=$&half fall=1 td=1n
+meas tran decided when v(xqsn.ref_out)=$&half fall=1 td=0.5n
+meas tran decided_a when v(xrowa.xsan.ref_out)=$&half fall=1 td=0.5n
 if decided < $stn_start_1 | decided_a < $stn_start_1
   echo "strobe: no decision of the probe or of row A at tT"
   set ok = 0
@@ -206,11 +207,11 @@ let vref_dip_mv = 1000*vref_idle - 1000*vref_low
 if 1000*vref_high - 1000*vref_idle > vref_dip_mv
   let vref_dip_mv = 1000*vref_high - 1000*vref_idle
 end
-* capacitance of the probe lines from the 1 fC each takes at 8.1 ns
-meas tran ml_q_before find v(ml_q) at=8.05n
-meas tran ml_q_after find v(ml_q) at=8.4n
-meas tran rl_q_before find v(rl_q) at=8.05n
-meas tran rl_q_after find v(rl_q) at=8.4n
+* capacitance of the probe lines from the 1 fC each takes at 7.6 ns
+meas tran ml_q_before find v(ml_q) at=7.55n
+meas tran ml_q_after find v(ml_q) at=7.9n
+meas tran rl_q_before find v(rl_q) at=7.55n
+meas tran rl_q_after find v(rl_q) at=7.9n
 let c_ml_ff = 1/(ml_q_after - ml_q_before)
 let c_rl_ff = 1/(rl_q_after - rl_q_before)
 let c_ratio = c_rl_ff/c_ml_ff
@@ -231,7 +232,7 @@ if mn_b1 < half
   set high_crossing = -1
 end
 set slides = 0
-let slide_stop = $stn_fall_1 + 0.12n
+let slide_stop = $stn_fall_1 + 0.1n
 let slide_read = slide_stop - 0.02n
 set slide_stop = "$&slide_stop"
 set slide_read = "$&slide_read"
@@ -261,7 +262,7 @@ if $ok = 1
     let slide_crossing = -1
     let slide_mn = -1
     meas tran slide_clk when v(clk)=$half rise=1
-    meas tran slide_crossing when slide_diff=0 fall=1 td=1n
+    meas tran slide_crossing when slide_diff=0 fall=1 td=0.5n
     meas tran slide_mn find v(mn_b) at=$slide_read
     let slide_ns = 1e9*(slide_crossing - slide_clk)
     if slide_clk < 0 | slide_crossing < slide_clk | slide_mn < -0.5

@@ -55,3 +55,13 @@ In the strobe bench at ss the shifted row reads mismatch at tT although a sweep 
 
 ## Whole-array runs ran out of memory
 The first full sign-off run started eleven whole-array runs (array at five corners, trim_mc with six samples) on eight cores, and the kernel killed them for lack of memory. Each such ngspice process holds about 3.7 GB from its start, almost all of it the kit's model cards, which are copied into every device instance because their parameters depend on the instance's size. Saving only the nodes that the figures read did not change this. Sign-off now runs at most five simulations at a time (`SIGNOFF_JOBS` in the Makefile), which keeps the worst case near 19 GB.
+
+## Second circuit: reference line, tail and strobe chain
+The first circuit compared each match line with VREF itself. Its amplifiers pulled the floating ML down by 100 to 320 mV while VREF, on 4 pF, hardly moved, and the tail reset to VDD delayed the pair's start, so a decision near the crossing was a race that the previous answer sometimes won. The second circuit gives every row a reference line RL, charged to VREF through a transmission gate while PREB is low and floating in evaluate. RL is built from the same devices as ML (lumped copies of the on data devices over off search devices, the off data devices, the two amplifiers' REF gates and the same wire), so the amplifiers' kick lands on both inputs alike and VREF only recharges the lines between searches. The amplifier lost its tail reset and gained two equal MIM capacitors from its strobe to its inputs (below). The strobe chain was written again by hand around one stage subcircuit.
+
+The strobe bench holds the strobe chain, the clock buffer, two rows (row A nominal, row B with both devices of its column-0 stack 150 mV slow), fourteen row stand-ins with their own reference lines and amplifiers, so that VREF, PREB and the strobes carry sixteen rows, and a probe row. It runs a miss at tT after latches that hold a match, then a hit at tN and tL, so each amplifier decides against its previous answer both ways. The sampling instant at tT is found by sliding row B's crossing (its stack shift) in four short reruns until its STN amplifier flips, and tT is given over the nominal crossing at that instant. The probe row gives the kick left in ML - RL (both lines floating from VREF - 30 mV and VREF when STN fires) and C_RL over C_ML (both lines take the same 1 fC near VREF).
+
+Steps at ss and nslow_pfast_cold on this bench (schematic; before-runs in scratch copies of the revision before this work, build folders named in the table):
+
+| Step | Corner | Kick left in ML - reference, mV | VREF at a strobe, mV | Miss decision at tT, ps | tT over crossing at sampling | Shifted row at tT |
+|---|---|---|---|---|---|---|

@@ -20,7 +20,7 @@ XDUM RL pre_b RL VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * copies of the matching cells, lumped
 * On data devices, as the cells' 0.6/0.18 with gate at VDD. Below VDD - Vth their channel and
 * inner node join the line, as they join a matching ML. 14 rather than 16: the transmission
-* gate and its dummy make up the rest, and C_RL then lies within 7% of C_ML at every corner.
+* gate and its dummy make up the rest, and C_RL then lies within 6% of C_ML at every corner.
 XDON RL VDD inner VSS sky130_fd_pr__nfet_01v8 w=8.4 l=0.18 ad=2.436 as=1.4 pd=24.92 ps=12.6
 * Off search devices under them. The far side goes back to the inner node rather than to VSS,
 * so the line does not leak as ML does.

@@ -11,8 +11,9 @@ XSD NODE VDD stack VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.1 pd=1
 XSS stack START VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.1 as=0.174 pd=0.9 ps=1.78
 
 * Ratioed detector: a 2/0.15 NMOS on the node against a load that is on only while the stage
-* evaluates. It trips near 0.4 x VDD within 20 to 30 ps. A CMOS inverter is near threshold at
-* mid-rail at 1.60 V, -40 C, and a comparator against VDD/2 took 260 ps there.
+* evaluates. It trips below VDD/2, some tens of picoseconds after the node passes it. A CMOS
+* inverter is near threshold at mid-rail at 1.60 V, -40 C, and a comparator against VDD/2 took
+* 260 ps there.
 XDETN rise NODE VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The PMOS alone made the trip follow the N to P ratio: tT came at 1.02 x the crossing with the
 * fast PMOS and at 1.12 with the slow one. The NMOS pull-up beside it carries most of the load
@@ -27,6 +28,9 @@ XB2N TAP rise_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 XB2P TAP rise_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends strobe_stage
 
+* Lumped matching-cell copies on each stage node. 20 on stage T place tT at 1.05 to 1.11 x the
+* nominal crossing at the amplifier's sampling instant, 28 on stage N put tN near 1.1 x tT, and
+* 64 on stage L put tL at 1.6 to 1.8 x tN.
 .subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=20 cells_n=28 cells_l=64
 
 * evaluate signals for the detector loads
@@ -43,7 +47,7 @@ XTDON node_t VDD t_inner VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={
 XTSOFF t_inner VSS VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.1*cells_t} as={0.174*cells_t} pd={0.9*cells_t} ps={1.78*cells_t}
 XTDOFF node_t VSS t_off VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.174*cells_t} as={0.1*cells_t} pd={1.78*cells_t} ps={0.9*cells_t}
 XTSON t_off VDD VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.1*cells_t} as={0.174*cells_t} pd={0.9*cells_t} ps={1.78*cells_t}
-* the amplifiers' inputs, over their off 6/0.15 tails
+* an amplifier input, over its off 6/0.15 tail
 XTIN VDD node_t t_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTTAIL t_tail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

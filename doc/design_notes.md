@@ -56,12 +56,63 @@ In the strobe bench at ss the shifted row reads mismatch at tT although a sweep 
 ## Whole-array runs ran out of memory
 The first full sign-off run started eleven whole-array runs (array at five corners, trim_mc with six samples) on eight cores, and the kernel killed them for lack of memory. Each such ngspice process holds about 3.7 GB from its start, almost all of it the kit's model cards, which are copied into every device instance because their parameters depend on the instance's size. Saving only the nodes that the figures read did not change this. Sign-off now runs at most five simulations at a time (`SIGNOFF_JOBS` in the Makefile), which keeps the worst case near 19 GB.
 
+
 ## Second circuit: reference line, tail and strobe chain
-The first circuit compared each match line with VREF itself. Its amplifiers pulled the floating ML down by 100 to 320 mV while VREF, on 4 pF, hardly moved, and the tail reset to VDD delayed the pair's start, so a decision near the crossing was a race that the previous answer sometimes won. The second circuit gives every row a reference line RL, charged to VREF through a transmission gate while PREB is low and floating in evaluate. RL is built from the same devices as ML (lumped copies of the on data devices over off search devices, the off data devices, the two amplifiers' REF gates and the same wire), so the amplifiers' kick lands on both inputs alike and VREF only recharges the lines between searches. The amplifier lost its tail reset and gained two equal MIM capacitors from its strobe to its inputs (below). The strobe chain was written again by hand around one stage subcircuit.
+In the first circuit each amplifier compared its match line with VREF itself. Its input pair pulled the floating ML down by 100 to 320 mV while VREF, on 4 pF, hardly moved, and the tail reset to VDD delayed the pair's start, so a decision near the crossing was a race that the previous answer sometimes won. In the second circuit every row has a reference line RL, charged to VREF through a transmission gate while PREB is low and floating in evaluate. RL is built from the devices that load ML (lumped copies of the on data devices over off search devices, the off data devices, the two amplifiers' REF gates and the same wire), so the amplifiers' kick lands on both inputs alike and VREF only recharges the lines between searches. The amplifier has no tail reset and has two equal MIM capacitors from its strobe to its inputs (see below). The strobe chain was written again by hand around one stage subcircuit.
 
-The strobe bench holds the strobe chain, the clock buffer, two rows (row A nominal, row B with both devices of its column-0 stack 150 mV slow), fourteen row stand-ins with their own reference lines and amplifiers, so that VREF, PREB and the strobes carry sixteen rows, and a probe row. It runs a miss at tT after latches that hold a match, then a hit at tN and tL, so each amplifier decides against its previous answer both ways. The sampling instant at tT is found by sliding row B's crossing (its stack shift) in four short reruns until its STN amplifier flips, and tT is given over the nominal crossing at that instant. The probe row gives the kick left in ML - RL (both lines floating from VREF - 30 mV and VREF when STN fires) and C_RL over C_ML (both lines take the same 1 fC near VREF).
+The strobe bench holds the strobe chain, the clock buffer, two rows, fourteen row stand-ins with their own reference lines and amplifiers, so that VREF, PREB and the strobes carry sixteen rows, and a probe row. Row A is nominal, and row B has both devices of its column-0 stack 150 mV slow. The bench runs a miss at tT after latches that hold a match, then a hit at tN and tL, so each amplifier decides against its previous answer both ways. The sampling instant at tT is found by sliding row B's crossing (its stack shift) in four short reruns of the first search until its STN amplifier flips, and tT is given over the nominal crossing at that instant. The probe row gives the kick left in ML - RL (both lines floating from VREF - 30 mV and VREF when STN fires) and C_RL over C_ML (both lines take the same 1 fC near VREF).
 
-Steps at ss and nslow_pfast_cold on this bench (schematic; before-runs in scratch copies of the revision before this work, build folders named in the table):
+The steps below were run on this bench at ss and nslow_pfast_cold, on the schematic. Steps 1 to 3 ran in scratch copies of the previous revision with the bench's row A reading VREF in place of RL where there was none; step 4 is the committed circuit.
 
-| Step | Corner | Kick left in ML - reference, mV | VREF at a strobe, mV | Miss decision at tT, ps | tT over crossing at sampling | Shifted row at tT |
+| Step | Corner | Kick left at the decision, mV | VREF from idle at a strobe, mV | Miss at tT: decision, ps (pulse) | tT over crossing at sampling | Row at +150 mV at tT |
 |---|---|---|---|---|---|---|
+| 1. First circuit | ss | no probe decision | 19.9 | 540 (492), after the pulse | 1.108 | match (flagged) |
+| 1. First circuit | nslow_pfast_cold | void: row A kept its previous answer | | | | |
+| 2. Tail reset removed | ss | -42 (ML against VREF) | 20.6 | 525 (493), after the pulse | 1.095 | match (flagged) |
+| 2. Tail reset removed | nslow_pfast_cold | void: row A's late amplifier kept its previous answer, the normal one flipped 517 ps after STN, after its pulse | | | | |
+| 3. RL and kick compensation, first chain | ss | void: tT at 0.82 ns, before the nominal crossing | | | | |
+| 3. RL and kick compensation, first chain | nslow_pfast_cold | void: the nominal row read match at tT | | | | |
+| 4. Second chain | ss | -0.6 | 3.0 | 301 (466) | 1.110 | match (flagged) |
+| 4. Second chain | nslow_pfast_cold | 2.2 | 2.7 | 274 (430) | 1.049 | match (flagged) |
+
+In steps 1 and 2 the VREF figure is the largest deviation of the run, since the amplifiers then kicked VREF directly. In step 3 the kick compensation adds about 10 fF to ML, and the first chain, tuned for the lighter line, fired before the crossing.
+
+The committed circuit gives these figures on the strobe bench (schematic, runs build/f5_CORNER of the worktree):
+
+| Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| late_ratio (tL over tN) | 1.690 | 1.604 | 1.765 | 1.649 | 1.689 |
+| tT over crossing at sampling | 1.080 | 1.110 | 1.051 | 1.049 | 1.049 |
+| Row at +150 mV, margin at tT, mV | 85 | 114 | 110 | 197 | 104 |
+| Kick left in ML - RL, mV | 0.8 | -0.6 | 0.2 | 2.2 | 0.3 |
+| VREF from idle, STN to end of STL, mV | 3.7 | 3.0 | 2.9 | 2.7 | 3.4 |
+| RL - VREF after the gate opens, mV | 0.3 | 2.9 | 0.5 | 4.1 | 0.3 |
+| C_RL over C_ML near VREF | 1.052 | 0.947 | 1.052 | 1.008 | 1.044 |
+| Slowest decision, ps (its pulse) | 175 (321) | 333 (458) | 131 (263) | 292 (418) | 137 (289) |
+| CPU, s (ngspice) | 68 | 80 | 69 | 102 | 1.044PU |
+
+The margin is the distance in ML - RL between the sampling instant and the +150 mV row's crossing, over that row's slope; three design offset sigmas are 24 mV. The 16 lines move VREF's idle level by 8 uV at ff. Outside the strobes VREF moves by up to 10.9 mV at ff, at the start of precharge, when the sixteen gates reconnect their lines, and it is back within 3 mV by the next strobe.
+
+## Amplifiers did not decide once RL floated
+With the tail reset removed and REF moved to a floating RL, no answer of row A changed in any search of the strobe bench at ss or at nslow_pfast_cold (build/s2_ss, build/s2_nslow_pfast_cold). When the strobe rises, the tail falls from about VDD - Vth and pulls both gates down through the pair. At ss RL went from 0.784 to 0.726 V, the REF device was left near threshold, and its drain fell only to 0.59 V in a 497 ps pulse with ML at 0.2 V. On VREF's 4 pF the first circuit never saw this. Each amplifier now has two equal 1.6x1.6 um MIM capacitors from its strobe to IN and REF, which give both lines a like positive charge as the strobe rises and take it back as it falls. On a single amplifier with ML at 0.1 V, the decision at ss went from 490 ps to 250 to 280 ps with capacitors of 2 and 1.4 um. In the strobe bench a miss at tT now decides in 301 ps at ss and 274 ps at nslow_pfast_cold, inside pulses of 466 and 430 ps. The capacitors add about 10 fF to each line and lift both lines by up to 98 mV while the amplifier decides (kick_ml_mv), which is common to ML and RL.
+
+## Comparator against VDD/2 too slow at ss
+The first stage written by hand detected its node with a copy of the 8/0.15 input pair against an internal VDD/2 from two diode PMOS in their own wells, so that its trip followed neither the N to P ratio nor the supply. At 1.60 V, -40 C the pair sits near threshold at 0.8 V: the comparator took 260 ps and its buffers another 300 ps (190 ps in all at tt). tT over the nominal crossing at the sampling instant came to 1.40 at ss and 1.26 at tt (build/s3_ss, build/signoff/dabtag.sim.strobe at tt). Without a tail, as a pseudo-differential pair, it took 410 ps at ss. The stages went back to the ratioed detector, and stage N now starts from CKS beside stage T, so that the guard band tN - tT is a fraction of the crossing.
+
+## tT followed the N to P ratio
+With the ratioed detector (2/0.15 NMOS against a 1/0.15 PMOS load), tT over the nominal crossing at the sampling instant was 1.016 at nslow_pfast_cold and 1.115 at nfast_pslow_hot, a spread of 10% against a window of 8% (build/f2_nslow_pfast_cold, build/f2_nfast_pslow_hot). Three fixes were tried. An NMOS in series with the PMOS load kept the output below VDD - Vth, and at ss the detector never tripped. A weak PMOS fighting the stack moved the skew corners the wrong way, by 0.5 to 0.8%. A 2/0.15 NMOS pull-up beside the PMOS load, gated by the stage's start, carries most of the load current near the trip, so the trip follows the NMOS. tT over the crossing now lies between 1.049 and 1.110 at the five corners.
+
+## RL off VREF after the transmission gate opened
+With a 1/0.15 transmission gate and no dummy, RL was 4.2 mV below VREF 100 ps after the evaluate phase started from a settled precharge, and 11.2 mV below after a search, at ss (build/s3_ss). The NMOS turns off after the PMOS, so its channel and overlap charge stays on RL, and near threshold at 0.8 V and -40 C the gate did not restore RL within the 5 ns precharge. The gate is now 2/0.15 for each device, with a shorted NMOS dummy on RL switched the other way. A dummy of half the NMOS width left RL 4 to 7 mV high once it had turned on, at ss and tt (build/s6_ss, build/s6_tt), probably because the slowly turning-off NMOS returns part of its charge to VREF. With 0.5 um, RL is 2.9 mV from VREF at ss and 4.1 mV at nslow_pfast_cold, read 300 ps after PHI rises in the hit search that follows a miss. In a miss search the fall of ML couples into RL through the two amplifiers' floating tails, and RL is up to 6.7 mV lower there (rl_miss_mv, at nfast_pslow_hot). The sliding measurement of the sampling instant includes this.
+
+## C_RL drifted from C_ML with temperature
+The first reference line (16 cell copies, 2.4 um of off data devices, 1 um gate) had 0.90 of C_ML at ss (build/s3_ss). With the off data devices at their full 4.8 um, the 2 um gate and the dummy it was 1.00 at ss but 1.13 at tt and ff. The cause was not isolated. With 14 cell copies C_RL over C_ML lies between 0.947 (ss) and 1.052 (tt, ff).
+
+## Capacitance probe in AC gave the wrong cell state
+The first strobe bench took C_ML and C_RL from an AC analysis of a probe row biased through 10 kOhm. Two runs at tt gave 59 and 44 fF for the same ML, because the AC operating point does not take the cells' initial conditions and the probe's cells settled in either state. The probe now takes 1 fC on each line in a transient whose operating point starts from those conditions.
+
+## Strobe bench too slow
+The first version of the present strobe bench took 4.4 CPU-minutes at tt. Its 20 ps output step held the time step below 20 ps for 40 ns, and two AC operating points and six reruns found the sampling instant. The bench now runs a miss at tT and a hit at tN and tL (12.9 ns), with a 200 ps step limit outside the edges, four short reruns of the first search to 0.1 ns after the STN pulse, one search-line driver for the fifteen hitting columns, and stand-ins for fourteen of the rows. It takes 38 to 102 CPU-seconds a corner (ngspice's own count of analysis time in each run.log).
+
+## VREF sampled at the strobe edge
+The strobe bench first read VREF at the 50% point of each strobe and found 2.9 mV for the first circuit at ss, where the whole run showed a dip of 19.9 mV. The dip builds while the amplifiers decide, after the edge. VREF is now taken as its largest deviation from idle between STN and the end of STL.

@@ -62,7 +62,7 @@ In the first circuit each amplifier compared its match line with VREF itself. It
 
 The strobe bench holds the strobe chain, the clock buffer, two rows, fourteen row stand-ins with their own reference lines and amplifiers, so that VREF, PREB and the strobes carry sixteen rows, and a probe row. Row A is nominal, and row B has both devices of its column-0 stack 150 mV slow. The bench runs a miss at tT after latches that hold a match, then a hit at tN and tL, so each amplifier decides against its previous answer both ways. The sampling instant at tT is found by sliding row B's crossing (its stack shift) in four short reruns of the first search until its STN amplifier flips, and tT is given over the nominal crossing at that instant. The probe row gives the kick left in ML - RL (both lines floating from VREF - 30 mV and VREF when STN fires) and C_RL over C_ML (both lines take the same 1 fC near VREF).
 
-The steps below were run on this bench at ss and nslow_pfast_cold, on the schematic. Steps 1 to 3 ran in scratch copies of the previous revision with the bench's row A reading VREF in place of RL where there was none; step 4 is the committed circuit.
+The steps below were run on this bench at ss and nslow_pfast_cold, on the schematic. Steps 1 to 3 ran in scratch copies of the previous revision, with the bench reading VREF in place of RL where there was none. Step 4 is the committed circuit.
 
 | Step | Corner | Kick left at the decision, mV | VREF from idle at a strobe, mV | Miss at tT: decision, ps (pulse) | tT over crossing at sampling | Row at +150 mV at tT |
 |---|---|---|---|---|---|---|
@@ -89,9 +89,9 @@ The committed circuit gives these figures on the strobe bench (schematic, runs b
 | RL - VREF after the gate opens, mV | 0.3 | 2.9 | 0.5 | 4.1 | 0.3 |
 | C_RL over C_ML near VREF | 1.052 | 0.947 | 1.052 | 1.008 | 1.044 |
 | Slowest decision, ps (its pulse) | 175 (321) | 333 (458) | 131 (263) | 292 (418) | 137 (289) |
-| CPU, s (ngspice) | 68 | 80 | 69 | 102 | 1.044PU |
+| CPU, s (ngspice) | 68 | 80 | 69 | 102 | 38 |
 
-The margin is the distance in ML - RL between the sampling instant and the +150 mV row's crossing, over that row's slope; three design offset sigmas are 24 mV. The 16 lines move VREF's idle level by 8 uV at ff. Outside the strobes VREF moves by up to 10.9 mV at ff, at the start of precharge, when the sixteen gates reconnect their lines, and it is back within 3 mV by the next strobe.
+The margin is the distance in ML - RL between the sampling instant and the +150 mV row's crossing, over that row's slope. Three design offset sigmas are 24 mV. The 16 lines move VREF's idle level by 8 uV at ff. Outside the strobes VREF moves by up to 10.9 mV at ff, at the start of precharge, when the sixteen gates reconnect their lines, and it is back within 3 mV by the next strobe.
 
 ## Amplifiers did not decide once RL floated
 With the tail reset removed and REF moved to a floating RL, no answer of row A changed in any search of the strobe bench at ss or at nslow_pfast_cold (build/s2_ss, build/s2_nslow_pfast_cold). When the strobe rises, the tail falls from about VDD - Vth and pulls both gates down through the pair. At ss RL went from 0.784 to 0.726 V, the REF device was left near threshold, and its drain fell only to 0.59 V in a 497 ps pulse with ML at 0.2 V. On VREF's 4 pF the first circuit never saw this. Each amplifier now has two equal 1.6x1.6 um MIM capacitors from its strobe to IN and REF, which give both lines a like positive charge as the strobe rises and take it back as it falls. On a single amplifier with ML at 0.1 V, the decision at ss went from 490 ps to 250 to 280 ps with capacitors of 2 and 1.4 um. In the strobe bench a miss at tT now decides in 301 ps at ss and 274 ps at nslow_pfast_cold, inside pulses of 466 and 430 ps. The capacitors add about 10 fF to each line and lift both lines by up to 98 mV while the amplifier decides (kick_ml_mv), which is common to ML and RL.
@@ -109,7 +109,7 @@ With a 1/0.15 transmission gate and no dummy, RL was 4.2 mV below VREF 100 ps af
 The first reference line (16 cell copies, 2.4 um of off data devices, 1 um gate) had 0.90 of C_ML at ss (build/s3_ss). With the off data devices at their full 4.8 um, the 2 um gate and the dummy it was 1.00 at ss but 1.13 at tt and ff. The cause was not isolated. With 14 cell copies C_RL over C_ML lies between 0.947 (ss) and 1.052 (tt, ff).
 
 ## Capacitance probe in AC gave the wrong cell state
-The first strobe bench took C_ML and C_RL from an AC analysis of a probe row biased through 10 kOhm. Two runs at tt gave 59 and 44 fF for the same ML, because the AC operating point does not take the cells' initial conditions and the probe's cells settled in either state. The probe now takes 1 fC on each line in a transient whose operating point starts from those conditions.
+The first strobe bench took C_ML and C_RL from an AC analysis of a probe row biased through 10 kOhm. Two runs at tt, one with the lines biased through resistors and one through switches, gave 59 and 44 fF for ML. The AC operating point does not apply the initial conditions that hold the cells, so their state in it was not under control. The probe now takes 1 fC on each line in a transient whose operating point starts from those conditions.
 
 ## Strobe bench too slow
 The first version of the present strobe bench took 4.4 CPU-minutes at tt. Its 20 ps output step held the time step below 20 ps for 40 ns, and two AC operating points and six reruns found the sampling instant. The bench now runs a miss at tT and a hit at tN and tL (12.9 ns), with a 200 ps step limit outside the edges, four short reruns of the first search to 0.1 ns after the STN pulse, one search-line driver for the fifteen hitting columns, and stand-ins for fourteen of the rows. It takes 38 to 102 CPU-seconds a corner (ngspice's own count of analysis time in each run.log).

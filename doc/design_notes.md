@@ -116,3 +116,6 @@ The first version of the present strobe bench took 4.4 CPU-minutes at tt. Its 20
 
 ## VREF sampled at the strobe edge
 The strobe bench first read VREF at the 50% point of each strobe and found 2.9 mV for the first circuit at ss, where the whole run showed a dip of 19.9 mV. The dip builds while the amplifiers decide, after the edge. VREF is now taken as its largest deviation from idle between STN and the end of STL.
+
+## Offset bench with both inputs floating
+sa_offset drove IN through 1 kOhm against REF on VREF, so the kick recovered on one input and not on the other, and the trip point read +29 to +87 mV above VREF. The bench now puts each input on a line of the reference line's build, charged between strobes through its own transmission gate, so both inputs float with equal kicks as ML and RL do in the row. Over 40 samples at tt the mean trip point is +4.6 mV and the sigma 11.7 mV (build/sa_tt), within the 20 mV limit but above the 8 mV design target. The two lines' transmission gates and the amplifier's compensation capacitors now add their own mismatch to the input pair's; which of them dominates has not been separated.

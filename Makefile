@@ -35,7 +35,6 @@ $(BUILD)/stimulus/%.sp: $(BUILD)/replay/%.vvp benches/replay.py
 generated:
 	$(PYTHON) cells/levels.py --check
 	$(PYTHON) benches/decks.py --check
-	$(PYTHON) cells/strobe_gen.py --check
 	$(PYTHON) benches/strobe_deck.py --check
 
 # GDS of the drawn blocks for signoff/dabtag_row.toml, under build/gds

@@ -21,7 +21,7 @@ BENCHES = {
 }
 MACRO_INPUTS = ["SE", "WE", "TEST"] + [f"K{bit}" for bit in range(WORD)] + [f"D{bit}" for bit in range(WORD)]
 # The row compares ML with its own reference line RL (True) or with VREF (False).
-REFERENCE_LINE = False
+REFERENCE_LINE = True
 # Largest time step. Every edge is a breakpoint of a source or follows one, so a longer step
 # only shortens the idle half-cycles; design notes, "Sign-off run time".
 MAX_STEP_NS = 0.5
@@ -171,6 +171,9 @@ def deck(name):
         *([".ic " + " ".join(f"v(xmacro.xrow{row}.rl)={{0.5*vdd}}" for row in range(rows))] if REFERENCE_LINE else []),
         *start_state(name, rows),
         "",
+        *(["* With the co-simulated controller ngspice holds trtol at 1; at 2 the Icarus shim sees no time",
+            "* reversal and the run takes 15% less time, at 3 it reverses (design notes, \"Sign-off run time\").",
+            ".option xtrtol=2"] if cosim else []),
         ".save " + " ".join(saved),
         f".tran 0.1n {stop_ns(name):g}n 0 {MAX_STEP_NS:g}n uic",
         "",

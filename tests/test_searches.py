@@ -62,6 +62,7 @@ class Scene:
         for row in range(rows):
             self.fine[f"ml{row}"] = np.full_like(t, VDD)
             self.fine[f"mn{row}"] = np.zeros_like(t)
+            self.fine[f"rl{row}"] = np.full_like(t, VDD / 2)
         self.coarse = {"match_valid": np.zeros_like(t), "test_done": np.zeros_like(t)}
         for row in range(rows):
             self.coarse[f"wl{row}"] = np.zeros_like(t)
@@ -255,6 +256,24 @@ def test_worst_differential_over_searches_in_both_orders(margins):
     worst = searches.worst_differential(scene.waves(), program, cycles, 0, 16, 10e-9, VDD)
     assert worst["reference"] * 1e3 == pytest.approx(100.0, abs=2.0)
     assert worst["vref"] * 1e3 == pytest.approx(100.0, abs=2.0)
+
+
+def test_differential_is_taken_against_the_reference_line():
+    """Row 0's reference line sits 30 mV above VREF: its matching margin is 30 mV less against RL."""
+    scene = differential_scene((0.1, 0.2))
+    scene.fine["rl0"] = np.full_like(scene.time, VDD / 2 + 0.03)
+    program = searches.read_program(CASES / "searches_mc.txt", 16)
+    worst = searches.worst_differential(scene.waves(), program, scene.rises[2:4], 0, 16, 10e-9, VDD)
+    assert worst["reference"] * 1e3 == pytest.approx(70.0, abs=2.0)
+    assert worst["vref"] * 1e3 == pytest.approx(100.0, abs=2.0)
+
+
+def test_missing_reference_line_fails():
+    scene = differential_scene((0.1, 0.2))
+    del scene.fine["rl2"]
+    program = searches.read_program(CASES / "searches_mc.txt", 16)
+    with pytest.raises(searches.Failed, match="rl2"):
+        searches.worst_differential(scene.waves(), program, scene.rises[2:4], 0, 16, 10e-9, VDD)
 
 
 def test_late_strobe_is_used_for_a_flagged_row():

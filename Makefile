@@ -50,7 +50,7 @@ test: build
 
 # One simulation per core, but no more whole-array runs than the free memory holds: each holds up to
 # RUN_MB, almost all of it the kit's model cards, which ngspice copies into every device instance.
-RUN_MB ?= 4900
+RUN_MB ?= 3900
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_MB) \
 	'/^MemAvailable:/ { jobs = int(($$2 / 1024 - 1024) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 

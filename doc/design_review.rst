@@ -80,3 +80,124 @@ Where the covering run has not been built yet, the row says so and the part stan
      - Stack devices of 0.6/0.18 um, about 29 mV of sigma. Rows that are still slow are flagged and must
        meet 90 mV at tL.
      - trim_mc; the model's slow-row rate is not built yet
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read as netlists and waveforms are read at a review, block by block, bench by bench and
+in the logic, with two strobe-bench runs at ss, the controller's bench with planted bugs in scratch copies, and
+the sign-off run times. The revised plan was then read once more for faults that the revisions bring or leave
+(R20 to R23). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - Strobe bench at ss, row at +150 mV, test search: the tail, reset to VDD, fell below 0.2 V some 40 ps
+       after tT, while the input pair pulled ML a further 99 to 136 mV down, so the input changed sign before
+       the latch set and the row was not flagged.
+     - Breaks trim_flags_shifted_row
+     - The tail has no reset device of its own. Each row compares ML with its own reference line RL, built
+       like ML, so the kick lands on both inputs. Two equal MIM capacitors from the strobe to IN and REF give
+       back the charge that the falling tail takes from the floating lines.
+     - trim_slice at ss; the strobe bench prints the kick left in ML - RL (at most 2.2 mV) and the decision
+       time
+   * - R11
+     - An unfinished decision left the previous answer in the SR latch. At nslow_pfast_cold the first test
+       search follows a block write that left MN at match, so stalled decisions read match and every row was
+       flagged; the benches put each test search after misses, which hid the stall.
+     - Breaks trim_nominal at nslow_pfast_cold
+     - Decisions complete inside their pulse at every corner (slowest 333 ps in a 458 ps pulse at ss).
+     - The strobe bench decides a miss after latches that hold a match and a hit after a miss, at every
+       corner; trim_nominal at every corner
+   * - R12
+     - strobe_gen copied the first amplifier's 3/0.3 input over an off 2/0.15 tail, not the present 8/0.15
+       pair, and its ratioed detector tripped at a level set by the N to P ratio, so tT lay at 0.91 to 0.97 of
+       the crossing and leaned on the kick.
+     - Breaks trim_nominal, narrows the window
+     - strobe_gen is hand-written around one stage subcircuit, with copies of the present input devices and a
+       detector whose trip follows the NMOS; stage N starts beside stage T.
+     - The strobe bench: tT over the crossing at the sampling instant, 1.049 to 1.110 at the five corners
+   * - R13
+     - VREF dipped 19.5 to 25 mV at each strobe against a 10 mV budget, and the strobe bench tied fifteen
+       rows' inputs to VDD, which hid the dip in test mode. sa_offset drove its input through 1 kOhm and read a
+       trip point 29 to 87 mV above VREF that a floating ML does not have.
+     - Misses the VREF budget
+     - The reference lines take the kick off VREF. The strobe bench carries sixteen rows' reference lines and
+       amplifiers; sa_offset puts both inputs on floating lines charged through transmission gates.
+     - The strobe bench prints the VREF dip (at most 3.7 mV) and RL against VREF; sa_offset
+   * - R14
+     - A matching search in test mode with MN = 0 and MT = 1 set neither word, so in use the row missed its
+       own tag.
+     - Breaks function in use after test
+     - The matching search sets SPEED_WORD where MN and MT differ.
+     - ctrl_bench, with a row whose normal amplifier misreads its own pattern; the planted bug
+       matching_search_no_speed raises its count
+   * - R15
+     - The array bench started every cell from a random state, so 118 of 256 cells held their tag already, and
+       one search hit: 19 of 256 stored bits were read back.
+     - Hides write failures from function
+     - Every cell starts from the complement of its first tag. Sixteen tags chained one bit apart, a search of
+       every row's own tag (a one-bit miss of each neighbour in both polarities, in 15 columns), and the
+       sixteenth column searched in both polarities after one row is rewritten.
+     - array at every corner
+   * - R16
+     - The trim figures passed when test mode never ran, and FAIL_WORD and trim_mc's wrong match bits were
+       printed and judged by nothing.
+     - A trim row can pass vacuously
+     - A trim figure counts only from a run in which TEST rose, TEST_DONE is high, no FAIL_WORD bit is set and
+       the waveforms reach the stop time; trim_mc's differential only where every match bit is right.
+     - tests/test_searches.py, a case for each missing part
+   * - R17
+     - The slices loaded STN, STL, PREB, SL and VREF with four rows, so their edges came early inside a window
+       of a few per cent.
+     - Trim evidence at four corners optimistic
+     - The slices carry the other twelve rows as loads: their reference lines and amplifiers, search-device
+       gates, access-device drains, precharge gates and the sixteen-row wire.
+     - trim_slice and trim_nominal print the STN and SL delays beside the array's
+   * - R18
+     - ctrl_bench passed with the speed flag taken from one search of 32 or from the first half, with
+       FAIL_WORD's single-bit path removed, with READY stuck high, or with a request taken during test.
+     - The logic's bench can't fail on these bugs
+     - The bench's array model is slow per row, bit and stored value, has dead stacks and rows too slow for
+       tL, and a search is queued behind the test.
+     - ctrl_bench; tests/test_ctrl_bugs.py applies each bug to a scratch copy and requires failures
+   * - R19
+     - The whole sign-off took about 550 CPU-minutes, 110 minutes of CI's 120 on eight cores.
+     - CI cannot take the extraction, the faults or a smaller machine
+     - The trim benches run in two passes through the controller's own RTL; the job count follows the cores
+       and the free memory; device bypass in every run and xtrtol 2 in the co-simulated array.
+     - The run-time table that CI prints (make times), kept in the README
+   * - R20
+     - The slice and trim decks started with uic and VREF uncharged, so VREF was 70 to 130 mV low at the first
+       test search; in trim_mc at ss FAIL_WORD was ffff in all six samples while worst_diff_mv met its limit.
+     - Breaks trim_nominal, trim_flags_no_other_row and every trim_mc sample
+     - Every bench that starts with uic starts VREF and every RL at 0.5 x VDD and prints VREF at its first
+       search.
+     - vref_first_search_v in array, trim_mc, trim_slice and trim_nominal
+   * - R21
+     - A reference line of junctions, gates and wire alone is about 0.7 of C_ML near VREF at ff; built from
+       full cell stacks it would leak like ML and pull VREF down.
+     - Breaks the kick budget and trim_nominal at ff
+     - RL is built from lumped on data devices over off search devices whose far side returns to their inner
+       node, so it does not leak.
+     - The strobe bench prints C_RL over C_ML near VREF (0.947 to 1.052)
+   * - R22
+     - The trim window was judged at the STN edge, but the decision comes 26 ps or more later, with a lag that
+       follows the input pair's current.
+     - Can use up the tT window at either end
+     - tT is judged at the amplifier's real sampling instant, found by sliding a row's crossing until MN
+       flips.
+     - The strobe bench at every corner
+   * - R23
+     - The benches asked for came to about 630 CPU-minutes against a first ledger of 240.
+     - CI over its 120 minutes
+     - Two-pass trim benches, chained tags in the array, one block write in trim_mc, a strobe bench of at most
+       two CPU-minutes, and a ledger of 400 CPU-minutes and 75 minutes on eight cores.
+     - The run-time table that CI prints, kept in the README

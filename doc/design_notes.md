@@ -172,3 +172,21 @@ The strobe bench first read VREF at the 50% point of each strobe and found 2.9 m
 
 ## Offset bench with both inputs floating
 sa_offset drove IN through 1 kOhm against REF on VREF, so the kick recovered on one input and not on the other, and the trip point read +29 to +87 mV above VREF. The bench now puts each input on a line of the reference line's build, charged between strobes through its own transmission gate, so both inputs float with equal kicks as ML and RL do in the row. Over 40 samples at tt the mean trip point is +4.6 mV and the sigma 11.7 mV (build/sa_tt), within the 20 mV limit but above the 8 mV design target. The two lines' transmission gates and the amplifier's compensation capacitors now add their own mismatch to the input pair's; which of them dominates has not been separated.
+
+## Sign-off run time
+The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. Three things now make it shorter. The trim benches run in two passes: the controller's RTL launches the stimulus in Icarus with MN and MT low (build/stimulus), the transistors run behind the same kit buffers with no XSPICE device, and the same RTL then takes MN and MT as sampled at each falling edge of CLK (benches/replay.py). That is exact only because the controller's outputs toward the macro never depend on MN or MT, which ctrl_bench checks every cycle against a second controller fed random MN and MT, and the replay fails on any difference from the stimulus and on an MN or MT between 0.2 and 0.8 of the supply at a sampling edge. Without XSPICE, ngspice keeps trtol at 7: a whole-array cycle takes about 240 time points in place of about 560. The array keeps its co-simulated controller, so there the whole circuit with its logic runs in one ngspice run. Each lever below was measured on the schematic before it was taken. Slice figures are from scratch copies of the trim_nominal run folder at tt cut to 100 ns (2250 time points), array figures from copies of the array run folder at tt cut to 97 ns with a program of two writes and five searches. These scratch runs are not kept.
+
+| Lever | Measured | Taken |
+|---|---|---|
+| Device bypass (`bypass=1`) | slice 108.6 s to 88.6 s; STN within 2.3 ps and ML within 4.1 mV of the run without it | yes |
+| Largest step 0.5 ns in place of 0.1 ns | slice 2668 to 2250 time points, 152.6 s to 106.7 s; STN within 0.9 ps, ML within 2.7 mV | yes |
+| xtrtol 2 in the co-simulated array | array 5143 to 3912 time points, 421.5 s to 359.6 s, STN within 3.4 ps and ML within 6.2 mV; no time reversal in that run or in the whole-array runs at tt and nslow_pfast_cold | yes |
+| xtrtol 3 or 4 | the Icarus shim reports a time reversal at the first falling edge of CLK, which voids a run | no |
+| reltol 2e-3 | slice 25% shorter, but STN moves by up to 22 ps and ML by up to 35 mV against a tight run | no |
+| Trapezoidal integration | slice 42% shorter, but STN moves by up to 74 ps against a tight run | no |
+| itl4 40 | no change: the rejected time points (26%) are rejected for truncation error, not for convergence | no |
+| Strobes gated off in write cycles | not measured. A write cycle of the array takes as many time points as a search (about 410), but the evaluate phase of a write ends from STL (design-review R6), so gating the strobes needs another end of phase in writes and a change of strobe_gen's ports | no |
+
+The tight run for the tolerances was the whole trim_nominal deck at tt at reltol 1e-4 (25434 time points against 9773). Against it the sign-off's reltol 1e-3 places STN within 13 ps (median 8 ps) and ML, at the same instant, within 18 mV. The error is systematic, the same in every cycle, and appears in the strobe chain's copy of the match line as in the line itself, so reltol stays at 1e-3 and the figures are read with it in mind.
+
+Memory decides how many runs share the machine. A whole-array run peaks at 3.66 to 3.75 GB (ngspice's own count in each run.log), almost all of it the kit's model cards, which ngspice copies into every device instance; a slice takes 2.0 GB and the strobe bench 1.5 GB. The Makefile runs as many simulations at once as there are cores, but no more whole-array runs than the free memory holds (RUN_MB). Runs that were started by hand outside signoff, without its ngspice settings (ngbehavior hsa), grew to 4.8 GB and spent minutes setting up the same netlist, so every figure here comes from decks that carry those settings. The benches are listed longest first in signoff/dabtag.toml, since signoff starts runs in that order.

@@ -3,7 +3,6 @@
 ROOT := $(CURDIR)
 BUILD := $(ROOT)/build
 PYTHON ?= python3
-CONFIG := signoff/dabtag.toml
 
 .PHONY: all build generated stimulus layout tables test signoff check pending times crossings clean
 
@@ -54,9 +53,15 @@ RUN_MB ?= 3900
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_MB) \
 	'/^MemAvailable:/ { jobs = int(($$2 / 1024 - 1024) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
+# every configuration under signoff/, each run whole; a failed one does not stop the others
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
 	@echo "signoff: $(SIGNOFF_JOBS) simulations at a time"
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	@status=0; for config in $(CONFIGS); do \
+		echo "signoff run $$config -j $(SIGNOFF_JOBS)"; \
+		signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	done; exit $$status
 
 # Each block's shortest bench at the crossings of the ranges, outside CI; failures are recorded too.
 crossings: build

@@ -45,7 +45,7 @@ PREB_PAD = (0.2, 3.6, 0.52, 3.92)
 # the reference line at the far end, so both lines span both amplifiers side by side, and ML
 # never runs over the reference line's own devices. The STN amplifier is mirrored, so the two
 # input pairs meet in the middle and each line crosses one amplifier's latch to reach them.
-REF_LINE_WIDTH = 11.5
+REF_LINE_WIDTH = 13.6
 PAIR_WIDTH = 6.5
 LATCH_WIDTH = 6.1
 SR_WIDTH = 6.4
@@ -79,7 +79,8 @@ OUT_TRACK = (3.64, 3.87)
 OUTB_TRACK = (4.02, 4.25)
 
 # ref_line sizes as in its schematic; the line's load devices are split into fingers of this width
-REF_LINE_SIZES = {"TGP": 1.0, "TGN": 1.0, "PREN": 0.42, "PREP": 0.84, "DON": 9.6, "SOFF": 9.6, "DOFF": 2.4}
+REF_LINE_SIZES = {"TG": 2.0, "inverter_n": 0.42, "inverter_p": 0.84, "dummy": 0.5, "DON": 8.4, "SOFF": 8.4, "DOFF": 4.8}
+TG_FINGERS = 2
 LOAD_FINGER = 1.2
 
 # met2 columns of cam10t, from its left edge
@@ -346,11 +347,13 @@ def draw_ref_line():
     supply_frame(cell, width, rails=("VSS", "VDD"))
     sizes = REF_LINE_SIZES
 
-    # load strip: units of RL | on | inner | off | inner | off | inner | on, then the off devices on RL
+    # Load strip: the odd on finger first (inner | off | inner | on), then units of
+    # RL | on | inner | off | inner | off | inner | on, then the off data devices on RL.
     on_fingers = round(sizes["DON"] / LOAD_FINGER)
     rl_fingers = round(sizes["DOFF"] / LOAD_FINGER)
-    assert on_fingers % 2 == 0 and round(sizes["SOFF"] / LOAD_FINGER) == on_fingers
-    plan = []
+    assert on_fingers % 2 == 1 and round(sizes["SOFF"] / LOAD_FINGER) == on_fingers
+    assert math.isclose(on_fingers * LOAD_FINGER, sizes["DON"]) and math.isclose(rl_fingers * LOAD_FINGER, sizes["DOFF"])
+    plan = ["inner", "off", "inner", "on"]
     for _ in range(on_fingers // 2):
         plan += ["RL", "on", "inner", "off", "inner", "off", "inner", "on"]
     plan += ["RL", "rl_off"] * rl_fingers + ["RL"]
@@ -364,22 +367,30 @@ def draw_ref_line():
     top = bottom + finger
     mid = bottom + finger / 2
     contacts, gates = transistors(cell, 0.3, bottom, finger, segments, NSDM)
+    load_end = 0.3 + sum(length for _, length in segments)
     regions = [part for part in plan if part in ("RL", "inner")]
     kinds = [part for part in plan if part not in ("RL", "inner")]
 
-    # RL regions up to the RL rail, inner groups strapped in li1 and joined by an inner bus below
-    inner_taps = []
+    # RL regions up to the RL rail; each run of inner regions strapped in li1 and tapped at
+    # its right end onto an inner bus below
     for x, net in zip(contacts, regions):
         if net == "RL":
             box(cell, LI1, x - 0.085, mid - 0.17, x + 0.085, RL_RAIL[0] + 0.23)
             contact(cell, MCON, x, RL_RAIL[0] + 0.145)
-    for start in range(0, len(regions) - 2):
-        if regions[start:start + 3] == ["inner"] * 3:
-            left, right = contacts[start], contacts[start + 2]
-            box(cell, LI1, left - 0.085, mid - 0.085, right + 0.085, mid + 0.085)
-            box(cell, LI1, left - 0.085, 0.72, left + 0.085, mid + 0.17)
-            contact(cell, MCON, left, 0.805)
-            inner_taps.append(left)
+    runs, run = [], []
+    for x, net in zip(contacts, regions):
+        if net == "inner":
+            run.append(x)
+        elif run:
+            runs.append(run)
+            run = []
+    inner_taps = []
+    for run in runs:
+        left, right = run[0], run[-1]
+        box(cell, LI1, left - 0.085, mid - 0.085, right + 0.085, mid + 0.085)
+        box(cell, LI1, right - 0.085, 0.72, right + 0.085, mid + 0.17)
+        contact(cell, MCON, right, 0.805)
+        inner_taps.append(right)
     box(cell, MET1, inner_taps[0] - 0.115, 0.66, inner_taps[-1] + 0.115, 0.95)
 
     # on devices: one poly bar above, tied to VDD; it clears the other gates' ends by 0.21
@@ -394,7 +405,8 @@ def draw_ref_line():
             box(cell, NPC, x - 0.185, bar[0] - 0.05, x + 0.185, bar[1] + 0.05)
             box(cell, LI1, x - 0.085, (bar[0] + bar[1]) / 2, x + 0.085, VDD_RAIL[0] + 0.1)
 
-    # off devices: bars below each group between on gates, tied to the substrate tap
+    # Off devices: bars below each group between on gates, tied to the substrate tap. The lone
+    # first gate has its contact on a stub to its left, since a bar one gate wide can't hold one.
     groups, current = [], []
     for gate, kind in zip(gates, kinds):
         if kind == "on":
@@ -410,69 +422,97 @@ def draw_ref_line():
         right = group[-1][0] + 0.09
         for x, length in group:
             box(cell, POLY, x - length / 2, low[0], x + length / 2, bottom)
+        if len(group) == 1:
+            left -= 0.25
+            tie = left + 0.165
+        else:
+            tie = (left + right) / 2
         box(cell, POLY, left, low[0], right, low[1])
-        centre = (left + right) / 2
-        contact(cell, LICON, centre, 0.455, None, LI1, stretch="y")
-        box(cell, NPC, centre - 0.185, 0.27, centre + 0.185, 0.64)
-        box(cell, LI1, centre - 0.085, 0, centre + 0.085, 0.455)
+        contact(cell, LICON, tie, 0.455, None, LI1, stretch="y")
+        box(cell, NPC, tie - 0.185, 0.27, tie + 0.185, 0.64)
+        box(cell, LI1, tie - 0.085, 0, tie + 0.085, 0.455)
 
-    # transmission gate and PREB inverter: TGN under TGP, XPREN under XPREP on one PREB line
-    x_gate = 0.3 + sum(length for _, length in segments) + 0.5
-    x_inverter = x_gate + 0.73 + 0.3
-    n_top = bottom + sizes["TGN"]
+    # Transmission gate, two fingers a device: RL | gate | VREF | gate | RL, TGN under TGP
+    two = [("c", 0.29), ("g", 0.15), ("c", 0.28), ("g", 0.15), ("c", 0.29)]
+    gate_x = load_end + 0.5
+    tg_finger = sizes["TG"] / TG_FINGERS
     p_bottom = NWELL_BOTTOM + 0.18
-    (vref_x, rl_x), (pre_gate,) = transistors(cell, x_gate, bottom, sizes["TGN"],
-                                              [("c", 0.29), ("g", 0.15), ("c", 0.29)], NSDM)
-    transistors(cell, x_gate, p_bottom, sizes["TGP"], [("c", 0.29), ("g", 0.15), ("c", 0.29)], PSDM)
-    (vss_x, pre_x), (preb_gate,) = transistors(cell, x_inverter, bottom, sizes["PREN"],
-                                               [("c", 0.29), ("g", 0.15), ("c", 0.29)], NSDM)
-    transistors(cell, x_inverter, p_bottom, sizes["PREP"], [("c", 0.29), ("g", 0.15), ("c", 0.29)], PSDM)
-    tg_x, preb_x = pre_gate[0], preb_gate[0]
-    end = x_inverter + 0.73
+    n_mid, p_mid = bottom + tg_finger / 2, p_bottom + tg_finger / 2
+    (rl_left, vref_x, rl_right), tgn_gates = transistors(cell, gate_x, bottom, tg_finger, two, NSDM, stacked=True)
+    _, tgp_gates = transistors(cell, gate_x, p_bottom, tg_finger, two, PSDM, stacked=True)
+
+    # Two inverters on one strip: pre | PREB | supply | pre | pre_b. Their NMOS sit higher than
+    # the gate's, so the pre bar can pass under the PREB line's end.
+    inverter_x = gate_x + 1.7
+    inverter_bottom = 1.0
+    n_width, p_width = sizes["inverter_n"], sizes["inverter_p"]
+    (pre_x, vss_x, pre_b_x), (preb_line, pre_line) = transistors(cell, inverter_x, inverter_bottom, n_width, two, NSDM)
+    transistors(cell, inverter_x, p_bottom, p_width, two, PSDM)
+    inverter_mid, inverter_p_mid = inverter_bottom + n_width / 2, p_bottom + p_width / 2
+    for x, _ in (preb_line, pre_line):
+        box(cell, POLY, x - 0.075, inverter_bottom + n_width, x + 0.075, p_bottom)
+
+    # dummy on RL, its gate on pre_b
+    dummy_x = inverter_x + 1.45
+    (dummy_left, dummy_right), (dummy_gate,) = transistors(cell, dummy_x, inverter_bottom, sizes["dummy"],
+                                                         [("c", 0.29), ("g", 0.15), ("c", 0.29)], NSDM)
+    end = dummy_x + 0.73
 
     # one implant over each band, since the strips sit closer than twice the implant spacing
     box(cell, NSDM, 0.3 - 0.125, bottom - 0.125, end + 0.125, top + 0.125)
-    box(cell, PSDM, x_gate - 0.125, p_bottom - 0.125, end + 0.125, p_bottom + sizes["TGP"] + 0.125)
+    box(cell, PSDM, gate_x - 0.125, p_bottom - 0.125, inverter_x + 1.16 + 0.125, p_bottom + tg_finger + 0.125)
 
-    # PREB: one line through the inverter, a bar over to TGP's gate, a pad between them
-    box(cell, POLY, preb_x - 0.075, bottom - 0.13, preb_x + 0.075, p_bottom + sizes["PREP"] + 0.13)
-    box(cell, POLY, tg_x - 0.075, 3.0, tg_x + 0.075, p_bottom)
-    box(cell, POLY, tg_x - 0.075, 3.0, preb_x + 0.075, 3.15)
-    preb_pad, preb_y = (rl_x + preb_x) / 2 + 0.05, 2.915
-    box(cell, POLY, preb_pad - 0.135, preb_y - 0.165, preb_x + 0.075, 3.0)
-    contact(cell, LICON, preb_pad, preb_y, None, LI1, stretch="y", stretch_above="x")
-    box(cell, NPC, preb_pad - 0.185, preb_y - 0.185, preb_pad + 0.185, preb_y + 0.185)
-    via_stack(cell, preb_pad, preb_y)
+    # pre: TGN's gates down to a bar under the strips, over to the second inverter's gate line
+    pre_bar = (0.32, 0.59)
+    for x, _ in tgn_gates:
+        box(cell, POLY, x - 0.075, pre_bar[0], x + 0.075, bottom)
+    box(cell, POLY, pre_line[0] - 0.075, pre_bar[0], pre_line[0] + 0.075, inverter_bottom)
+    box(cell, POLY, tgn_gates[0][0] - 0.075, pre_bar[0], pre_line[0] + 0.075, pre_bar[1])
+    contact(cell, LICON, pre_x, centre(pre_bar), None, LI1)
+    box(cell, NPC, pre_x - 0.185, pre_bar[0] - 0.05, pre_x + 0.185, pre_bar[1] + 0.05)
+    box(cell, LI1, pre_x - 0.085, centre(pre_bar), pre_x + 0.085, inverter_p_mid)
 
-    # pre: TGN's gate brought over above the VREF side, to a met1 track over to the inverter output
-    pre_y = 2.465
-    box(cell, POLY, tg_x - 0.075, n_top, tg_x + 0.075, pre_y - 0.135)
-    box(cell, POLY, vref_x - 0.165, pre_y - 0.135, tg_x + 0.075, pre_y + 0.135)
-    contact(cell, LICON, vref_x, pre_y, None, LI1, stretch="x", stretch_above="y")
-    box(cell, NPC, vref_x - 0.185, pre_y - 0.185, vref_x + 0.185, pre_y + 0.185)
-    contact(cell, MCON, vref_x, pre_y)
-    contact(cell, MCON, pre_x, pre_y)
-    box(cell, MET1, vref_x - 0.115, pre_y - 0.145, pre_x + 0.115, pre_y + 0.145)
-    box(cell, LI1, pre_x - 0.085, bottom + sizes["PREN"] / 2, pre_x + 0.085, p_bottom + sizes["PREP"] / 2)
+    # PREB: TGP's gates on a bar under their strip, over to the first inverter's gate line, with
+    # the met2 column's contact between the two
+    preb_bar = (p_bottom - 0.4, p_bottom - 0.13)
+    box(cell, POLY, tgp_gates[0][0] - 0.075, preb_bar[0], preb_line[0] + 0.075, preb_bar[1])
+    preb_x = gate_x + 1.43
+    contact(cell, LICON, preb_x, centre(preb_bar), None, LI1, stretch="y")
+    box(cell, NPC, preb_x - 0.185, centre(preb_bar) - 0.185, preb_x + 0.185, centre(preb_bar) + 0.185)
+    via_stack(cell, preb_x, centre(preb_bar))
 
-    # RL: both TG drains in one li1 column onto the RL rail, which runs out at the left side
-    box(cell, LI1, rl_x - 0.085, n_top - 0.5 - 0.17, rl_x + 0.085, p_bottom + 0.5 + 0.17)
-    contact(cell, MCON, rl_x, RL_RAIL[0] + 0.145)
-    box(cell, MET1, 0, RL_RAIL[0], rl_x + 0.145, RL_RAIL[1])
+    # pre_b: over to a pad on the dummy's gate above the RL rail
+    dummy_top = inverter_bottom + sizes["dummy"]
+    pad_y = 2.6
+    box(cell, POLY, dummy_gate[0] - 0.075, dummy_top, dummy_gate[0] + 0.075, pad_y)
+    box(cell, POLY, dummy_gate[0] - 0.135, pad_y - 0.165, dummy_gate[0] + 0.135, pad_y + 0.165)
+    contact(cell, LICON, dummy_gate[0], pad_y, None, LI1)
+    box(cell, NPC, dummy_gate[0] - 0.185, pad_y - 0.185, dummy_gate[0] + 0.185, pad_y + 0.185)
+    box(cell, LI1, pre_b_x - 0.085, pad_y - 0.085, dummy_gate[0], pad_y + 0.085)
+    box(cell, LI1, pre_b_x - 0.085, inverter_mid, pre_b_x + 0.085, inverter_p_mid)
 
-    # supplies of the inverter
-    box(cell, LI1, vss_x - 0.085, 0, vss_x + 0.085, bottom + sizes["PREN"] / 2)
-    box(cell, LI1, vss_x - 0.085, p_bottom + sizes["PREP"] / 2, vss_x + 0.085, VDD_RAIL[0] + 0.1)
+    # RL: both gate columns from TGN to TGP and the dummy's sides onto the RL rail
+    for x in (rl_left, rl_right):
+        box(cell, LI1, x - 0.085, n_mid, x + 0.085, p_mid)
+        contact(cell, MCON, x, centre(RL_RAIL))
+    for x in (dummy_left, dummy_right):
+        box(cell, LI1, x - 0.085, inverter_mid - 0.17, x + 0.085, RL_RAIL[0] + 0.23)
+        contact(cell, MCON, x, centre(RL_RAIL))
+    box(cell, MET1, 0, RL_RAIL[0], dummy_right + 0.145, RL_RAIL[1])
+
+    # supplies of the inverters
+    box(cell, LI1, vss_x - 0.085, 0, vss_x + 0.085, inverter_mid)
+    box(cell, LI1, vss_x - 0.085, inverter_p_mid, vss_x + 0.085, VDD_RAIL[0] + 0.1)
 
     # VREF and PREB columns on met2, shared by the rows above and below
-    for y in (bottom + sizes["TGN"] / 2, p_bottom + sizes["TGP"] / 2):
+    for y in (n_mid, p_mid):
         via_stack(cell, vref_x, y)
-    for x in (vref_x, preb_pad):
+    for x in (vref_x, preb_x):
         box(cell, MET2, x - 0.1, 0, x + 0.1, CELL_HEIGHT)
 
     label(cell, MET1, "RL", 0.05, RL_RAIL[0], 0.3, RL_RAIL[1])
     label(cell, MET2, "VREF", vref_x - 0.1, CELL_HEIGHT - 0.4, vref_x + 0.1, CELL_HEIGHT - 0.1)
-    label(cell, MET2, "PREB", preb_pad - 0.1, CELL_HEIGHT - 0.4, preb_pad + 0.1, CELL_HEIGHT - 0.1)
+    label(cell, MET2, "PREB", preb_x - 0.1, CELL_HEIGHT - 0.4, preb_x + 0.1, CELL_HEIGHT - 0.1)
     label(cell, MET1, "VSS", 0.05, VSS_RAIL[0], 0.3, VSS_RAIL[1])
     label(cell, MET1, "VDD", 0.05, VDD_RAIL[0], 0.3, VDD_RAIL[1])
     return cell

@@ -21,6 +21,11 @@ MCON = (67, 44)
 MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 BOUNDARY = (235, 4)
 LABEL = {LI1: (67, 5), MET1: (68, 5), MET2: (69, 5)}
 PIN = {LI1: (67, 16), MET1: (68, 16), MET2: (69, 16)}
@@ -67,6 +72,15 @@ FLOOR = [
 SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0, "latch_n": 0.75, "latch_p": 0.42, "reset_out": 0.6, "reset_drain": 0.42,
                    "sr_n": 0.42, "sr_hold": 0.42, "sr_set_finger": 0.75}
 PAIR_FINGERS = 4
+
+# Kick capacitors of the amplifier over its input pair, from the left edge: REF's, then IN's.
+# Unrelated met3 must stay 1.34 um from a MIM (capm.11 in Magic's rules), so IN and REF
+# come up to met4 at the left edge and reach the top plates on met4 straps.
+KICK_CAP = 1.6
+KICK_CAP_LEFT = 2.1
+KICK_CAP_BOTTOM = 2.485
+KICK_CAP_GAP = 0.84
+KICK_RISER_X = 0.45
 
 # met1 tracks of the amplifier, besides ML and RL
 TAIL_TRACK = (1.46, 1.75)
@@ -825,17 +839,57 @@ def label_x(cell, text):
     return next(label.origin[0] for label in cell.labels if label.text == text)
 
 
-def draw_sense_amp_core():
-    """sense_amp's transistors: pair, latch and set-reset latch abutted, with STB joined."""
+def riser(cell, x, y):
+    """met1 up to met4 on one spot, with the metal3 and metal4 islands large enough alone."""
+    contact(cell, VIA, x, y, None, None)
+    box(cell, MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET3, x - 0.26, y - 0.26, x + 0.26, y + 0.26)
+    box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, MET4, x - 0.26, y - 0.26, x + 0.26, y + 0.26)
+
+
+def kick_capacitors(cell, stb_x):
+    """XCCR and XCCI on one met3 bottom plate on STB, their top plates strapped on met4 to REF and IN."""
+    size, bottom = KICK_CAP, KICK_CAP_BOTTOM
+    lefts = (KICK_CAP_LEFT, KICK_CAP_LEFT + size + KICK_CAP_GAP)
+
+    # Bottom plate, 0.5 um deeper below the capacitors so that STB's via2 keeps clear of them
+    box(cell, MET3, lefts[0] - 0.14, bottom - 0.5, lefts[1] + size + 0.14, bottom + size + 0.14)
+    stb_y = bottom - 0.3
+    box(cell, MET2, stb_x - 0.185, stb_y - 0.185, stb_x + 0.185, stb_y + 0.185)
+    box(cell, VIA2, stb_x - 0.1, stb_y - 0.1, stb_x + 0.1, stb_y + 0.1)
+
+    # top plates with a 3 x 3 via3 array each
+    for left in lefts:
+        box(cell, CAPM, left, bottom, left + size, bottom + size)
+        middle_x, middle_y = left + size / 2, bottom + size / 2
+        for column in (-1, 0, 1):
+            for row in (-1, 0, 1):
+                x, y = middle_x + 0.4 * column, middle_y + 0.4 * row
+                box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        box(cell, MET4, middle_x - 0.6, middle_y - 0.6, middle_x + 0.6, middle_y + 0.6)
+
+    # REF's riser on RL reaches the nearer capacitor, IN's on ML passes under it to the farther
+    for rail, left in ((RL_RAIL, lefts[0]), (ML_RAIL, lefts[1])):
+        y, x = centre(rail), left + size / 2
+        riser(cell, KICK_RISER_X, y)
+        box(cell, MET4, KICK_RISER_X, y - 0.165, x + 0.165, y + 0.165)
+        box(cell, MET4, x - 0.165, y - 0.165, x + 0.165, bottom + size / 2)
+
+
+def draw_sense_amp():
+    """sense_amp whole: pair, latch and set-reset latch abutted, with STB joined and the kick capacitors."""
     pair, latch, sr = draw_sense_pair(), draw_sense_latch(), draw_sense_sr()
     stb_x, out_x = label_x(pair, "STB"), PAIR_WIDTH + LATCH_WIDTH + label_x(sr, "OUT")
     parts = [unlabelled(part) for part in (pair, latch, sr)]
-    amp = gdstk.Cell("sense_amp_core")
+    amp = gdstk.Cell("sense_amp")
     for part, x in zip(parts, (0, PAIR_WIDTH, PAIR_WIDTH + LATCH_WIDTH)):
         amp.add(gdstk.Reference(part, (x, 0)))
     stb_y = (STB_TRACK[0] + STB_TRACK[1]) / 2
     contact(amp, VIA, stb_x, stb_y, None, MET2)
     box(amp, MET1, stb_x - 0.16, STB_TRACK[0], PAIR_WIDTH + 0.3, STB_TRACK[1])
+    kick_capacitors(amp, stb_x)
     box(amp, BOUNDARY, 0, 0, SENSE_AMP_WIDTH, CELL_HEIGHT)
 
     label(amp, MET1, "IN", 0.05, ML_RAIL[0], 0.3, ML_RAIL[1])
@@ -975,7 +1029,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     core, parts = draw_row_core()
-    amp, amp_parts = draw_sense_amp_core()
+    amp, amp_parts = draw_sense_amp()
     row_amps, placed_amp = draw_row_amps(core, amp)
     line = draw_ref_line()
     whole, whole_parts = draw_row(row_amps, line)
@@ -986,7 +1040,7 @@ def main():
         "sense_amp_pair": [draw_sense_pair()],
         "sense_amp_latch": [draw_sense_latch()],
         "sense_amp_sr": [draw_sense_sr()],
-        "sense_amp_core": [amp, *amp_parts],
+        "sense_amp": [amp, *amp_parts],
         "row_amps": [row_amps, core, *parts, placed_amp, *amp_parts],
         "dabtag_row": [whole, *whole_parts, core, *parts, placed_amp, *amp_parts],
         "row_cells": [draw_row_cells(core), core, *parts],

@@ -20,7 +20,8 @@ SCHEMATICS = {
     "sense_amp_pair": ROOT / "tests" / "cases" / "sense_amp_pair.sp",
     "sense_amp_latch": ROOT / "tests" / "cases" / "sense_amp_latch.sp",
     "sense_amp_sr": ROOT / "tests" / "cases" / "sense_amp_sr.sp",
-    "sense_amp_core": ROOT / "tests" / "cases" / "sense_amp_core.sp",
+    "sense_amp": ROOT / "cells" / "sense_amp.sp",
+    "ref_line": ROOT / "cells" / "ref_line.sp",
     "row_amps": ROOT / "tests" / "cases" / "row_amps.sp",
 }
 

@@ -23,7 +23,15 @@ SCHEMATICS = {
     "sense_amp": ROOT / "cells" / "sense_amp.sp",
     "ref_line": ROOT / "cells" / "ref_line.sp",
     "row_amps": ROOT / "tests" / "cases" / "row_amps.sp",
+    "dabtag_row": ROOT / "tests" / "cases" / "dabtag_row.sp",
 }
+WIRE_ESTIMATES = ("CML", "CRL", "CWL")
+
+
+def elements(path):
+    """Ports and element lines of a netlist, comments and blank lines left out."""
+    lines = path.read_text().replace("\n+", " ").splitlines()[1:]
+    return [line.split() for line in lines if line.strip() and not line.startswith("*")]
 
 
 def ports(path, name):
@@ -55,3 +63,10 @@ def test_row_spans_its_cells(drawn):
     assert len(boundary) == 1
     (x0, y0), (x1, y1) = boundary[0].bounding_box()
     assert (x1 - x0, y1 - y0) == pytest.approx((draw_row.CELL_WIDTH, draw_row.CELL_HEIGHT))
+
+
+def test_row_reference_is_the_schematic_row_without_wire_estimates():
+    schematic = elements(ROOT / "cells" / "dabtag_row.sp")
+    reference = elements(SCHEMATICS["dabtag_row"])
+    assert [line for line in schematic if line[0] not in WIRE_ESTIMATES] == reference
+    assert {line[0] for line in schematic} - {line[0] for line in reference} == set(WIRE_ESTIMATES)

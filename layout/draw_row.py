@@ -73,14 +73,16 @@ SENSE_AMP_SIZES = {"pair": 8.0, "tail": 6.0, "latch_n": 0.75, "latch_p": 0.42, "
                    "sr_n": 0.42, "sr_hold": 0.42, "sr_set_finger": 0.75}
 PAIR_FINGERS = 4
 
-# Kick capacitors of the amplifier over its input pair, from the left edge: REF's, then IN's.
-# Unrelated met3 must stay 1.34 um from a MIM (capm.11 in Magic's rules), so IN and REF
-# come up to met4 at the left edge and reach the top plates on met4 straps.
+# Kick capacitors of the amplifier over its input pair, from the left edge: IN's, then REF's.
+# Unrelated met3 must stay 1.34 um from a MIM (capm.11 in Magic's rules), so IN comes up to
+# met4 at the left edge and REF over the latch, and both reach the top plates on met4 straps.
+# The two risers sit on opposite sides, because side by side they coupled IN to REF by 0.5 fF.
 KICK_CAP = 1.6
 KICK_CAP_LEFT = 2.1
 KICK_CAP_BOTTOM = 2.485
 KICK_CAP_GAP = 0.84
-KICK_RISER_X = 0.45
+IN_RISER_X = 0.45
+REF_RISER_X = 7.8
 
 # met1 tracks of the amplifier, besides ML and RL
 TAIL_TRACK = (1.46, 1.75)
@@ -850,7 +852,7 @@ def riser(cell, x, y):
 
 
 def kick_capacitors(cell, stb_x):
-    """XCCR and XCCI on one met3 bottom plate on STB, their top plates strapped on met4 to REF and IN."""
+    """XCCI and XCCR on one met3 bottom plate on STB, their top plates strapped on met4 to IN and REF."""
     size, bottom = KICK_CAP, KICK_CAP_BOTTOM
     lefts = (KICK_CAP_LEFT, KICK_CAP_LEFT + size + KICK_CAP_GAP)
 
@@ -870,11 +872,11 @@ def kick_capacitors(cell, stb_x):
                 box(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         box(cell, MET4, middle_x - 0.6, middle_y - 0.6, middle_x + 0.6, middle_y + 0.6)
 
-    # REF's riser on RL reaches the nearer capacitor, IN's on ML passes under it to the farther
-    for rail, left in ((RL_RAIL, lefts[0]), (ML_RAIL, lefts[1])):
+    # IN's riser on ML reaches XCCI from the left, REF's on RL reaches XCCR from the right
+    for rail, riser_x, left in ((ML_RAIL, IN_RISER_X, lefts[0]), (RL_RAIL, REF_RISER_X, lefts[1])):
         y, x = centre(rail), left + size / 2
-        riser(cell, KICK_RISER_X, y)
-        box(cell, MET4, KICK_RISER_X, y - 0.165, x + 0.165, y + 0.165)
+        riser(cell, riser_x, y)
+        box(cell, MET4, min(riser_x, x - 0.165), y - 0.165, max(riser_x, x + 0.165), y + 0.165)
         box(cell, MET4, x - 0.165, y - 0.165, x + 0.165, bottom + size / 2)
 
 

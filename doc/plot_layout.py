@@ -24,6 +24,9 @@ STYLE = [
     (draw_row.LI1, "li1", "#8a5a2b", 0.45),
     (draw_row.MET1, "met1", "#3070ff", 0.35),
     (draw_row.MET2, "met2", "#d070d0", 0.35),
+    (draw_row.MET3, "met3", "#40c0c0", 0.3),
+    (draw_row.CAPM, "capm", "#f0a000", 0.45),
+    (draw_row.MET4, "met4", "#808020", 0.3),
     (draw_row.LICON, None, "#202020", 1.0),
 ]
 
@@ -46,7 +49,7 @@ def draw(axes, found):
 
 def main(output):
     found = polygons(ROOT / "build" / "gds" / "row_cells.gds")
-    figure, (detail, amp, row) = plt.subplots(3, 1, figsize=(8, 9.0), gridspec_kw={"height_ratios": [3, 1.6, 1.0]})
+    figure, (detail, amp, line, row) = plt.subplots(4, 1, figsize=(8, 11.0), gridspec_kw={"height_ratios": [3, 1.6, 1.6, 1.0]})
 
     draw(detail, found)
     detail.set_xlim(-0.2, draw_row.PRECHARGE_WIDTH + draw_row.CELL_WIDTH + 0.2)
@@ -56,12 +59,17 @@ def main(output):
     handles = [patches.Patch(facecolor=colour, alpha=alpha, label=name) for _, name, colour, alpha in STYLE if name]
     detail.legend(handles=handles, loc="center left", bbox_to_anchor=(1.01, 0.5), fontsize=8, frameon=False)
 
-    draw(amp, polygons(ROOT / "build" / "gds" / "sense_amp_core.gds"))
+    draw(amp, polygons(ROOT / "build" / "gds" / "sense_amp.gds"))
     amp.set_xlim(-0.2, draw_row.SENSE_AMP_WIDTH + 0.2)
     amp.set_ylim(-0.3, draw_row.CELL_HEIGHT + 0.3)
     for left in (draw_row.PAIR_WIDTH, draw_row.PAIR_WIDTH + draw_row.LATCH_WIDTH):
         amp.axvline(left, color="0.3", linewidth=0.6, linestyle=":")
-    amp.set_title("sense_amp transistors: input pair and tail, latch and resets, set-reset latch (um)", fontsize=9)
+    amp.set_title("sense_amp: input pair and tail under the kick capacitors, latch and resets, set-reset latch (um)", fontsize=9)
+
+    draw(line, polygons(ROOT / "build" / "gds" / "ref_line.gds"))
+    line.set_xlim(-0.2, draw_row.REF_LINE_WIDTH + 0.2)
+    line.set_ylim(-0.3, draw_row.CELL_HEIGHT + 0.3)
+    line.set_title("ref_line: load devices, transmission gate, two inverters and the dummy (um)", fontsize=9)
 
     draw(row, polygons(ROOT / "build" / "gds" / "dabtag_row.gds"))
     for name, left, right in draw_row.FLOOR:

@@ -50,19 +50,44 @@ The plot is from the array bench at tt on the schematic (an earlier revision of 
 
 ## Layout
 
-`layout/draw_row.py` draws the row's blocks with gdstk on the kit's logic layers up to met2, and `make layout` writes them under build/gds. cam10t is 4.0 x 4.825 um and ml_precharge 2.0 x 4.825 um. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1. The supply rails are centred on the cells' edges, so rows stack with every other one mirrored.
+`layout/draw_row.py` draws the row's blocks with gdstk on the kit's layers up to met4, and `make layout` writes them under build/gds. cam10t is 4.0 x 4.825 um and ml_precharge 2.0 x 4.825 um. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1. The supply rails are centred on the cells' edges, so rows stack with every other one mirrored.
 
-The whole row is 115.9 um long: the precharge, the 16 cells, the two sense amplifiers (19.0 um each) and the reference line (11.5 um) at the far end. The STN amplifier is mirrored, so the two input pairs meet in the middle, and ML and RL run side by side through both amplifiers with a VSS track between them over the latches. Each input pair is drawn as four fingers per device, A A B B B B A A, between dummies. STN, STL, VREF and PREB are vertical met2 columns, shared by the rows of the array.
+The whole row is 118.0 um long: the precharge, the 16 cells, the two sense amplifiers (19.0 um each) and the reference line (13.6 um) at the far end. The STN amplifier is mirrored, so the two input pairs meet in the middle, and ML and RL run side by side through both amplifiers with a VSS track between them over the latches. Each input pair is drawn as four fingers per device, A A B B B B A A, between dummies. STN, STL, VREF and PREB are vertical met2 columns, shared by the rows of the array.
 
-`signoff run signoff/dabtag_row.toml` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, and two benches on the extracted cell part. Its last run found no DRC error and matched cam10t, ml_precharge, row_cells (the precharge and 16 cells, 161 devices), a stack of three rows (row_stack, 483 devices), the amplifier's transistors in three parts and as a whole (sense_amp_core, 19 devices), and row_amps (the cells and both amplifiers, 199 devices). The amplifier is compared with references of its parts under tests/cases, not with cells/sense_amp.sp, which still has the tail reset device XMRT. The reference line has no schematic in this revision, so it and the whole row (build/gds/dabtag_row.gds) are drawn and pass DRC in Magic and KLayout, but are not compared with a schematic. These figures come from that run, on the extracted layout.
+The two kick capacitors of each amplifier (XCCI and XCCR, MIM on met3, capm and met4) sit over its input pair on one met3 plate, which is STB. Unrelated met3 must keep 1.34 um from a MIM, so IN is brought up to met4 at the pair's outer edge and REF over the latch, and each reaches its top plate on a met4 strap. The reference line starts with its load devices on one strip of 1.2 um fingers (seven on data fingers over seven off search fingers, then four off data fingers on RL), followed by the transmission gate in two fingers a device, its two inverters on one strip and the 0.5 um dummy.
+
+`signoff run signoff/dabtag_row.toml -j 2` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, two benches on the extracted cell part and one on the whole extracted row. Its last run found no DRC error and matched every listed cell:
+
+| Cell | Compared with | Devices |
+|---|---|---|
+| cam10t, ml_precharge | cells/cam10t.sp, cells/ml_precharge.sp | 10, 1 |
+| ref_line | cells/ref_line.sp | 10 |
+| sense_amp | cells/sense_amp.sp | 21 |
+| sense_amp_pair, sense_amp_latch, sense_amp_sr | references of the amplifier's parts under tests/cases | 3, 8, 8 |
+| row_cells | the precharge and 16 cells | 161 |
+| row_stack | three rows, the middle one mirrored | 483 |
+| row_amps | the cells and both amplifiers | 203 |
+| dabtag_row | cells/dabtag_row.sp less its wire estimates CML, CRL and CWL (tests/cases/dabtag_row.sp) | 213 |
+
+PREB is drawn as two columns, one at the precharge and one at the reference line, and the array joins them above the rows. Two planted layout faults are caught by LVS: crossed search lines in cell 5 (row_cells) and a kick capacitor hung on RL in place of ML (dabtag_row).
+
+The row_search bench runs two searches on the whole extracted row, one with the stored word and one with bit 0 flipped, with 5 ns of precharge before each. The strobes are driven by the bench 0.9 ns (STN) and 1.5 ns (STL) after the search lines rise, as 0.45 ns pulses. These figures come from the last run above (build/signoff/dabtag_row/spec/values.csv), on the extracted layout. The specification sets no limit on the row alone with strobes driven, so the row_search figures are printed only.
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Limit |
 |---|---|---|---|---|---|---|
 | write margin (write_row), mV | | 554.5 | | | | at least 200 at ss |
 | ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | 43.9 | 44.9 | printed |
 | ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | 28.5 | 31.6 | printed |
+| ML - RL at STN, matching word (row_search), mV | 958 | 837 | 1050 | 838 | 1052 | printed |
+| RL - ML at STN, one bit mismatching (row_search), mV | 541 | 300 | 667 | 310 | 626 | printed |
+| RL - ML at STL, one bit mismatching (row_search), mV | 804 | 656 | 873 | 670 | 847 | printed |
+| droop of the matching ML at STL (row_search), mV | 31.8 | 29.5 | 16.5 | -1.5 | 71.2 | printed |
+| RL below VREF between the strobes, one bit mismatching (row_search), mV | 132.9 | 138.8 | 153.6 | 133.9 | 170.2 | printed |
+| wrong answers of MN and MT over both searches (row_search) | 0 | 1 | 0 | 1 | 0 | printed |
 
-![Drawn part of the row](doc/row_layout.png)
+At ss and nslow_pfast_cold the late amplifier keeps the match answer of the first search through the mismatching one, although RL is 656 and 670 mV above ML at its strobe. The normal amplifier's decision leaves RL some 135 mV below VREF, and at 1.60 V and -40 C the late amplifier's REF device then resolves too slowly for its pulse. The design notes give the schematic figures beside these ("Late amplifier kept a match on the extracted row").
+
+![The drawn row](doc/row_layout.png)
 
 The plot is written by `doc/plot_layout.py` from the GDS under build/gds.
 

@@ -190,3 +190,25 @@ The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. T
 The tight run for the tolerances was the whole trim_nominal deck at tt at reltol 1e-4 (25434 time points against 9773). Against it the sign-off's reltol 1e-3 places STN within 13 ps (median 8 ps) and ML, at the same instant, within 18 mV. The error is systematic, the same in every cycle, and appears in the strobe chain's copy of the match line as in the line itself, so reltol stays at 1e-3 and the figures are read with it in mind.
 
 Memory decides how many runs share the machine. A whole-array run peaks at 3.66 to 3.75 GB (ngspice's own count in each run.log), almost all of it the kit's model cards, which ngspice copies into every device instance; a slice takes 2.0 GB and the strobe bench 1.5 GB. The Makefile runs as many simulations at once as there are cores, but no more whole-array runs than the free memory holds (RUN_MB). Runs that were started by hand outside signoff, without its ngspice settings (ngbehavior hsa), grew to 4.8 GB and spent minutes setting up the same netlist, so every figure here comes from decks that carry those settings. The benches are listed longest first in signoff/dabtag.toml, since signoff starts runs in that order.
+
+## Pre contact of the reference line next to the substrate tap
+The first drawing of the final reference line stretched the li1 of the pre bar's contact along y, which left it 0.155 um from the li1 of the substrate tap strip (li.3 wants 0.17 um). Magic and KLayout both found it. The li1 now stretches along x.
+
+## IN and REF coupled through the kick-capacitor risers
+Unrelated met3 must keep 1.34 um from a MIM (capm.11 in Magic's rules, capm.2b in KLayout's), so IN and REF can't come up to the top plates beside the capacitors. The first drawing brought both up at the pair's outer edge, one above the other on the ML and RL rails, with their met4 straps side by side. The extraction of sense_amp then gave 0.92 fF from IN to REF, of which 0.40 fF is in the input pair alone (`signoff extract` of sense_amp and sense_amp_pair). REF now comes up over the latch and each strap reaches its capacitor from its own side, which gives 0.54 fF, and 1.10 fF between ML and RL over the whole row. A gap of 1.6 um between the capacitors and straps routed away from the other rail each took off less than 0.03 fF and were not kept. Most of what is left is in the input pair, where the A and B fingers run under both rails.
+
+## Late amplifier kept a match on the extracted row
+On row_search the whole extracted row gives one wrong answer at ss and one at nslow_pfast_cold. In the mismatching search the STL amplifier keeps the match answer of the first search, although RL is 656 and 670 mV above ML at its strobe. The same deck on the row's reference netlist (schematic, no wire estimates, `signoff sim signoff/dabtag_row.toml row_search --schematic`) gives no wrong answer at any corner.
+
+| Figure, extracted / schematic | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| RL - ML at STN, one bit mismatching, mV | 541 / 788 | 300 / 607 | 667 / 881 | 310 / 616 | 626 / 863 |
+| RL below VREF between the strobes, mV | 132.9 / 103.7 | 138.8 / 105.6 | 153.6 / 116.2 | 133.9 / 103.4 | 170.2 / 134.6 |
+| wrong answers | 0 / 0 | 1 / 0 | 0 / 0 | 1 / 0 | 0 / 0 |
+
+Once the STN amplifier has decided a miss, RL stays well below VREF until the next precharge, about 105 mV in the schematic. The late amplifier's REF input, lifted again by its own kick capacitor, is then near 0.84 V at ss, and in its 0.45 ns pulse ref_out falls only to 0.46 V before the reset (a probed copy of the ss run). The extracted row adds the 1.10 fF from ML to RL, which carries part of ML's fall onto RL. In copies of the ss run with that coupling scaled by 0.75, 0.62, 0.5 and 0.25, RL sat 137.1, 135.5, 133.9 and 130.5 mV below VREF and the late amplifier flipped every time, so at ss the decision is within a few millivolts of failing. These copies are not kept. The layout can take off only the coupling, so the margin has to come from the circuit, through RL between the strobes, the late amplifier's overdrive at 1.60 V and -40 C, or its pulse. The array benches, which still simulate the schematic row, don't show it.
+
+The extraction also puts 27.8 fF of wiring on ML and 16.8 fF on RL over the whole row, against the 11 fF that the row's schematic estimates on each. The reference line was sized on equal estimates, so C_RL over C_ML on the drawn row is not yet known.
+
+## Wrong-answer count printed nothing
+ngspice's control language takes `<` and `>` in a `let` line as redirection, so `let wrong = (mn_match < half) + ...` wrote a file named `half)` and left the vector undefined. The deck now uses `lt` and `gt`.

@@ -208,7 +208,13 @@ On row_search the whole extracted row gives one wrong answer at ss and one at ns
 
 Once the STN amplifier has decided a miss, RL stays well below VREF until the next precharge, about 105 mV in the schematic. The late amplifier's REF input, lifted again by its own kick capacitor, is then near 0.84 V at ss, and in its 0.45 ns pulse ref_out falls only to 0.46 V before the reset (a probed copy of the ss run). The extracted row adds the 1.10 fF from ML to RL, which carries part of ML's fall onto RL. In copies of the ss run with that coupling scaled by 0.75, 0.62, 0.5 and 0.25, RL sat 137.1, 135.5, 133.9 and 130.5 mV below VREF and the late amplifier flipped every time, so at ss the decision is within a few millivolts of failing. These copies are not kept. The layout can take off only the coupling, so the margin has to come from the circuit, through RL between the strobes, the late amplifier's overdrive at 1.60 V and -40 C, or its pulse. The array benches, which still simulate the schematic row, don't show it.
 
-The extraction also puts 27.8 fF of wiring on ML and 16.8 fF on RL over the whole row, against the 11 fF that the row's schematic estimates on each. The reference line was sized on equal estimates, so C_RL over C_ML on the drawn row is not yet known.
+The extraction also puts 27.8 fF of wiring on ML and 16.8 fF on RL over the whole row, against the 11 fF that the row's schematic estimates on each. The lines still match near VREF. In a scratch copy of the row_search runs with RL brought out as a port, each line was held at VREF through 1 kOhm for 40 ns with the matching word and the transmission gate off, and stepped 20 mV lower as ml_load does (not kept):
+
+| Extracted whole row | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| C_ML near VREF, fF | 81.8 | 83.2 | 78.5 | 82.8 | 77.4 |
+| C_RL near VREF, fF | 82.5 | 84.7 | 77.5 | 84.8 | 75.8 |
+| C_RL over C_ML | 1.008 | 1.018 | 0.987 | 1.024 | 0.980 |
 
 ## Wrong-answer count printed nothing
 ngspice's control language takes `<` and `>` in a `let` line as redirection, so `let wrong = (mn_match < half) + ...` wrote a file named `half)` and left the vector undefined. The deck now uses `lt` and `gt`.

@@ -75,7 +75,7 @@ def main(folder):
     benches = sorted(path for path in Path(folder).glob("*/") if path.is_dir())
     if not benches:
         sys.exit(f"no bench runs under {folder}")
-    rows, total_cpu, total_wall = [], 0.0, 0.0
+    total_cpu, total_wall = 0.0, 0.0
     print("| Bench | Transistors | Cycles | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all |")
     print("|---|---|---|---|---|---|---|---|")
     for bench in benches:
@@ -94,11 +94,10 @@ def main(folder):
         per_cycle = f"{sum(points) / len(points) / cycles:.0f}" if points and cycles else "n/a"
         peaks = [f["peak_mb"] for f in figures if f["peak_mb"] is not None]
         source = "" if all(f["cpu_s"] is not None for f in figures) else " (wall)"
+        peak = f"{max(peaks) / 1024:.2f}" if peaks else "n/a"
+        longest = minutes(max(known) if known else None)
         print(f"| {bench.name} | {max(f['transistors'] for f in figures)} | {cycles or 'n/a'} | {per_cycle} | "
-              f"{minutes(max(known) if known else None)}{source} | {len(figures)} | "
-              f"{max(peaks) / 1024:.2f} | {cpu / 60:.1f} |" if peaks else
-              f"| {bench.name} | {max(f['transistors'] for f in figures)} | {cycles or 'n/a'} | {per_cycle} | "
-              f"{minutes(max(known) if known else None)}{source} | {len(figures)} | n/a | {cpu / 60:.1f} |")
+              f"{longest}{source} | {len(figures)} | {peak} | {cpu / 60:.1f} |")
     print(f"| In all | | | | | | | {total_cpu / 60:.1f} |")
     print()
     print(f"Sum of the runs' wall times: {total_wall / 60:.1f} minutes")

@@ -2,7 +2,7 @@
 
 DABTAG is a 16-entry by 16-bit content-addressable tag macro for the CAM-tag cache of a low-power embedded processor, on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). A search compares a 16-bit key with every stored tag at once and returns a 16-bit match vector. It is meant to search correctly at every corner from 1.60 to 1.95 V and -40 to 105 C.
 
-Each row has a precharged match line (ML) that any mismatching cell pulls down, and two single-ended StrongARM sense amplifiers that compare ML with VREF = 0.5 x VDD. One fires at a normal strobe (STN) and one at a late strobe (STL), both derived from the clock by a current-starved chain whose stages copy the cell's discharge. In production test a SystemVerilog controller searches keys that miss every row by one bit and marks the rows whose two answers differ as slow. That speed word is fused, and in use the match of a slow row is taken from its late amplifier. The technique follows Bennaser and Moritz, "Power and Failure Analysis of CAM Cells Due to Process Variations", section IV.
+Each row has a precharged match line (ML) that any mismatching cell pulls down, a reference line (RL) built like ML and charged to VREF = 0.5 x VDD between searches, and two single-ended StrongARM sense amplifiers that compare ML with RL. One fires at a normal strobe (STN) and one at a late strobe (STL), both derived from the clock by a chain whose stages copy the match line's discharge and its detection. In production test a SystemVerilog controller searches keys that miss every row by one bit, and the row's own word, and marks the rows whose two answers differ as slow. That speed word is fused, and in use the match of a slow row is taken from its late amplifier. The technique follows Bennaser and Moritz, "Power and Failure Analysis of CAM Cells Due to Process Variations", section IV.
 
 ```
             K[15:0] SE        D[15:0] WE                 WSEL[15:0]
@@ -14,7 +14,7 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
            SL     SLB        BL     BLB                      |
    PREB  +-v-------v---------v-------v---------------------- v ------+
   ------>| ml_precharge | cam10t | cam10t | ... x16 | ML ---+---------|---> sense_amp (STN) --> MN[r]
-         |                dabtag_row  x16                    +---------|---> sense_amp (STL) --> MT[r]
+         |                dabtag_row  x16   ref_line RL -----+---------|---> sense_amp (STL) --> MT[r]
          +-------------------------------------------------------------+         ^ VREF (vref_decap)
   CLK --> clock_buffer --> PREB, PHI to the drivers, end of evaluate              |
       \-> strobe_gen (TEST) --> STN, STL pulses ----------------------------------+
@@ -98,7 +98,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the co-simulation images of the controller from source, runs the project's own tests (pytest), and then runs `signoff run signoff/dabtag.toml`, every bench at every corner of the specification. It needs ngspice 45, Icarus Verilog, Yosys and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs the Python packages and calls `make check`.
+`make check` builds the co-simulation images and the replay images of the controller and the drawn row's GDS from source, runs the project's own tests (pytest), and then runs `signoff run` whole on each configuration under signoff/: signoff/dabtag.toml, every bench at every corner of the specification on the schematic, and signoff/dabtag_row.toml, the drawn row's DRC, LVS, extraction and its own benches. It needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/dabtag.toml BENCH --corner tt`.
 
@@ -108,9 +108,10 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the upper levels dabtag_row, dabtag_slice and dabtag_array written by cells/levels.py |
 | rtl/ | the controller dabtag_ctrl.sv, and its self-checking bench around a timed array model in rtl/bench/ |
-| benches/ | ngspice decks, the controller's co-simulation wrapper (benches/cosim/), bench programs, and the measurement script searches.py |
+| benches/ | ngspice decks (array and trim decks written by decks.py), the controller's co-simulation and replay tops (benches/cosim/), bench programs, the replay script replay.py, the measurement script searches.py and the ledger script run_times.py |
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
-| signoff/ | the sign-off configuration, a copy of the specification's limits, and the list of open items |
+| signoff/ | the sign-off configurations, a copy of the specification's limits, and the list of open items |
+| crossings/ | the configuration of the crossings run (`make crossings`, outside CI) and its recorder |
 | layout/ | the gdstk script that draws the row's blocks, and the decks of the row's configuration |
 | tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review and the design notes |

@@ -174,7 +174,7 @@ The strobe bench first read VREF at the 50% point of each strobe and found 2.9 m
 sa_offset drove IN through 1 kOhm against REF on VREF, so the kick recovered on one input and not on the other, and the trip point read +29 to +87 mV above VREF. The bench now puts each input on a line of the reference line's build, charged between strobes through its own transmission gate, so both inputs float with equal kicks as ML and RL do in the row. Over 40 samples at tt the mean trip point is +4.6 mV and the sigma 11.7 mV (build/sa_tt), within the 20 mV limit but above the 8 mV design target. The two lines' transmission gates and the amplifier's compensation capacitors now add their own mismatch to the input pair's; which of them dominates has not been separated.
 
 ## Sign-off run time
-The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. Three things now make it shorter. The trim benches run in two passes: the controller's RTL launches the stimulus in Icarus with MN and MT low (build/stimulus), the transistors run behind the same kit buffers with no XSPICE device, and the same RTL then takes MN and MT as sampled at each falling edge of CLK (benches/replay.py). That is exact only because the controller's outputs toward the macro never depend on MN or MT, which ctrl_bench checks every cycle against a second controller fed random MN and MT, and the replay fails on any difference from the stimulus and on an MN or MT between 0.2 and 0.8 of the supply at a sampling edge. Without XSPICE, ngspice keeps trtol at 7: a whole-array cycle takes about 240 time points in place of about 560. The array keeps its co-simulated controller, so there the whole circuit with its logic runs in one ngspice run. Each lever below was measured on the schematic before it was taken. Slice figures are from scratch copies of the trim_nominal run folder at tt cut to 100 ns (2250 time points), array figures from copies of the array run folder at tt cut to 97 ns with a program of two writes and five searches. These scratch runs are not kept.
+The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. The largest cut is that the trim benches run in two passes: the controller's RTL launches the stimulus in Icarus with MN and MT low (build/stimulus), the transistors run behind the same kit buffers with no XSPICE device, and the same RTL then takes MN and MT as sampled at each falling edge of CLK (benches/replay.py). That is exact only because the controller's outputs toward the macro never depend on MN or MT, which ctrl_bench checks every cycle against a second controller fed random MN and MT, and the replay fails on any difference from the stimulus and on an MN or MT between 0.2 and 0.8 of the supply at a sampling edge. Without XSPICE, ngspice keeps trtol at 7: a whole-array cycle takes about 240 time points in place of about 560. The array keeps its co-simulated controller, so there the whole circuit with its logic runs in one ngspice run. Each lever below was measured on the schematic before it was taken. Slice figures are from scratch copies of the trim_nominal run folder at tt cut to 100 ns (2250 time points), array figures from copies of the array run folder at tt cut to 97 ns with a program of two writes and five searches. These scratch runs are not kept.
 
 | Lever | Measured | Taken |
 |---|---|---|
@@ -218,3 +218,9 @@ The extraction also puts 27.8 fF of wiring on ML and 16.8 fF on RL over the whol
 
 ## Wrong-answer count printed nothing
 ngspice's control language takes `<` and `>` in a `let` line as redirection, so `let wrong = (mn_match < half) + ...` wrote a file named `half)` and left the vector undefined. The deck now uses `lt` and `gt`.
+
+## Array bench measured no search delay
+The first array run with the chained tags (tt, schematic) gave errors = 0 but no delay_ns. The figure was taken in the first search with one hit, the search of row 0's tag right after the writes, and MN0 already held the match that every row reads in a write cycle, so it had no edge to time. The bench now takes delay, droop and energy in the first search with one hit whose row missed the search before (row 1's tag), where MN rises: 0.815 ns, 38.9 mV and 12.7 pJ at tt on the circuit of that run.
+
+## Trim decks ran past their last sample
+The two-pass decks first stopped at the co-simulated decks' time, two to three cycles after the controller's last sample, and the host's `fuse` took an edge that the cycle count left out, so the stop time and the replay disagreed by a cycle for trim_nominal. The decks now count the falling edges that the host takes (benches/decks.py, edges) and stop 0.5 ns after the last one, and a test compares that count with the replay of every program.

@@ -27,6 +27,8 @@ WL_IDLE = 0.1
 CONTROL_SAMPLE = 1e-9
 # an MN or MT between these fractions of the supply at a sampling edge is no answer
 MID_RAIL = (0.2, 0.8)
+# where on the late strobe's rising edge the droop of a matching line is read, as a fraction of the supply
+DROOP_LEVEL = 0.1
 # the waveforms must reach the deck's stop time within this
 STOP_SLACK = 1e-12
 
@@ -260,7 +262,9 @@ def hit_figures(fine, program, cycles, rows, period, high):
     arrival = first_after(crossings(fine.time, fine[f"mn{row}"], high / 2), rise, rise + period)
     if arrival is not None:
         figures["delay_ns"] = (arrival - rise) * 1e9
-    late = strobe_time(fine, "stl", rise, period, high)
+    # Taken where STL leaves 10% of the supply: its edge then lifts ML and RL alike through the
+    # amplifier's compensating capacitors, which is no droop of the line.
+    late = first_after(crossings(fine.time, fine["stl"], DROOP_LEVEL * high), rise, rise + period / 2)
     if late is not None:
         figures["droop_mv"] = (fine.at(f"ml{row}", rise) - fine.at(f"ml{row}", late)) * 1e3
     inside = (fine.time >= rise) & (fine.time <= rise + period)

@@ -171,8 +171,8 @@ the sign-off run times. The revised plan was then read once more for faults that
    * - R19
      - The whole sign-off took about 550 CPU-minutes, 110 minutes of CI's 120 on eight cores.
      - CI cannot take the extraction, the faults or a smaller machine
-     - The trim benches run in two passes through the controller's own RTL; the job count follows the cores
-       and the free memory; device bypass in every run and xtrtol 2 in the co-simulated array.
+     - The trim benches run in two passes through the controller's own RTL, with a largest time step of
+       0.5 ns; the job count follows the cores and the free memory, and the longest benches start first.
      - The run-time table that CI prints (make times), kept in the README
    * - R20
      - The slice and trim decks started with uic and VREF uncharged, so VREF was 70 to 130 mV low at the first

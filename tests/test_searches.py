@@ -119,9 +119,10 @@ def hit_scene():
     # 0.8 ns from the clock's 50% point, which is half an edge before rise
     arrival = rise - EDGE / 2 + 0.8e-9
     scene.fine["mn0"] = ramp(t, [(arrival - 0.05e-9, 0), (arrival + 0.05e-9, VDD)])
-    # 50 mV of droop by the late strobe's 50% point
-    stl_mid = rise + 1.5e-9 - EDGE / 2
-    scene.fine["ml0"] = ramp(t, [(rise, VDD), (stl_mid, VDD - 0.05), (rise + 4e-9, VDD - 0.05), (rise + 5.2e-9, VDD)])
+    # 50 mV of droop by the start of the late strobe, whose edge then lifts the line by 40 mV
+    stl_start = rise + 1.5e-9 - EDGE
+    scene.fine["ml0"] = ramp(t, [(rise, VDD), (stl_start, VDD - 0.05), (stl_start + EDGE, VDD - 0.01),
+                                 (rise + 4e-9, VDD - 0.01), (rise + 5.2e-9, VDD)])
     # 1 mA from the supply through the hit cycle, and 2 mA in the cycle after it, which a window
     # twice as long would take in
     scene.fine["i_vmacro"] = np.where((t >= rise) & (t <= rise + 10e-9), -1e-3,
@@ -135,7 +136,8 @@ def test_hit_figures_known_answer(tmp_path, capsys, short_stop):
     assert code == 0, err
     assert values["delay_ns"] == pytest.approx(0.8, abs=0.01)
     assert values["energy_pj"] == pytest.approx(18.0, rel=0.01)
-    assert values["droop_mv"] == pytest.approx(50.0, abs=1.0)
+    # read where STL crosses 10%, a tenth of the way into the 40 mV lift (30 mV at its 50% point)
+    assert values["droop_mv"] == pytest.approx(46.0, abs=1.0)
     assert values["errors"] == 0
     assert values["stn_ns"] == pytest.approx(0.9, abs=0.005)
     assert values["sl_ns"] == pytest.approx(0.2, abs=0.005)

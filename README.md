@@ -48,6 +48,20 @@ The full sign-off run named above is one `signoff run` on a clean clone of the r
 
 The plot is from the array bench at tt on the schematic (an earlier revision of the strobe chain, build/work/lead_array), written by `doc/plot_search.py`.
 
+## Strobe bench
+
+The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows, two real rows (one nominal, one with the stack of column 0 at +150 mV) and a probe row. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe bench at each corner on the schematic, run on this circuit with the sign-off's solver settings before it was merged (those run folders are not kept). The CI run gives late_ratio again in the results table.
+
+| Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Target |
+|---|---|---|---|---|---|---|
+| tT over the nominal crossing at the sampling instant | 1.080 | 1.110 | 1.051 | 1.049 | 1.049 | 1.04 to 1.12 |
+| margin of the +150 mV row before its crossing at tT, mV | 85 | 114 | 110 | 197 | 104 | at least 24 at ss |
+| kick left in ML - RL at the decision, mV | 0.8 | -0.6 | 0.2 | 2.2 | 0.3 | at most 10 |
+| VREF from idle between STN and the end of STL, mV | 3.7 | 3.0 | 2.9 | 2.7 | 3.4 | at most 10 |
+| RL - VREF when the evaluate phase starts, mV | 0.3 | 2.9 | 0.5 | 4.1 | 0.3 | at most 5 |
+| C_RL over C_ML near VREF | 1.052 | 0.947 | 1.052 | 1.008 | 1.044 | 0.9 to 1.1 |
+| slowest decision, ps (its pulse) | 175 (321) | 333 (458) | 131 (263) | 292 (418) | 137 (289) | inside the pulse |
+
 ## Layout
 
 `layout/draw_row.py` draws the row's blocks with gdstk on the kit's layers up to met4, and `make layout` writes them under build/gds. cam10t is 4.0 x 4.825 um and ml_precharge 2.0 x 4.825 um. The search and bit lines run vertically on met2, and ML, WL and the supplies horizontally on met1. The supply rails are centred on the cells' edges, so rows stack with every other one mirrored.

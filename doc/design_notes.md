@@ -180,8 +180,8 @@ The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. T
 |---|---|---|
 | Device bypass (`bypass=1`) | slice 108.6 s to 88.6 s, STN within 2.3 ps and ML within 4.1 mV of the run without it; but the strobe bench at nslow_pfast_cold then settled VREF at 0.65 V in place of 0.80 V and lost its measures, and at the cold crossings (crossings/crossings.toml) VREF sat 0.17 V from its level | no |
 | Largest step 0.5 ns in place of 0.1 ns | slice 2668 to 2250 time points, 152.6 s to 106.7 s; STN within 0.9 ps, ML within 2.7 mV | yes |
-| xtrtol 2 in the co-simulated array | array 5143 to 3912 time points, 421.5 s to 359.6 s, STN within 3.4 ps and ML within 6.2 mV; no time reversal in that run or in the whole-array runs at tt and nslow_pfast_cold | yes |
-| xtrtol 3 or 4 | the Icarus shim reports a time reversal at the first falling edge of CLK, which voids a run | no |
+| xtrtol 2 in the co-simulated array | array 5143 to 3912 time points, 421.5 s to 359.6 s, STN within 3.4 ps and ML within 6.2 mV, with no time reversal in that short run; but the whole array bench then reversed at every falling edge of CLK at tt and ss (not at ff), which voids those runs | no |
+| xtrtol 3 or 4 | the Icarus shim reports a time reversal at the first falling edge of CLK in the short run too | no |
 | reltol 2e-3 | slice 25% shorter, but STN moves by up to 22 ps and ML by up to 35 mV against a tight run | no |
 | Trapezoidal integration | slice 42% shorter, but STN moves by up to 74 ps against a tight run | no |
 | itl4 40 | no change: the rejected time points (26%) are rejected for truncation error, not for convergence | no |
@@ -224,3 +224,6 @@ The first array run with the chained tags (tt, schematic) gave errors = 0 but no
 
 ## Trim decks ran past their last sample
 The two-pass decks first stopped at the co-simulated decks' time, two to three cycles after the controller's last sample, and the host's `fuse` took an edge that the cycle count left out, so the stop time and the replay disagreed by a cycle for trim_nominal. The decks now count the falling edges that the host takes (benches/decks.py, edges) and stop 0.5 ns after the last one, and a test compares that count with the replay of every program.
+
+## Droop read on the late strobe's edge
+With the compensating capacitors in the amplifier, the rising edge of STL lifts ML and RL alike, so at the 50% point of STL a matching line at ff read 38 mV above its precharged level (droop_mv = -37.8, array at ff, schematic), a figure that says nothing of the line's own droop and that signoff rightly refuses for a lone maximum. The array bench now reads the droop where STL leaves 10% of the supply, before its edge moves the line. That takes in what the droop budget counts (leakage, the kick left by the STN pulse, PREB release and search-line coupling) and leaves out the common lift of both inputs. The same run then reads 45.0 mV against the limit of 60 mV.

@@ -189,7 +189,7 @@ The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. T
 
 The tight run for the tolerances was the whole trim_nominal deck at tt at reltol 1e-4 (25434 time points against 9773). Against it the sign-off's reltol 1e-3 places STN within 13 ps (median 8 ps) and ML, at the same instant, within 18 mV. The error is systematic, the same in every cycle, and appears in the strobe chain's copy of the match line as in the line itself, so reltol stays at 1e-3 and the figures are read with it in mind.
 
-Memory decides how many runs share the machine. A whole-array run peaks at 3.66 to 3.75 GB (ngspice's own count in each run.log), almost all of it the kit's model cards, which ngspice copies into every device instance; a slice takes 2.0 GB and the strobe bench 1.5 GB. The Makefile runs as many simulations at once as there are cores, but no more whole-array runs than the free memory holds (RUN_MB). Runs that were started by hand outside signoff, without its ngspice settings (ngbehavior hsa), grew to 4.8 GB and spent minutes setting up the same netlist, so every figure here comes from decks that carry those settings. The benches are listed longest first in signoff/dabtag.toml, since signoff starts runs in that order.
+Memory decides how many runs share the machine. A whole-array run peaks at 3.66 to 3.75 GB (ngspice's own count in each run.log), almost all of it the kit's model cards, which ngspice copies into every device instance; a slice takes 2.0 GB and the strobe bench 1.5 GB. The Makefile runs as many simulations at once as there are cores, but no more whole-array runs than the free memory holds (RUN_MB). Runs that were started by hand outside signoff, without its ngspice settings (ngbehavior hsa), grew to 4.8 GB and spent minutes setting up the same netlist, so every figure here comes from decks that carry those settings. signoff starts the runs in the order of the specification's rows, so the five array runs go first and the six trim_mc samples next; with five runs at a time the sixth sample runs alone while the short benches finish.
 
 ## Pre contact of the reference line next to the substrate tap
 The first drawing of the final reference line stretched the li1 of the pre bar's contact along y, which left it 0.155 um from the li1 of the substrate tap strip (li.3 wants 0.17 um). Magic and KLayout both found it. The li1 now stretches along x.

@@ -229,7 +229,7 @@ The two-pass decks first stopped at the co-simulated decks' time, two to three c
 With the compensating capacitors in the amplifier, the rising edge of STL lifts ML and RL alike, so at the 50% point of STL a matching line at ff read 38 mV above its precharged level (droop_mv = -37.8, array at ff, schematic), a figure that says nothing of the line's own droop and that signoff rightly refuses for a lone maximum. The array bench now reads the droop where STL leaves 10% of the supply, before its edge moves the line. That takes in what the droop budget counts (leakage, the kick left by the STN pulse, PREB release and search-line coupling) and leaves out the common lift of both inputs. The same run then reads 45.0 mV against the limit of 60 mV.
 
 ## Compensating capacitors move a matching line
-In the array bench at tt (CI run on revision b827d0f, schematic), the falling edge of the STN pulse pulls the matching row's ML from 1.78 V to 1.62 V and its RL from 0.94 V to 0.83 V through the two capacitors from STB to IN and REF, and the rising edge of STL lifts both again. The lines see the same charge but not the same capacitance: a matching ML near VDD has its data devices off, so it moves about 2.6 times as far as RL near VREF. The droop read where STL leaves 10% of the supply is therefore 126 mV at tt and 148 mV at nfast_pslow_hot, though only 43 mV at ff, where the specification takes it. A matching line still sits some 0.79 V above RL when the late amplifier decides, so no answer is wrong, but the figure at tt is far from the droop budget's idea of a quiet line. It is not fixed yet: a compensating capacitor that follows the line's capacitance (a MOS capacitor in place of the MIM), or a smaller one with the tail sized to need less, are the candidates.
+In the array bench at tt (CI run on revision b827d0f, schematic), the falling edge of the STN pulse pulls the matching row's ML from 1.78 V to 1.62 V and its RL from 0.94 V to 0.83 V through the two capacitors from STB to IN and REF, and the rising edge of STL lifts both again. The lines see the same charge but not the same capacitance: a matching ML near VDD has its data devices off, so it moves further than RL near VREF (159 mV against 108 mV at the STN edge). The droop read where STL leaves 10% of the supply is therefore 126 mV at tt and 148 mV at nfast_pslow_hot, though only 43 mV at ff, where the specification takes it. A matching line still sits some 0.79 V above RL when the late amplifier decides, so no answer is wrong, but the figure at tt is far from the droop budget's idea of a quiet line. It is not fixed yet: a compensating capacitor that follows the line's capacitance (a MOS capacitor in place of the MIM), or a smaller one with the tail sized to need less, are the candidates.
 
 ## Strobe bench at slow NMOS, 1.60 V, 105 C
 The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.

@@ -22,8 +22,10 @@ BENCHES = {
 MACRO_INPUTS = ["SE", "WE", "TEST"] + [f"K{bit}" for bit in range(WORD)] + [f"D{bit}" for bit in range(WORD)]
 # The row compares ML with its own reference line RL (True) or with VREF (False).
 REFERENCE_LINE = True
-# Largest time step. Every edge is a breakpoint of a source or follows one, so a longer step
-# only shortens the idle half-cycles; design notes, "Sign-off run time".
+# Largest time step of the replayed decks. Every edge is a breakpoint of a source or follows one,
+# so a longer step only shortens the idle half-cycles. The co-simulated array keeps ngspice's own
+# (0.1 ns), since at 0.5 ns a step rejected after a clock edge reverses time in the Icarus shim;
+# design notes, "Sign-off run time".
 MAX_STEP_NS = 0.5
 
 
@@ -172,7 +174,7 @@ def deck(name):
         *start_state(name, rows),
         "",
         ".save " + " ".join(saved),
-        f".tran 0.1n {stop_ns(name):g}n 0 {MAX_STEP_NS:g}n uic",
+        f".tran 0.1n {stop_ns(name):g}n uic" if cosim else f".tran 0.1n {stop_ns(name):g}n 0 {MAX_STEP_NS:g}n uic",
         "",
         ".control",
         "set num_threads=1",

@@ -179,7 +179,7 @@ The first circuit's sign-off took about 550 CPU-minutes and 110 minutes of CI. T
 | Lever | Measured | Taken |
 |---|---|---|
 | Device bypass (`bypass=1`) | slice 108.6 s to 88.6 s, STN within 2.3 ps and ML within 4.1 mV of the run without it; but the strobe bench at nslow_pfast_cold then settled VREF at 0.65 V in place of 0.80 V and lost its measures, and at the cold crossings (crossings/crossings.toml) VREF sat 0.17 V from its level | no |
-| Largest step 0.5 ns in place of 0.1 ns | slice 2668 to 2250 time points, 152.6 s to 106.7 s; STN within 0.9 ps, ML within 2.7 mV | yes |
+| Largest step 0.5 ns in place of 0.1 ns | slice 2668 to 2250 time points, 152.6 s to 106.7 s; STN within 0.9 ps, ML within 2.7 mV. In the co-simulated array at ss it left one time reversal at the second falling edge of CLK (25.2 ns), which voided that run of the CI run on revision b827d0f; at 0.1 and 0.2 ns the same deck cut to 47 ns has none, and the analysis time hardly moves (149 s at 0.5 ns, 153 to 155 s at 0.2 and 0.1 ns) | in the replayed benches only |
 | xtrtol 2 in the co-simulated array | array 5143 to 3912 time points, 421.5 s to 359.6 s, STN within 3.4 ps and ML within 6.2 mV, with no time reversal in that short run; but the whole array bench then reversed at every falling edge of CLK at tt and ss (not at ff), which voids those runs | no |
 | xtrtol 3 or 4 | the Icarus shim reports a time reversal at the first falling edge of CLK in the short run too | no |
 | reltol 2e-3 | slice 25% shorter, but STN moves by up to 22 ps and ML by up to 35 mV against a tight run | no |

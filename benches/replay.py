@@ -15,7 +15,6 @@ PERIOD_NS = 10.0
 # (receiver, bridges and its own delay), and the bridge gives them 50 ps edges.
 LAUNCH_NS = 0.1
 EDGE_NS = 0.05
-MACRO_INPUTS = ("se", "we", "test", "k", "d", "wsel")
 
 
 class ReplayError(Exception):

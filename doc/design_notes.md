@@ -233,3 +233,9 @@ In the array bench at tt (CI run on revision b827d0f, schematic), the falling ed
 
 ## Strobe bench at slow NMOS, 1.60 V, 105 C
 The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
+
+## Time reversal of the co-simulated array at ss
+In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. With the bridge taken from CLK itself, where the source's own breakpoints keep the steps short, the same deck cut to 130 ns ran with no reversal (scratch run at ss). The change is not committed: it has not yet run over the whole bench at every corner, so function stays open at ss.
+
+## Differential after trim
+In the same CI run, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV, and ML - VREF -37.7 to -112.4 mV. A one-bit-mismatching line is still close to RL at tN, and RL itself sits some 100 mV under VREF after the STN decision (seen also on the drawn row's own bench), so the decision rests on the amplifier's offset with little room. A negative margin with a right answer means that the amplifier samples after the STN edge at which the figure is read (the lag of design-review R22). The strobe guard band tN - tT was set for the first circuit's line and needs widening for the present one, or the measure taken at the sampling instant; neither is done.

@@ -23,30 +23,36 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below is from the schematic netlists (the array benches do not use the drawn cells yet), simulated on the cells of this revision in the runs named under "Run", with the exceptions given below the table. The limits are the specification's.
+Every figure below comes from CI's own run on a clean clone of revision acaede6 (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met stand in `signoff/pending` with their reasons.
 
-| Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Run |
-|---|---|---|---|---|---|---|---|---|
-| function_typical, function | wrong match bits, array | 0 | 0 | 0 | 0 | 0 | 0 | build/work/final_array_CORNER |
-| ml_droop | droop at STL, mV | at most 60 at ff | 39.0 | 29.6 | 30.0 | 23.1 | 46.0 | build/work/final_array_CORNER |
-| search_energy | energy per search with one hit, pJ | at most 25 at tt | 12.7 | 9.6 | 16.3 | 9.8 | 15.0 | build/work/final_array_CORNER |
-| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.81 | 1.14 | 0.69 | 0.98 | 0.77 | build/work/final_array_CORNER |
-| sa_offset_sigma | offset sigma of 40 samples, mV | at most 20 at tt | 9.74 (mean +70.2) | | | | | sa_offset in a full sign-off run |
-| write_margin | write margin, mV | at least 200 at ss | | 561.7 | | 489.2 | | build/work/lead (write_margin) |
-| late_strobe_ratio | tL over tN | at least 1.5 | 1.78 | 1.91 | 1.75 | 1.83 | 1.77 | strobe in a full sign-off run |
-| (printed) | tT over the nominal crossing | | 0.972 | 0.950 | 0.943 | 0.914 | 0.971 | strobe in a full sign-off run |
-| trim_flags_shifted_row | shifted row flagged | at least 1 at ss | 0 | 0 | 0 | 0 | 0 | trim_slice in a full sign-off run; nslow_pfast_cold in build/work/final_slice_fs |
-| trim_flags_no_other_row | other rows flagged | 0 at ss | 0 | 0 | 0 | 3 | 0 | as above |
-| trim_search | wrong match bits, SPEED = row 2 | 0 | 0 | 0 | 0 | 0 | 0 | as above |
-| trim_nominal | rows flagged without shift | 0 | 0 | 0 | 0 | 4 | 0 | trim_nominal in a full sign-off run; skew corners in build/work/final_nominal |
-| ml_differential | worst ML-VREF at the strobe in use, mV | at least 90 at ss, 6 samples | | not run on this revision | | | | trim_mc |
-| ctrl_bench | failed checks | 0 | 0 | | | | | ctrl_bench |
+| Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|---|---|
+| function_typical, function | wrong match bits, array | 0 | 0 | no value (run void: time reversal in the shim; its waveforms read 0) | 0 | 0 | 0 |
+| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 126.5 | | 43.7 | 129.0 | 147.8 |
+| search_energy | energy of a search with one hit, pJ | at most 25 at tt | 15.3 | | 19.1 | 12.2 | 17.8 |
+| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.837 | | 0.732 | 0.991 | 0.784 |
+| (printed) | VREF at the first search, array, V | | 0.901 | | 0.976 | 0.801 | 0.976 |
+| (printed) | STN / SL 50% after CLK, array, ns | | 0.751 / 0.275 | | 0.666 / 0.231 | 0.874 / 0.333 | 0.712 / 0.259 |
+| (printed) | STN / SL in use, trim_slice, ns | | 0.759 / 0.266 | 1.018 / 0.389 | 0.668 / 0.225 | 0.886 / 0.317 | 0.713 / 0.250 |
+| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.671 / 0.266 | 0.926 / 0.389 | 0.579 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
+| sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 11.66 (mean +4.6) | | | | |
+| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | -4.8 (samples 70.6, 101.4, 64.7, -4.8, 51.3, 63.0): not met | | | |
+| (printed) | worst ML - VREF, same searches, mV | | | -112.4 to -9.0 | | | |
+| write_margin | write margin, mV | at least 200 at ss | | 561.7 | | | |
+| late_strobe_ratio | tL over tN | at least 1.5 | 1.690 | 1.604 | 1.765 | 1.649 | 1.689 |
+| trim_flags_shifted_row | shifted row flagged | at least 1 at ss | 1 | 1 | 1 | 1 | 1 |
+| trim_flags_no_other_row | other rows flagged | 0 at ss | 0 | 0 | 0 | 0 | 0 |
+| trim_search | wrong match bits, row 2 fused late | 0 | 0 | 0 | 0 | 0 | 0 |
+| trim_nominal | rows flagged without shift | 0 | 0 | 0 | 0 | 0 | 0 |
+| (printed) | FAIL_WORD of trim_slice / trim_nominal | | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
+| ctrl_bench | failed checks | 0 | 0 | | | | |
+| model_agreement, ctrl_reset, ctrl_flow rows | | | not built (pending) | | | | |
 
-The full sign-off run named above is one `signoff run` on a clean clone of the revision before the last changes to the decks, whose whole-array runs were stopped for lack of memory (see the design notes), so their array and trim_mc figures were taken again with `signoff sim`. The trim_mc bench ran on an earlier revision of the strobe chain (worst differential 385 to 404 mV over two samples at ss, build/work/lead_mc) and has not run on this one. The trim_slice figures come from its program with 17 searches after test mode. The committed program keeps 5 single-bit searches and the matching one, to shorten the run, and has not run yet. Rows not met are listed in `signoff/pending` with their reasons.
+The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge; at tt and the hot skew corner the STN edge has pulled a matching line down by some 130 to 150 mV by then (design notes). In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row, yet the differential misses its limit in five samples of six.
 
 ![Search with one hit at tt](doc/search_tt.png)
 
-The plot is from the array bench at tt on the schematic (an earlier revision of the strobe chain, build/work/lead_array), written by `doc/plot_search.py`.
+The plot is written by `doc/plot_search.py` from the array run at tt of the same CI run (schematic).
 
 ## Strobe bench
 
@@ -130,18 +136,19 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 | tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review and the design notes |
 
-## Run times
+## Sign-off ledger
 
-Each bench run is one ngspice process on one thread. The times are wall clock on this machine with four to six runs sharing it, and the plan's estimate is given for comparison.
+Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision acaede6 on 8 cores, which ran 5 simulations at a time (the Makefile takes the number from the cores and the free memory, since a whole-array run peaks at 3.7 GB). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in.
 
-| Bench | One run | Runs in sign-off | Plan's estimate |
-|---|---|---|---|
-| array (whole array, 31 cycles) | 20 to 27 min | 5 | 5 to 11 min a corner |
-| trim_mc (whole array, 62 cycles) | about 37 min a sample | 6 | 12 to 24 min a sample |
-| trim_slice (four rows, 62 cycles) | about 20 min | 5 | |
-| trim_nominal (four rows, 45 cycles) | about 15 min | 5 | |
-| strobe | 5 to 7 min | 5 | |
-| sa_offset | about 10 s a sample | 40 | |
-| write_margin | about 10 s | 1 | |
+| Bench | Transistors | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
+|---|---|---|---|---|---|---|---|---|
+| array | 4784 | 37 | 584 | 24.8 | 5 | 3.69 | 119.4 | 150 |
+| trim_mc | 4784 | 76 | 220 | 23.0 | 6 | 3.61 | 130.5 | 120 |
+| trim_slice | 2605 | 47 | 217 | 7.1 | 5 | 1.98 | 34.6 | 60 with trim_nominal |
+| trim_nominal | 2605 | 40 | 217 | 6.3 | 5 | 1.98 | 30.7 | |
+| strobe | 1547 | | | 1.6 | 5 | 1.21 | 5.2 | 10 |
+| sa_offset | 45 | | | 0.3 (wall) | 40 | | 8.0 | 30 with the rest |
+| write_margin | 545 | | | 0.1 (wall) | 1 | | 0.1 | |
+| In all | | | | | | | 328.4 | 400 |
 
-The whole-array benches run about twice as long as the plan's estimate, and the plan is corrected here: with the XSPICE controller present ngspice holds trtol at 1, and each run needs about 3.7 GB, so at most five runs share the machine (`SIGNOFF_JOBS` in the Makefile). A whole sign-off then takes about 110 minutes of wall time, well over the 30 minutes aimed at. CI prints the time of every run at its end (`make times`).
+CI took 4262 s (71 minutes) in all, against the ledger's 75 minutes and the 30 minutes aimed at; the drawn row's configuration takes under a minute of it. The five array runs go first and the six trim_mc samples next, because signoff starts runs in the order of the specification's rows, and memory allows five whole-array runs at once, so the sixth sample runs beside the short benches at the end. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time") give each lever that was measured and why it was or was not taken.

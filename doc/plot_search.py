@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the search with one hit from an array run folder: doc/search_tt.png. Generated figure; rerun after a run."""
+"""Plots the search with one hit from an array run folder into doc/search_tt.png."""
 
 import sys
 from pathlib import Path

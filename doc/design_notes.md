@@ -238,4 +238,4 @@ The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs
 In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. With the bridge taken from CLK itself, where the source's own breakpoints keep the steps short, the same deck cut to 130 ns ran with no reversal (scratch run at ss). The change is not committed: it has not yet run over the whole bench at every corner, so function stays open at ss.
 
 ## Differential after trim
-In the same CI run, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV, and ML - VREF -37.7 to -112.4 mV. A one-bit-mismatching line is still close to RL at tN, and RL itself sits some 100 mV under VREF after the STN decision (seen also on the drawn row's own bench), so the decision rests on the amplifier's offset with little room. A negative margin with a right answer means that the amplifier samples after the STN edge at which the figure is read (the lag of design-review R22). The strobe guard band tN - tT was set for the first circuit's line and needs widening for the present one, or the measure taken at the sampling instant; neither is done.
+In the same CI run, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV, and ML - VREF -37.7 to -112.4 mV. A one-bit-mismatching line is still close to RL at tN, and RL itself sits some 100 mV under VREF after the STN decision (seen also on the drawn row's own bench), so the decision rests on the amplifier's offset with little room. A negative margin with a right answer suggests that the amplifier samples later than the STN edge at which the figure is read (the lag of design-review R22); this has not been checked on the waveforms. The strobe guard band tN - tT was set for the first circuit's line and needs widening for the present one, or the measure taken at the sampling instant; neither is done.

@@ -27,7 +27,10 @@
 + FAIL_WORD5 FAIL_WORD6 FAIL_WORD7 FAIL_WORD8 FAIL_WORD9 FAIL_WORD10 FAIL_WORD11 FAIL_WORD12
 + FAIL_WORD13 FAIL_WORD14 FAIL_WORD15 TEST_DONE DONE VDD VSS
 
-* input receivers, so that CLK, MN and MT see a real gate
+* input receivers, so that CLK, MN and MT see a real gate. The clock's bridge reads CLK itself,
+* where the source's breakpoints keep the steps short: behind its receiver the clock event fell
+* some 0.17 ns after them, and at ss ngspice rejected steps that the Icarus shim had already
+* taken (time reversal). The receiver stays as the clock pin's load.
 XRX_CLK CLK VSS VSS VDD VDD CLK_RX sky130_fd_sc_hd__buf_2
 XRX_MN0 MN0 VSS VSS VDD VDD MN0_RX sky130_fd_sc_hd__buf_2
 XRX_MN1 MN1 VSS VSS VDD VDD MN1_RX sky130_fd_sc_hd__buf_2
@@ -65,7 +68,7 @@ XRX_MT15 MT15 VSS VSS VDD VDD MT15_RX sky130_fd_sc_hd__buf_2
 * One threshold at half the supply: with two, an edge passes through the unknown state, and the
 * controller's negedge blocks fire twice (1 to x, then x to 0) on every falling clock edge.
 .model ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-AADC [ CLK_RX MN0_RX MN1_RX MN2_RX MN3_RX MN4_RX MN5_RX MN6_RX MN7_RX MN8_RX MN9_RX MN10_RX MN11_RX
+AADC [ CLK MN0_RX MN1_RX MN2_RX MN3_RX MN4_RX MN5_RX MN6_RX MN7_RX MN8_RX MN9_RX MN10_RX MN11_RX
 + MN12_RX MN13_RX MN14_RX MN15_RX MT0_RX MT1_RX MT2_RX MT3_RX MT4_RX MT5_RX MT6_RX MT7_RX MT8_RX
 + MT9_RX MT10_RX MT11_RX MT12_RX MT13_RX MT14_RX MT15_RX ]
 + [ CLK_D MN0_D MN1_D MN2_D MN3_D MN4_D MN5_D MN6_D MN7_D MN8_D MN9_D MN10_D MN11_D MN12_D MN13_D

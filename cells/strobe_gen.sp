@@ -122,11 +122,13 @@ XDN2P wn_d2 wn_d1 VDD VDD sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 
 XDN3N STN wn_d2 VSS VSS sky130_fd_pr__nfet_01v8 w=24.0 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XDN3P STN wn_d2 VDD VDD sky130_fd_pr__pfet_01v8 w=48.0 l=0.15 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* STL pulse width, as STN's
+* STL pulse width, as STN's but for the gate capacitor
 XWLPRE width_l sel_l VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XWLSD width_l VDD wl_stack VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.1 pd=1.78 ps=0.9
 XWLSS wl_stack sel_l VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.1 as=0.174 pd=0.9 ps=1.78
-XWLC VSS width_l VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2.0/2.0, about 630 ps at ss. After a miss the STN decision leaves RL some 135 mV under VREF,
+* and the late amplifier then needs about 0.5 ns at 1.60 V, -40 C on the drawn row.
+XWLC VSS width_l VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=2.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWLDN end_l width_l VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWLDP end_l width_l VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.76 ps=10.76
 XWLIN end_l_b end_l VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -85,10 +85,10 @@ RSLB14 SLB14 KEYA 200
 RSL15 SL15 VSS 200
 RSLB15 SLB15 KEYA 200
 
-* strobes, 0.45 ns pulses as the strobe chain gives at ss
+* strobes, 0.45 ns (STN) and 0.62 ns (STL) pulses as the strobe chain gives at ss
 VSTN STNS 0 pwl(0n 0 3n 0 3.06n {vdd} 3.45n {vdd} 3.51n 0 11n 0 11.06n {vdd} 11.45n {vdd} 11.51n 0)
 RSTN STNS STN 200
-VSTL STLS 0 pwl(0n 0 3.6n 0 3.66n {vdd} 4.05n {vdd} 4.11n 0 11.6n 0 11.66n {vdd} 12.05n {vdd} 12.11n 0)
+VSTL STLS 0 pwl(0n 0 3.6n 0 3.66n {vdd} 4.22n {vdd} 4.28n 0 11.6n 0 11.66n {vdd} 12.22n {vdd} 12.28n 0)
 RSTL STLS STL 200
 CMN MN VSS 5f
 CMT MT VSS 5f

@@ -239,3 +239,42 @@ In the CI run on revision acaede6 the array bench at ss reported eight time reve
 
 ## Differential after trim
 In the same CI run, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV, and ML - VREF -37.7 to -112.4 mV. A one-bit-mismatching line is still close to RL at tN, and RL itself sits some 100 mV under VREF after the STN decision (seen also on the drawn row's own bench), so the decision rests on the amplifier's offset with little room. A negative margin with a right answer suggests that the amplifier samples later than the STN edge at which the figure is read (the lag of design-review R22); this has not been checked on the waveforms. The strobe guard band tN - tT was set for the first circuit's line and needs widening for the present one, or the measure taken at the sampling instant; neither is done.
+
+## Late strobe lengthened
+The sag of RL after a miss comes from the STN amplifier's own REF device. Its tail has no reset, and the falling strobe pulls it to about -0.1 V through the tail device's overlap, so the REF device stays in inversion after the decision and holds a channel that it filled from the floating RL. We put zero-volt probes on the RL terminals in scratch copies of the row_search runs (not kept). Over the STN pulse of the one-bit miss (10.95 to 11.55 ns), the STN amplifier's REF gate took 4.0 fC from RL at ss on the schematic and 4.2 fC on the extracted row, and the extracted ML-RL coupling took another 1.5 fC while ML fell. That charge on about 80 fF is the 105 and 135 mV. In a match ML stays high, so the IN device fills its channel from ML and RL does not sag.
+
+The candidates were tried on scratch copies of the extracted runs at ss and nslow_pfast_cold (run folders /tmp/late_base_ss and /tmp/late_base_nspc, copies not kept). The ref_out figures are those of the late amplifier in the miss search, at the 50% point of the falling STL and at its lowest, in volts.
+
+| Candidate | ss: wrong, ref_out at fall / lowest | nslow_pfast_cold: wrong, ref_out at fall / lowest |
+|---|---|---|
+| STL pulse 0.45 ns (bench as it was) | 1, 0.31 / 0.26 | 1, 0.39 / 0.36 |
+| STL pulse 0.50 ns | 0, 0.20 / 0.16 | 0, 0.27 / 0.25 |
+| STL pulse 0.55 ns | 0, 0.12 / 0.09 | 0, 0.18 / 0.17 |
+| STL pulse 0.60 ns | 0, 0.05 / 0.02 | 0, 0.11 / 0.10 |
+| STL pulse 0.65 ns | 0, 0.00 / -0.03 | 0, 0.05 / 0.04 |
+| STL pulse 0.70 ns | 0, -0.03 / -0.06 | 0, 0.01 / -0.01 |
+| STL pulse 0.80 ns | 0, -0.05 / -0.07 | 0, -0.04 / -0.05 |
+| STL pulse as the chain gave it, 458 / 418 ps | 1, 0.29 / 0.24 | 1, 0.49 / 0.46 |
+| 0.45 ns, 2.5 fC put back on RL after STN (30 mV) | 0, 0.02 / -0.02 | 0, 0.05 / 0.03 |
+| 0.45 ns, 5.0 fC put back (60 mV) | 0, -0.05 / -0.07 | 0, -0.05 / -0.06 |
+| 0.45 ns, late amplifier's MIM capacitors 1.8 um | 0, -0.01 / -0.04 | 0, 0.01 / 0.00 |
+| 0.45 ns, late amplifier's MIM capacitors 2.0 um | 0, -0.06 / -0.09 | 0, -0.06 / -0.07 |
+
+The answer stays wrong while ref_out is above about 0.28 V at the falling edge, so the late amplifier misses by less than 50 ps of pulse or 30 mV of RL. Larger kick capacitors on the late amplifier alone would also do, but they change the drawn amplifier and lift a matching ML further (droop_mv 29.5 to 7.3 mV at ss with 1.8 um). Taking the sag away means a tail reset, which the first circuit had and lost for its delay. We lengthened the pulse instead. The gate capacitor XWLC of STL's width generator in strobe_gen is now 2.0/2.0 in place of 1.0/2.0, and STN's generator is unchanged. The strobe bench gives (schematic, run folders /tmp/late_strobe_CORNER):
+
+| Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| STL pulse, ps | 442 | 629 | 363 | 568 | 405 |
+| late_ratio | 1.689 | 1.604 | 1.765 | 1.649 | 1.689 |
+| Late amplifier's miss decision, ps | 178 | 331 | 131 | 302 | 137 |
+
+Before the change the pulse was 458 ps at ss and 418 ps at nslow_pfast_cold (/tmp/late_strobe_base_ss, /tmp/late_strobe_base_nspc), and late_ratio moved by less than 0.001 at both. row_search now drives STL for 0.62 ns, the width at ss rounded down, and the extracted row gives (run folders /tmp/late_row_CORNER):
+
+| Extracted whole row | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| wrong answers | 0 | 0 | 0 | 0 | 0 |
+| ref_out at the falling STL, V | -0.05 | 0.03 | -0.03 | 0.08 | -0.05 |
+| ref_out lowest, V | -0.05 | 0.00 | -0.04 | 0.07 | -0.05 |
+| RL below VREF between the strobes, mV | 132.9 | 138.8 | 153.6 | 134.0 | 170.2 |
+
+The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The sag itself is unchanged and still narrows ML - RL after trim (see "Differential after trim"). The array and trim benches have not been run with the longer pulse.

@@ -235,10 +235,28 @@ In the array bench at tt (CI run on revision b827d0f, schematic), the falling ed
 The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
 
 ## Time reversal of the co-simulated array at ss
-In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. With the bridge taken from CLK itself, where the source's own breakpoints keep the steps short, the same deck cut to 130 ns ran with no reversal (scratch run at ss). The change is not committed: it has not yet run over the whole bench at every corner, so function stays open at ss.
+In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. The bridge now reads CLK itself, where the source's own breakpoints keep the steps short, and the receiver stays on CLK as its load.
+
+The first whole run at ss after the change (scratch run of the array bench, schematic) had no reversal and 17 right answers, but the eighteenth search was missing: the controller now ran one cycle later than before. The kit buffer on CLK starts from zero under uic, its output rises to 0.99 V in the first 0.2 ps and falls through half the supply at 17 ps (a short deck of the buffer alone at ss), and the bridge behind it took that as a falling edge of CLK. Every co-simulated run before had started its program on that false edge. The deck's stop time was counted from the same edges and now runs one cycle longer, to 2 ns after the rising edge that follows the last falling edge (382 ns).
 
 ## Differential after trim
-In the same CI run, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV, and ML - VREF -37.7 to -112.4 mV. A one-bit-mismatching line is still close to RL at tN, and RL itself sits some 100 mV under VREF after the STN decision (seen also on the drawn row's own bench), so the decision rests on the amplifier's offset with little room. A negative margin with a right answer suggests that the amplifier samples later than the STN edge at which the figure is read (the lag of design-review R22); this has not been checked on the waveforms. The strobe guard band tN - tT was set for the first circuit's line and needs widening for the present one, or the measure taken at the sampling instant; neither is done.
+In the CI run on revision acaede6, trim_mc at ss gave no wrong match bit, no FAIL_WORD bit and no row flagged in any of its six samples, but the worst ML - RL at the strobe in use was 70.6, 101.4, 64.7, -4.8, 51.3 and 63.0 mV against the limit of 90 mV. In the sample at -4.8 mV, row 9 missed by one bit in a search at 430 ns. Its ML fell at 1.7 V/ns and would have crossed RL about 1.016 ns after CLK, while STN's 50% point came at 1.002 ns and the test strobe at 0.926 ns. That row passed the test because the amplifier samples well after the STN edge (the lag of design-review R22), and the guard band tN - tT of 76 ps gave it only some 125 mV of further fall, less than the budget's 90 mV plus 2.5 offset sigmas over the slowest passing row's slope plus that lag. The STN edge also lifts ML about 18 mV more than RL through the compensating capacitors while ML is falling.
+
+Stage N of strobe_gen had 28 matching-cell copies, which put tN some 8% after tT. The strobe bench at ss (schematic) gave, for stage N's copies:
+
+| Stage N copies, stage L copies | tN - tT at ss, ps | late_ratio at ss |
+|---|---|---|
+| 28, 64 (as in the CI run) | 88 | 1.604 |
+| 36, 64 | 138 | 1.578 |
+| 42, 64 | 163 | 1.568 |
+| 48, 64 | 195 | 1.553 |
+| 48, 70 | 195 | 1.578 |
+| 48, 74 | 195 | 1.598 |
+
+Stage N now has 48 copies and stage L, which starts from tN, 74, so that tL stays near 1.6 times tN at ss. tT does not move, since stage T starts from CKS on its own node. With 48 copies on stage N, and stage L still at 64 with its shorter pulse, trim_mc at ss in a scratch run on the schematic gave 208.6, 224.1, 215.4, 158.8, 203.1 and 203.5 mV, with no wrong match bit, no FAIL_WORD bit and no row flagged, and ML - VREF between 51.1 and 114.4 mV. The normal strobe now comes 1.12 to 1.18 ns after CLK at ss in use, against 0.91 to 0.95 ns in test. No row was flagged, so stage L's later start and longer pulse, which move only STL, leave these figures as they are; CI's run gives them for the committed circuit.
+
+## Planted strobe-chain fault
+The planted circuit fault is aimed at the strobe bench, the shortest bench with a row at every corner (about 8 CPU-minutes for the five). Two slips in the sense amplifier's input pair on the offset bench were tried first, in scratch copies at tt with its 40 samples. With the pair at 1.5/0.15 the offset sigma was 19.76 mV, under its limit of 20 mV, because the latch and the reference lines carry most of the 11.7 mV. With the pair at 1/0.15 it was 23.8 mV over 39 samples, but one sample fell outside the bench's ramp and failed, which is a crash and no catch. The fault taken swaps the digits of stage L's copies (47 in place of 74): the strobe bench then gives a late_ratio of 1.465 at ss and 1.497 at tt, under the limit of 1.5, and completes at both.
 
 ## Late strobe lengthened
 The sag of RL after a miss comes from the STN amplifier's own REF device. Its tail has no reset, and the falling strobe pulls it to about -0.1 V through the tail device's overlap, so the REF device stays in inversion after the decision and holds a channel that it filled from the floating RL. We put zero-volt probes on the RL terminals in scratch copies of the row_search runs (not kept). Over the STN pulse of the one-bit miss (10.95 to 11.55 ns), the STN amplifier's REF gate took 4.0 fC from RL at ss on the schematic and 4.2 fC on the extracted row, and the extracted ML-RL coupling took another 1.5 fC while ML fell. That charge on about 80 fF is the 105 and 135 mV. In a match ML stays high, so the IN device fills its channel from ML and RL does not sag.
@@ -277,4 +295,4 @@ Before the change the pulse was 458 ps at ss and 418 ps at nslow_pfast_cold (/tm
 | ref_out lowest, V | -0.05 | 0.00 | -0.04 | 0.07 | -0.05 |
 | RL below VREF between the strobes, mV | 132.9 | 138.8 | 153.6 | 134.0 | 170.2 |
 
-The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The sag itself is unchanged and still narrows ML - RL after trim (see "Differential after trim"). The array and trim benches have not been run with the longer pulse.
+The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The late_ratio figures in the table are those of stage N at 28 copies and stage L at 64, before the change described in "Differential after trim". The sag itself is unchanged.

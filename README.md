@@ -23,23 +23,23 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below comes from CI's own run on a clean clone of revision acaede6 (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met stand in `signoff/pending` with their reasons.
+Every figure below comes from CI's own run on a clean clone of revision ba3efb6 (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | wrong match bits, array | 0 | 0 | no value (run void: time reversal in the shim; its waveforms read 0) | 0 | 0 | 0 |
-| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 126.5 | | 43.7 | 129.0 | 147.8 |
-| search_energy | energy of a search with one hit, pJ | at most 25 at tt | 15.3 | | 19.1 | 12.2 | 17.8 |
-| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.837 | | 0.732 | 0.991 | 0.784 |
-| (printed) | VREF at the first search, array, V | | 0.901 | | 0.976 | 0.801 | 0.976 |
-| (printed) | STN / SL 50% after CLK, array, ns | | 0.751 / 0.275 | | 0.666 / 0.231 | 0.874 / 0.333 | 0.712 / 0.259 |
-| (printed) | STN / SL in use, trim_slice, ns | | 0.759 / 0.266 | 1.018 / 0.389 | 0.668 / 0.225 | 0.886 / 0.317 | 0.713 / 0.250 |
-| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.671 / 0.266 | 0.926 / 0.389 | 0.579 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
-| sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 11.66 (mean +4.6) | | | | |
-| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | -4.8 (samples 70.6, 101.4, 64.7, -4.8, 51.3, 63.0): not met | | | |
-| (printed) | worst ML - VREF, same searches, mV | | | -112.4 to -9.0 | | | |
+| function_typical, function | wrong match bits, array | 0 | 0 | 0 | 0 | 0 | 0 |
+| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 76.1 | 133.0 | 8.8 | 92.2 | 91.8 |
+| search_energy | energy of a search with one hit, pJ | at most 25 at tt | 15.8 | 12.4 | 19.8 | 12.7 | 18.4 |
+| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.951 | 1.266 | 0.849 | 1.111 | 0.890 |
+| (printed) | VREF at the first search, array, V | | 0.901 | 0.801 | 0.976 | 0.801 | 0.976 |
+| (printed) | STN / SL 50% after CLK, array, ns | | 0.865 / 0.276 | 1.127 / 0.408 | 0.784 / 0.231 | 0.995 / 0.333 | 0.819 / 0.259 |
+| (printed) | STN / SL in use, trim_slice, ns | | 0.867 / 0.266 | 1.142 / 0.389 | 0.779 / 0.225 | 1.002 / 0.317 | 0.814 / 0.250 |
+| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.672 / 0.266 | 0.927 / 0.389 | 0.583 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
+| sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 11.66 | | | | |
+| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | 159.3 (samples 208.9, 224.4, 215.6, 159.3, 198.2, 203.9) | | | |
+| (printed) | worst ML - VREF, same searches, mV | | | 51.5 to 113.9 | | | |
 | write_margin | write margin, mV | at least 200 at ss | | 561.7 | | | |
-| late_strobe_ratio | tL over tN | at least 1.5 | 1.690 | 1.604 | 1.765 | 1.649 | 1.689 |
+| late_strobe_ratio | tL over tN | at least 1.5 | 1.673 | 1.597 | 1.738 | 1.642 | 1.669 |
 | trim_flags_shifted_row | shifted row flagged | at least 1 at ss | 1 | 1 | 1 | 1 | 1 |
 | trim_flags_no_other_row | other rows flagged | 0 at ss | 0 | 0 | 0 | 0 | 0 |
 | trim_search | wrong match bits, row 2 fused late | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -48,7 +48,11 @@ Every figure below comes from CI's own run on a clean clone of revision acaede6 
 | ctrl_bench | failed checks | 0 | 0 | | | | |
 | model_agreement, ctrl_reset, ctrl_flow rows | | | not built (pending) | | | | |
 
-The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge; at tt and the hot skew corner the STN edge has pulled a matching line down by some 130 to 150 mV by then (design notes). In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row, yet the differential misses its limit in five samples of six.
+In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. The normal strobe comes about 195 ps after the test strobe at ss, and every matching or one-bit-mismatching row then stood at least 159 mV from its RL at the strobe in use (design notes, "Differential after trim").
+
+The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge. The falling STN pulse pulls a matching line down for a while through the same capacitors, and how much of that is left at the read depends on the gap between the pulses. With the later STL of this revision the figure at ff fell from 43.7 to 8.8 mV, while tt and the skew corners still read 76 to 133 mV (design notes, "Compensating capacitors move a matching line").
+
+The planted circuit fault (tests/faults/late_stage_copies.patch, 47 stack copies in stage L of the strobe chain in place of 74) is caught by the faults check of the same run: late_strobe_ratio falls under 1.5.
 
 ![Search with one hit at tt](doc/search_tt.png)
 
@@ -56,17 +60,20 @@ The plot is written by `doc/plot_search.py` from the array run at tt of the same
 
 ## Strobe bench
 
-The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows, two real rows (one nominal, one with the stack of column 0 at +150 mV) and a probe row. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe bench at each corner on the schematic, run on this circuit with the sign-off's solver settings before it was merged (those run folders are not kept). The CI run gives late_ratio again in the results table.
+The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows, two real rows (one nominal, one with the stack of column 0 at +150 mV) and a probe row. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe runs of the same CI run (schematic).
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Target |
 |---|---|---|---|---|---|---|
-| tT over the nominal crossing at the sampling instant | 1.080 | 1.110 | 1.051 | 1.049 | 1.049 | 1.04 to 1.12 |
-| margin of the +150 mV row before its crossing at tT, mV | 85 | 114 | 110 | 197 | 104 | at least 24 at ss |
-| kick left in ML - RL at the decision, mV | 0.8 | -0.6 | 0.2 | 2.2 | 0.3 | at most 10 |
+| tT / tN / tL after CLK, ns | 0.683 / 0.869 / 1.455 | 0.937 / 1.132 / 1.808 | 0.597 / 0.779 / 1.353 | 0.811 / 1.001 / 1.643 | 0.642 / 0.821 / 1.370 | |
+| tT over the nominal crossing at the sampling instant | 1.081 | 1.110 | 1.052 | 1.049 | 1.049 | 1.04 to 1.12 |
+| sampling instant after the STN edge, ps | 47 | 105 | 31 | 82 | 29 | |
+| margin of the +150 mV row before its crossing at tT, mV | 83 | 114 | 110 | 196 | 104 | at least 24 at ss |
+| kick left in ML - RL at the decision, mV | 1.2 | -0.6 | 0.1 | 2.2 | 0.3 | at most 10 |
 | VREF from idle between STN and the end of STL, mV | 3.7 | 3.0 | 2.9 | 2.7 | 3.4 | at most 10 |
-| RL - VREF when the evaluate phase starts, mV | 0.3 | 2.9 | 0.5 | 4.1 | 0.3 | at most 5 |
-| C_RL over C_ML near VREF | 1.052 | 0.947 | 1.052 | 1.008 | 1.044 | 0.9 to 1.1 |
-| slowest decision, ps (its pulse) | 175 (321) | 333 (458) | 131 (263) | 292 (418) | 137 (289) | inside the pulse |
+| RL - VREF when the evaluate phase starts, mV | 0.3 | 2.6 | 0.5 | 4.0 | 0.3 | at most 5 |
+| C_RL over C_ML near VREF | 1.053 | 0.947 | 1.052 | 1.008 | 1.045 | 0.9 to 1.1 |
+| STN / STL pulse, ps | 346 / 441 | 495 / 627 | 289 / 361 | 456 / 570 | 314 / 404 | |
+| slowest decision, ps | 177 | 327 | 133 | 297 | 137 | inside its pulse |
 
 ## Layout
 
@@ -91,7 +98,7 @@ The two kick capacitors of each amplifier (XCCI and XCCR, MIM on met3, capm and 
 
 PREB is drawn as two columns, one at the precharge and one at the reference line, and the array joins them above the rows. Two planted layout faults are caught by LVS: crossed search lines in cell 5 (row_cells) and a kick capacitor hung on RL in place of ML (dabtag_row).
 
-The row_search bench runs two searches on the whole extracted row, one with the stored word and one with bit 0 flipped, with 5 ns of precharge before each. The strobes are driven by the bench 0.9 ns (STN) and 1.5 ns (STL) after the search lines rise, as 0.45 ns pulses. These figures come from the last run above (build/signoff/dabtag_row/spec/values.csv), on the extracted layout. The specification sets no limit on the row alone with strobes driven, so the row_search figures are printed only.
+The row_search bench runs two searches on the whole extracted row, one with the stored word and one with bit 0 flipped, with 5 ns of precharge before each. The strobes are driven by the bench 0.9 ns (STN) and 1.5 ns (STL) after the search lines rise, as pulses of 0.45 and 0.62 ns, the widths that the strobe chain gives at ss. These figures come from the same CI run (build/signoff/dabtag_row/spec/values.csv), on the extracted layout. The specification sets no limit on the row alone with strobes driven, so the row_search figures are printed only.
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Limit |
 |---|---|---|---|---|---|---|
@@ -103,9 +110,9 @@ The row_search bench runs two searches on the whole extracted row, one with the 
 | RL - ML at STL, one bit mismatching (row_search), mV | 804 | 656 | 873 | 670 | 847 | printed |
 | droop of the matching ML at STL (row_search), mV | 31.8 | 29.5 | 16.5 | -1.5 | 71.2 | printed |
 | RL below VREF between the strobes, one bit mismatching (row_search), mV | 132.9 | 138.8 | 153.6 | 133.9 | 170.2 | printed |
-| wrong answers of MN and MT over both searches (row_search) | 0 | 1 | 0 | 1 | 0 | printed |
+| wrong answers of MN and MT over both searches (row_search) | 0 | 0 | 0 | 0 | 0 | printed |
 
-At ss and nslow_pfast_cold the late amplifier keeps the match answer of the first search through the mismatching one, although RL is 656 and 670 mV above ML at its strobe. The normal amplifier's decision leaves RL some 135 mV below VREF, and at 1.60 V and -40 C the late amplifier's REF device then resolves too slowly for its pulse. The design notes give the schematic figures beside these ("Late amplifier kept a match on the extracted row").
+The normal amplifier's decision on a miss leaves RL some 135 mV below VREF, because its REF device keeps a channel filled from the floating RL. With the 0.45 ns STL pulse of the earlier chain the late amplifier then kept the match answer of the first search at ss and nslow_pfast_cold. In a sweep of the bench's STL pulse it needed between 0.45 and 0.50 ns at both corners, and the chain now gives 627 ps at ss and 570 ps at nslow_pfast_cold (design notes, "Late strobe lengthened").
 
 ![The drawn row](doc/row_layout.png)
 
@@ -138,17 +145,21 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 
 ## Sign-off ledger
 
-Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision acaede6 on 8 cores, which ran 5 simulations at a time (the Makefile takes the number from the cores and the free memory, since a whole-array run peaks at 3.7 GB). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in.
+Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision ba3efb6 on 8 cores, which ran 5 simulations at a time (the Makefile takes the number from the cores and the free memory, since a whole-array run peaks at 3.7 GB). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in.
 
 | Bench | Transistors | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
 |---|---|---|---|---|---|---|---|---|
-| array | 4784 | 37 | 584 | 24.8 | 5 | 3.69 | 119.4 | 150 |
-| trim_mc | 4784 | 76 | 220 | 23.0 | 6 | 3.61 | 130.5 | 120 |
-| trim_slice | 2605 | 47 | 217 | 7.1 | 5 | 1.98 | 34.6 | 60 with trim_nominal |
-| trim_nominal | 2605 | 40 | 217 | 6.3 | 5 | 1.98 | 30.7 | |
-| strobe | 1547 | | | 1.6 | 5 | 1.21 | 5.2 | 10 |
-| sa_offset | 45 | | | 0.3 (wall) | 40 | | 8.0 | 30 with the rest |
+| array | 4784 | 37 | 627 | 29.7 | 5 | 3.70 | 142.2 | 150 |
+| trim_mc | 4784 | 76 | 224 | 31.1 | 6 | 3.61 | 182.3 | 120 |
+| trim_slice | 2605 | 47 | 226 | 9.7 | 5 | 1.98 | 45.7 | 60 with trim_nominal |
+| trim_nominal | 2605 | 40 | 224 | 8.5 | 5 | 1.98 | 41.5 | |
+| strobe | 1547 | | | 1.8 | 5 | 1.21 | 5.6 | 10 |
+| sa_offset | 45 | | | 0.3 (wall) | 40 | | 8.4 | 30 with the rest |
 | write_margin | 545 | | | 0.1 (wall) | 1 | | 0.1 | |
-| In all | | | | | | | 328.4 | 400 |
+| In all | | | | | | | 425.8 | 400 |
 
-CI took 4262 s (71 minutes) in all, against the ledger's 75 minutes and the 30 minutes aimed at; the drawn row's configuration takes under a minute of it. The five array runs go first and the six trim_mc samples next, because signoff starts runs in the order of the specification's rows, and memory allows five whole-array runs at once, so the sixth sample runs beside the short benches at the end. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time") give each lever that was measured and why it was or was not taken.
+The planted fault reruns the strobe bench at the five corners, which took 108 s of wall time in the faults check; `make times` does not count those runs.
+
+CI took 5574 s (93 minutes) in all, which misses the ledger's 75 minutes, and the benches took 425.8 CPU-minutes against its 400. The previous CI run, on revision f435e35, took 3908 s and 299.7 CPU-minutes with the same benches, corners and samples. Per time point its runs were 12% (array) to 45% (trim_mc) slower. Part of that is the circuit: the trim_nominal deck at tt, run alone beside the same deck of f435e35 on the idle machine after CI, took 419 s for 8982 time points against 391 s for 8706. The rest is the machine on the day: that deck of f435e35 took 391 s at tt here, while its CI run had taken at most 354 s at any corner, and in this CI run the same deck of ba3efb6 took 498 s. The array also runs one cycle more than before (design notes, "Time reversal of the co-simulated array at ss"). The ledger is listed as unmet in `signoff/pending`.
+
+The five array runs go first and the six trim_mc samples next, because signoff starts runs in the order of the specification's rows, and memory allows five whole-array runs at once, so the sixth sample runs beside the short benches at the end. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time") give each lever that was measured and why it was or was not taken.

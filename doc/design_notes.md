@@ -231,6 +231,8 @@ With the compensating capacitors in the amplifier, the rising edge of STL lifts 
 ## Compensating capacitors move a matching line
 In the array bench at tt (CI run on revision b827d0f, schematic), the falling edge of the STN pulse pulls the matching row's ML from 1.78 V to 1.62 V and its RL from 0.94 V to 0.83 V through the two capacitors from STB to IN and REF, and the rising edge of STL lifts both again. The lines see the same charge but not the same capacitance: a matching ML near VDD has its data devices off, so it moves further than RL near VREF (159 mV against 108 mV at the STN edge). The droop read where STL leaves 10% of the supply is therefore 126 mV at tt and 148 mV at nfast_pslow_hot, though only 43 mV at ff, where the specification takes it. A matching line still sits some 0.79 V above RL when the late amplifier decides, so no answer is wrong, but the figure at tt is far from the droop budget's idea of a quiet line. It is not fixed yet: a compensating capacitor that follows the line's capacitance (a MOS capacitor in place of the MIM), or a smaller one with the tail sized to need less, are the candidates.
 
+With stage N and stage L of the strobe chain later (CI run on revision ba3efb6), the read at ff comes some 0.25 ns after STN's falling edge, when the matching line has come back up from the dip of that edge, and gives 8.8 mV against 43.7 mV before. At tt, ss and the skew corners it still reads 76 to 133 mV. The figure follows the gap between the pulses more than the line's own droop, so it is not a sign that the droop was mended.
+
 ## Strobe bench at slow NMOS, 1.60 V, 105 C
 The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
 
@@ -296,3 +298,6 @@ Before the change the pulse was 458 ps at ss and 418 ps at nslow_pfast_cold (/tm
 | RL below VREF between the strobes, mV | 132.9 | 138.8 | 153.6 | 134.0 | 170.2 |
 
 The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The late_ratio figures in the table are those of stage N at 28 copies and stage L at 64, before the change described in "Differential after trim". The sag itself is unchanged.
+
+## Sign-off time after the strobe change
+CI on a clean clone of revision ba3efb6 took 5574 s and 425.8 CPU-minutes, against 3908 s and 299.7 for revision f435e35 with the same benches, corners and samples. The array runs one cycle longer (382 ns in place of 372 ns) and takes 627 time points a cycle in place of 584, since the later STN and the longer STL add edges inside each cycle. The replayed decks have 2 to 4% more time points. Per time point the runs were 12% (array) to 45% (trim_mc) slower. We ran the trim_nominal deck at tt of both revisions at the same time on the otherwise idle machine after that CI run: 391 s for 8706 time points (f435e35) and 419 s for 8982 (ba3efb6), so the circuit costs some 7% there. The same deck of f435e35 had taken at most 354 s at any corner in its own CI run, and the deck of ba3efb6 took 498 s at tt inside CI, so most of the rest came from the machine on the day and from five runs sharing it. The ledger is missed in this run and listed as open. No lever was taken against it yet.

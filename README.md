@@ -160,6 +160,6 @@ Each bench run is one ngspice process on one thread. The table is `make times` f
 
 The planted fault reruns the strobe bench at the five corners, which took 108 s of wall time in the faults check; `make times` does not count those runs.
 
-CI took 5574 s (93 minutes) in all, which misses the ledger's 75 minutes, and the benches took 425.8 CPU-minutes against its 400. The previous CI run, on revision f435e35, took 3908 s and 299.7 CPU-minutes with the same benches, corners and samples. Per time point its runs were 12% (array) to 45% (trim_mc) slower. Part of that is the circuit: the trim_nominal deck at tt, run alone beside the same deck of f435e35 on the idle machine after CI, took 419 s for 8982 time points against 391 s for 8706. The rest is the machine on the day: that deck of f435e35 took 391 s at tt here, while its CI run had taken at most 354 s at any corner, and in this CI run the same deck of ba3efb6 took 498 s. The array also runs one cycle more than before (design notes, "Time reversal of the co-simulated array at ss"). The ledger is listed as unmet in `signoff/pending`.
+CI took 5574 s (93 minutes) in all, which misses the ledger's 75 minutes, and the benches took 425.8 CPU-minutes against its 400. The previous CI run, on revision f435e35, took 3908 s and 299.7 CPU-minutes with the same benches, corners and samples. Per time point its runs were 12% (array) to 45% (trim_mc) slower. Part of that is the circuit: the trim_nominal deck at tt, run on the otherwise idle machine after CI at the same time as the same deck of f435e35, took 419 s for 8982 time points against 391 s for 8706. The rest is the machine on the day: that deck of f435e35 took 391 s at tt here, while its CI run had taken at most 354 s at any corner, and in this CI run the same deck of ba3efb6 took 498 s. The array also runs one cycle more than before (design notes, "Time reversal of the co-simulated array at ss"). The ledger is listed as unmet in `signoff/pending`.
 
 The five array runs go first and the six trim_mc samples next, because signoff starts runs in the order of the specification's rows, and memory allows five whole-array runs at once, so the sixth sample runs beside the short benches at the end. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time") give each lever that was measured and why it was or was not taken.

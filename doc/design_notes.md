@@ -300,4 +300,4 @@ Before the change the pulse was 458 ps at ss and 418 ps at nslow_pfast_cold (/tm
 The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The late_ratio figures in the table are those of stage N at 28 copies and stage L at 64, before the change described in "Differential after trim". The sag itself is unchanged.
 
 ## Sign-off time after the strobe change
-CI on a clean clone of revision ba3efb6 took 5574 s and 425.8 CPU-minutes, against 3908 s and 299.7 for revision f435e35 with the same benches, corners and samples. The array runs one cycle longer (382 ns in place of 372 ns) and takes 627 time points a cycle in place of 584, since the later STN and the longer STL add edges inside each cycle. The replayed decks have 2 to 4% more time points. Per time point the runs were 12% (array) to 45% (trim_mc) slower. We ran the trim_nominal deck at tt of both revisions at the same time on the otherwise idle machine after that CI run: 391 s for 8706 time points (f435e35) and 419 s for 8982 (ba3efb6), so the circuit costs some 7% there. The same deck of f435e35 had taken at most 354 s at any corner in its own CI run, and the deck of ba3efb6 took 498 s at tt inside CI, so most of the rest came from the machine on the day and from five runs sharing it. The ledger is missed in this run and listed as open. No lever was taken against it yet.
+CI on a clean clone of revision ba3efb6 took 5574 s and 425.8 CPU-minutes, against 3908 s and 299.7 for revision f435e35 with the same benches, corners and samples. The array runs one cycle longer (382 ns in place of 372 ns) and takes 627 time points a cycle in place of 584. The replayed decks have 2 to 4% more time points. Per time point the runs were 12% (array) to 45% (trim_mc) slower. We ran the trim_nominal deck at tt of both revisions at the same time on the otherwise idle machine after that CI run: 391 s for 8706 time points (f435e35) and 419 s for 8982 (ba3efb6), so the circuit costs some 7% there. The same deck of f435e35 had taken at most 354 s at any corner in its own CI run, and the deck of ba3efb6 took 498 s at tt inside CI, so most of the rest came from the machine on the day and from five runs sharing it. The ledger is missed in this run and listed as open. No lever was taken against it yet.

@@ -29,10 +29,9 @@ XB2P TAP rise_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=
 .ends strobe_stage
 
 * Lumped matching-cell copies on each stage node. 20 on stage T place tT at 1.05 to 1.11 x the
-* nominal crossing at the amplifier's sampling instant. 48 on stage N put tN about 200 ps after
-* tT at ss (guard band of 90 mV + 2.5 offset sigmas over the slowest passing row's slope, with
-* the amplifier's sampling lag); 28 gave 88 ps and left a passing row within 5 mV of RL at tN.
-* 74 on stage L, which starts from tN, keep tL at 1.6 x tN or more.
+* nominal crossing at the amplifier's sampling instant. 48 on stage N put tN 195 ps after tT at
+* ss, a guard band that covers the amplifier's sampling lag as well as 90 mV and 2.5 offset
+* sigmas of further fall. 74 on stage L, which starts from tN, keep tL near 1.6 x tN at ss.
 .subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=20 cells_n=48 cells_l=74
 
 * evaluate signals for the detector loads

@@ -27,10 +27,10 @@
 + FAIL_WORD5 FAIL_WORD6 FAIL_WORD7 FAIL_WORD8 FAIL_WORD9 FAIL_WORD10 FAIL_WORD11 FAIL_WORD12
 + FAIL_WORD13 FAIL_WORD14 FAIL_WORD15 TEST_DONE DONE VDD VSS
 
-* input receivers, so that CLK, MN and MT see a real gate. The clock's bridge reads CLK itself,
-* where the source's breakpoints keep the steps short: behind its receiver the clock event fell
-* some 0.17 ns after them, and at ss ngspice rejected steps that the Icarus shim had already
-* taken (time reversal). The receiver stays as the clock pin's load.
+* input receivers, so that CLK, MN and MT see a real gate
+* The clock's bridge reads CLK itself and its receiver is only a load. Behind the receiver the
+* clock event fell 0.17 ns after the source's breakpoints, which gave time reversals in the Icarus
+* shim at ss, and the receiver's start from zero under uic gave a false falling edge at 17 ps.
 XRX_CLK CLK VSS VSS VDD VDD CLK_RX sky130_fd_sc_hd__buf_2
 XRX_MN0 MN0 VSS VSS VDD VDD MN0_RX sky130_fd_sc_hd__buf_2
 XRX_MN1 MN1 VSS VSS VDD VDD MN1_RX sky130_fd_sc_hd__buf_2

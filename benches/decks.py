@@ -27,6 +27,10 @@ REFERENCE_LINE = True
 # (0.1 ns), since at 0.5 ns a step rejected after a clock edge reverses time in the Icarus shim;
 # design notes, "Sign-off run time".
 MAX_STEP_NS = 0.5
+# Input load of each controller input (CLK, MN, MT): the charge into a kit buf_2's input over a
+# full swing at tt is 2.40 fC at 1.80 V (a short deck of the cell alone), so 1.3 fF. A capacitor
+# stands in for the cell, as in benches/cosim/ctrl_cosim.sp, and saves its six transistors.
+RECEIVER_FF = 1.3
 
 
 def bus(name, count=WORD):
@@ -111,10 +115,8 @@ def controller(name, rows):
         "* that drive the macro in the co-simulation; the RTL takes MN and MT afterwards",
     ]
     lines += [f"XTX_{net} {net}_A VSS VSS VDDL VDDL {net} sky130_fd_sc_hd__buf_2" for net in inputs]
-    lines += ["", "* controller inputs: the receivers that load CLK, MN and MT"]
-    lines += ["XRX_CLK CLK VSS VSS VDDL VDDL CLK_RX sky130_fd_sc_hd__buf_2"]
-    lines += [f"XRX_{net}{row} {net}{row} VSS VSS VDDL VDDL {net}{row}_RX sky130_fd_sc_hd__buf_2"
-              for net in ("MN", "MT") for row in range(rows)]
+    lines += ["", "* controller inputs: CLK, MN and MT each loaded as by a kit buf_2 receiver"]
+    lines += [f"CRX_{net} {net} VSS {RECEIVER_FF:g}f" for net in ["CLK"] + [f"{n}{row}" for n in ("MN", "MT") for row in range(rows)]]
     return lines
 
 

@@ -27,7 +27,10 @@ def logical_lines(text):
 
 
 def transistors(*netlists):
-    """Transistors under the top level of the netlists, through every subcircuit they define."""
+    """Transistor instances under the top level of the netlists, through every subcircuit they define.
+
+    An instance with m= counts once: it is one device to ngspice, which is what the run time follows.
+    """
     bodies, top, current = {}, [], None
     for path in netlists:
         if not path.is_file():
@@ -76,7 +79,7 @@ def main(folder):
     if not benches:
         sys.exit(f"no bench runs under {folder}")
     total_cpu, total_wall = 0.0, 0.0
-    print("| Bench | Transistors | Cycles | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all |")
+    print("| Bench | Transistor instances | Cycles | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all |")
     print("|---|---|---|---|---|---|---|---|")
     for bench in benches:
         runs = sorted(path for path in bench.rglob("run.log"))

@@ -27,50 +27,51 @@
 + FAIL_WORD5 FAIL_WORD6 FAIL_WORD7 FAIL_WORD8 FAIL_WORD9 FAIL_WORD10 FAIL_WORD11 FAIL_WORD12
 + FAIL_WORD13 FAIL_WORD14 FAIL_WORD15 TEST_DONE DONE VDD VSS
 
-* input receivers, so that CLK, MN and MT see a real gate
-* The clock's bridge reads CLK itself and its receiver is only a load. Behind the receiver the
-* clock event fell 0.17 ns after the source's breakpoints, which gave time reversals in the Icarus
-* shim at ss, and the receiver's start from zero under uic gave a false falling edge at 17 ps.
-XRX_CLK CLK VSS VSS VDD VDD CLK_RX sky130_fd_sc_hd__buf_2
-XRX_MN0 MN0 VSS VSS VDD VDD MN0_RX sky130_fd_sc_hd__buf_2
-XRX_MN1 MN1 VSS VSS VDD VDD MN1_RX sky130_fd_sc_hd__buf_2
-XRX_MN2 MN2 VSS VSS VDD VDD MN2_RX sky130_fd_sc_hd__buf_2
-XRX_MN3 MN3 VSS VSS VDD VDD MN3_RX sky130_fd_sc_hd__buf_2
-XRX_MN4 MN4 VSS VSS VDD VDD MN4_RX sky130_fd_sc_hd__buf_2
-XRX_MN5 MN5 VSS VSS VDD VDD MN5_RX sky130_fd_sc_hd__buf_2
-XRX_MN6 MN6 VSS VSS VDD VDD MN6_RX sky130_fd_sc_hd__buf_2
-XRX_MN7 MN7 VSS VSS VDD VDD MN7_RX sky130_fd_sc_hd__buf_2
-XRX_MN8 MN8 VSS VSS VDD VDD MN8_RX sky130_fd_sc_hd__buf_2
-XRX_MN9 MN9 VSS VSS VDD VDD MN9_RX sky130_fd_sc_hd__buf_2
-XRX_MN10 MN10 VSS VSS VDD VDD MN10_RX sky130_fd_sc_hd__buf_2
-XRX_MN11 MN11 VSS VSS VDD VDD MN11_RX sky130_fd_sc_hd__buf_2
-XRX_MN12 MN12 VSS VSS VDD VDD MN12_RX sky130_fd_sc_hd__buf_2
-XRX_MN13 MN13 VSS VSS VDD VDD MN13_RX sky130_fd_sc_hd__buf_2
-XRX_MN14 MN14 VSS VSS VDD VDD MN14_RX sky130_fd_sc_hd__buf_2
-XRX_MN15 MN15 VSS VSS VDD VDD MN15_RX sky130_fd_sc_hd__buf_2
-XRX_MT0 MT0 VSS VSS VDD VDD MT0_RX sky130_fd_sc_hd__buf_2
-XRX_MT1 MT1 VSS VSS VDD VDD MT1_RX sky130_fd_sc_hd__buf_2
-XRX_MT2 MT2 VSS VSS VDD VDD MT2_RX sky130_fd_sc_hd__buf_2
-XRX_MT3 MT3 VSS VSS VDD VDD MT3_RX sky130_fd_sc_hd__buf_2
-XRX_MT4 MT4 VSS VSS VDD VDD MT4_RX sky130_fd_sc_hd__buf_2
-XRX_MT5 MT5 VSS VSS VDD VDD MT5_RX sky130_fd_sc_hd__buf_2
-XRX_MT6 MT6 VSS VSS VDD VDD MT6_RX sky130_fd_sc_hd__buf_2
-XRX_MT7 MT7 VSS VSS VDD VDD MT7_RX sky130_fd_sc_hd__buf_2
-XRX_MT8 MT8 VSS VSS VDD VDD MT8_RX sky130_fd_sc_hd__buf_2
-XRX_MT9 MT9 VSS VSS VDD VDD MT9_RX sky130_fd_sc_hd__buf_2
-XRX_MT10 MT10 VSS VSS VDD VDD MT10_RX sky130_fd_sc_hd__buf_2
-XRX_MT11 MT11 VSS VSS VDD VDD MT11_RX sky130_fd_sc_hd__buf_2
-XRX_MT12 MT12 VSS VSS VDD VDD MT12_RX sky130_fd_sc_hd__buf_2
-XRX_MT13 MT13 VSS VSS VDD VDD MT13_RX sky130_fd_sc_hd__buf_2
-XRX_MT14 MT14 VSS VSS VDD VDD MT14_RX sky130_fd_sc_hd__buf_2
-XRX_MT15 MT15 VSS VSS VDD VDD MT15_RX sky130_fd_sc_hd__buf_2
+* Input loads: each input carries the 1.3 fF that a kit buf_2 receiver's input takes over a
+* full swing at tt (2.40 fC at 1.80 V), and the bridges read the pins themselves. The clock's
+* bridge sat behind a receiver once: the clock event then fell 0.17 ns after the source's
+* breakpoints, which gave time reversals in the Icarus shim at ss, and the receiver's start from
+* zero under uic gave a false falling edge at 17 ps.
+CRX_CLK CLK VSS 1.3f
+CRX_MN0 MN0 VSS 1.3f
+CRX_MN1 MN1 VSS 1.3f
+CRX_MN2 MN2 VSS 1.3f
+CRX_MN3 MN3 VSS 1.3f
+CRX_MN4 MN4 VSS 1.3f
+CRX_MN5 MN5 VSS 1.3f
+CRX_MN6 MN6 VSS 1.3f
+CRX_MN7 MN7 VSS 1.3f
+CRX_MN8 MN8 VSS 1.3f
+CRX_MN9 MN9 VSS 1.3f
+CRX_MN10 MN10 VSS 1.3f
+CRX_MN11 MN11 VSS 1.3f
+CRX_MN12 MN12 VSS 1.3f
+CRX_MN13 MN13 VSS 1.3f
+CRX_MN14 MN14 VSS 1.3f
+CRX_MN15 MN15 VSS 1.3f
+CRX_MT0 MT0 VSS 1.3f
+CRX_MT1 MT1 VSS 1.3f
+CRX_MT2 MT2 VSS 1.3f
+CRX_MT3 MT3 VSS 1.3f
+CRX_MT4 MT4 VSS 1.3f
+CRX_MT5 MT5 VSS 1.3f
+CRX_MT6 MT6 VSS 1.3f
+CRX_MT7 MT7 VSS 1.3f
+CRX_MT8 MT8 VSS 1.3f
+CRX_MT9 MT9 VSS 1.3f
+CRX_MT10 MT10 VSS 1.3f
+CRX_MT11 MT11 VSS 1.3f
+CRX_MT12 MT12 VSS 1.3f
+CRX_MT13 MT13 VSS 1.3f
+CRX_MT14 MT14 VSS 1.3f
+CRX_MT15 MT15 VSS 1.3f
 
 * One threshold at half the supply: with two, an edge passes through the unknown state, and the
 * controller's negedge blocks fire twice (1 to x, then x to 0) on every falling clock edge.
 .model ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
-AADC [ CLK MN0_RX MN1_RX MN2_RX MN3_RX MN4_RX MN5_RX MN6_RX MN7_RX MN8_RX MN9_RX MN10_RX MN11_RX
-+ MN12_RX MN13_RX MN14_RX MN15_RX MT0_RX MT1_RX MT2_RX MT3_RX MT4_RX MT5_RX MT6_RX MT7_RX MT8_RX
-+ MT9_RX MT10_RX MT11_RX MT12_RX MT13_RX MT14_RX MT15_RX ]
+AADC [ CLK MN0 MN1 MN2 MN3 MN4 MN5 MN6 MN7 MN8 MN9 MN10 MN11
++ MN12 MN13 MN14 MN15 MT0 MT1 MT2 MT3 MT4 MT5 MT6 MT7 MT8
++ MT9 MT10 MT11 MT12 MT13 MT14 MT15 ]
 + [ CLK_D MN0_D MN1_D MN2_D MN3_D MN4_D MN5_D MN6_D MN7_D MN8_D MN9_D MN10_D MN11_D MN12_D MN13_D
 + MN14_D MN15_D MT0_D MT1_D MT2_D MT3_D MT4_D MT5_D MT6_D MT7_D MT8_D MT9_D MT10_D MT11_D MT12_D
 + MT13_D MT14_D MT15_D ] ctrl_adc

@@ -300,4 +300,29 @@ Before the change the pulse was 458 ps at ss and 418 ps at nslow_pfast_cold (/tm
 The bench takes the ss width at every corner. At nslow_pfast_cold the chain gives 568 ps, and a scratch copy of that corner's run with STL at 568 ps gave no wrong answer, with ref_out at 0.15 V at the falling edge. The late_ratio figures in the table are those of stage N at 28 copies and stage L at 64, before the change described in "Differential after trim". The sag itself is unchanged.
 
 ## Sign-off time after the strobe change
-CI on a clean clone of revision ba3efb6 took 5574 s and 425.8 CPU-minutes, against 3908 s and 299.7 for revision f435e35 with the same benches, corners and samples. The array runs one cycle longer (382 ns in place of 372 ns) and takes 627 time points a cycle in place of 584. The replayed decks have 2 to 4% more time points. Per time point the runs were 12% (array) to 45% (trim_mc) slower. We ran the trim_nominal deck at tt of both revisions at the same time on the otherwise idle machine after that CI run: 391 s for 8706 time points (f435e35) and 419 s for 8982 (ba3efb6), so the circuit costs some 7% there. The same deck of f435e35 had taken at most 354 s at any corner in its own CI run, and the deck of ba3efb6 took 498 s at tt inside CI, so most of the rest came from the machine on the day and from five runs sharing it. The ledger is missed in this run and listed as open. No lever was taken against it yet.
+CI on a clean clone of revision ba3efb6 took 5574 s and 425.8 CPU-minutes, against 3908 s and 299.7 for revision f435e35 with the same benches, corners and samples. The array runs one cycle longer (382 ns in place of 372 ns) and takes 627 time points a cycle in place of 584. The replayed decks have 2 to 4% more time points. Per time point the runs were 12% (array) to 45% (trim_mc) slower. The trim_nominal deck at tt of both revisions then ran at the same time on the otherwise idle machine: 391 s for 8706 time points (f435e35) and 419 s for 8982 (ba3efb6), so the circuit costs some 7% there. The same deck of f435e35 had taken at most 354 s at any corner in its own CI run, and the deck of ba3efb6 took 498 s at tt inside CI, so most of the rest came from the machine on the day and from five runs sharing it. The ledger is missed in this run and listed as open. No lever was taken against it yet.
+
+## Sign-off time: levers on the second circuit
+Each lever below was measured on scratch copies of the trim_nominal run folder at tt (schematic) cut to 200 ns, 19 cycles with test mode. The reference is the same deck at reltol 1e-4 and chgtol 1e-15 (24772 time points); at reltol 1e-4 alone it lies within 1.9 ps of that. Each deviation is the largest over the 19 cycles: of STN's and STL's 50% times, and of every ML and RL of the slice at the reference's STN 50% time. Time points and Newton iterations are ngspice's own counts; analysis times are left out, since the runs shared the machine with three to six others and the same deck took 239 to 286 s.
+
+| Lever | Time points | Iterations | Against the reference | Taken |
+|---|---|---|---|---|
+| Sign-off settings: reltol 1e-3, gear, KLU, largest step 0.5 ns | 4333 | 19749 | STN 13.0 ps (median 3.9), STL 14.3 ps, ML and RL 26.6 mV | |
+| abstol 1e-10 | 4347 | 19768 | as the sign-off settings | no: no gain |
+| newtrunc | 4333 | 19749 | the same run | no: no change |
+| Largest step 1 ns | 4260 | 19254 | STN 13.5 ps, STL 14.6 ps, 27.8 mV | no: 2% fewer iterations |
+| trtol 10 | 3678 | 17299 | STN 14.2 ps with a median of 12.2 ps, STL 19.2 ps, 32.7 mV | no: every STN edge moves by about 8 ps |
+| chgtol 3e-14 | 2887 | 14173 | STN 17.8 ps, STL 20.3 ps with a median of 16.8 ps, 37.8 mV | no: STL moves by 14 ps against a trim window of 8% of tT |
+| chgtol 1e-13 | 1947 | 11583 | STN 72.2 ps, STL 29.2 ps, 161.7 mV | no |
+| chgtol 1e-13, trtol 10 | 1697 | 10714 | STN 72.2 ps, 162.4 mV, 12 decisions of MN and MT differ | no |
+| chgtol 3e-13 | 1298 | 9445 | STN lost in 17 of 19 cycles, 60 decisions differ | no |
+| CLK, MN and MT loaded by 2 fF in place of kit buf_2 receivers | 4397 | 19860 | STN 14.0 ps, STL 14.7 ps, 30.1 mV; against the sign-off run 4.4 ps and 1.9 mV | yes, at the receivers' 1.3 fF |
+| Every bench buffer replaced: receivers by 2 fF, drivers by 500 Ohm | 4390 | 19634 | STN 11.2 ps, STL 14.7 ps, 23.5 mV | no: the plan replays the stimulus through the kit buffers that drive the macro in the co-simulation |
+
+The time step follows the circuit, not the tolerances: in the full trim_nominal run at tt an idle cycle (no SE, no WL) took 172 time points, a search 168 and a write 181, 56% of them in the 2.25 ns after the rising edge of CLK and 26% in the 1.25 ns after its fall. So each cycle pays for the clock, the strobe chain and the 32 amplifiers whatever it does.
+
+- **Strobes gated off in write cycles.** A first estimate held every amplifier's strobe input at VSS in the same deck. It took 4971 time points and 42877 iterations, more than the sign-off run, so it gives no estimate of the gain of gating, and nothing was built. The array bench has 17 writes in 37 cycles; the trim benches have three or fewer.
+- **xtrtol above 1 with the controller's clock from a digital source.** In a scratch copy of the array run at tt the controller took its clock from a d_source with the analog clock's 50% times, so that the clock event is a breakpoint and not a crossing, and xtrtol was 7. The Icarus shim still reported a time reversal at the falling edge at 135.025 ns, back to 135.0221 ns: ngspice rejected the step onto the event's breakpoint after the event had run. The array keeps trtol at 1.
+- **The slices' twelve load rows as one.** The rows that a four-row slice leaves out are alike: no mismatch, IN of every amplifier at VSS, the same strobes and PREB. One reference line and two amplifiers with every kit device repeated twelve times by m (cells/levels.py writes ref_line_x12 and sense_amp_x12 from cells/ref_line.sp and cells/sense_amp.sp) carry the same charge and current; on a kit nfet and on the MIM capacitor, m=12 gave 12.000 times the current and the charge of one device. The slice went from 2605 to 2023 transistor instances. The full trim_nominal run at tt then took 9101 time points and 41034 iterations (8982 and 40908 before), STN's 50% time in test was 0.6767 ns (0.6715), SL's 0.2655 ns (0.2661), VREF at the first search 0.892 V (the same), no row flagged, and its peak memory fell from 2.03 to 1.58 GB. trim_slice at ss flagged the shifted row and no other, with no wrong bit.
+- **Receivers as capacitors.** The kit buf_2 that loaded CLK and every MN and MT takes 2.40 fC at its input over a full swing at tt (a short deck of the cell alone), so each is now 1.3 fF, in the co-simulation too, where the bridges read the pins. That is 198 transistors fewer in a whole-array run, whose peak memory fell from 3.69 to 3.56 GiB.
+- **Six runs at once.** With a whole-array run at 3.56 GiB, the Makefile's RUN_MB is 3700 MiB, so a machine with 23.2 GiB free runs six simulations at once in place of five.

@@ -236,6 +236,8 @@ With stage N and stage L of the strobe chain later (CI run on revision ba3efb6),
 ## Strobe bench at slow NMOS, 1.60 V, 105 C
 The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
 
+Rerun on revision dd2774c, with stage N at 48 copies, stage L at 74 and the longer STL pulse (doc/crossings.md): ss at 1.60 V and 105 C now passes (late_ratio 1.680, tT 1.018 times the crossing, the +150 mV row 185 mV short of its crossing at tT), and the fs card at 1.60 V and 105 C still voids the same way, with row A's amplifiers keeping their answer at tT and the slide of row B not bracketing its amplifier's flip. late_ratio lies between 1.606 and 1.730 at the other eight crossings and write_margin at least 489 mV at all nine. Two crossings put tT later than the window that the plan sets at the sign-off corners: 1.135 times the crossing at the fast NMOS card at 1.95 V and -40 C, where the +150 mV row has also crossed by tT (37 mV past it), and 1.146 at ss with low resistance and capacitance. At neither is a row misread at tN in the bench; the tester sets the speed word at 1.60 V.
+
 ## Time reversal of the co-simulated array at ss
 In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. The bridge now reads CLK itself, where the source's own breakpoints keep the steps short, and the receiver stays on CLK as its load.
 

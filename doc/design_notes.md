@@ -234,9 +234,9 @@ In the array bench at tt (CI run on revision b827d0f, schematic), the falling ed
 With stage N and stage L of the strobe chain later (CI run on revision ba3efb6), the read at ff comes some 0.25 ns after STN's falling edge, when the matching line has come back up from the dip of that edge, and gives 8.8 mV against 43.7 mV before. At tt, ss and the skew corners it still reads 76 to 133 mV. The figure follows the gap between the pulses more than the line's own droop, so it is not a sign that the droop was mended.
 
 ## Strobe bench at slow NMOS, 1.60 V, 105 C
-The crossings run (doc/crossings.md) voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
+The crossings run (recorded in "Crossings") voided the strobe bench at ss and at the fs card, both at 1.60 V and 105 C: row A's amplifiers did not change their answer at tT in the first search, and at ss the slide of row B's crossing found no flip. The same corners at -40 C pass. Hot and slow at the low supply leaves the input pair least current at 0.5 x VDD while leakage lowers a matching line, and it is the one crossing that the five sign-off corners do not bound. It is listed as open and not yet mended.
 
-Rerun on revision dd2774c, with stage N at 48 copies, stage L at 74 and the longer STL pulse (doc/crossings.md): ss at 1.60 V and 105 C now passes (late_ratio 1.680, tT 1.018 times the crossing, the +150 mV row 185 mV short of its crossing at tT), and the fs card at 1.60 V and 105 C still voids the same way, with row A's amplifiers keeping their answer at tT and the slide of row B not bracketing its amplifier's flip. late_ratio lies between 1.606 and 1.730 at the other eight crossings and write_margin at least 489 mV at all nine. Two crossings put tT later than the window that the plan sets at the sign-off corners: 1.135 times the crossing at the fast NMOS card at 1.95 V and -40 C, where the +150 mV row has also crossed by tT (37 mV past it), and 1.146 at ss with low resistance and capacitance. At neither is a row misread at tN in the bench; the tester sets the speed word at 1.60 V.
+Rerun on revision dd2774c, with stage N at 48 copies, stage L at 74 and the longer STL pulse (recorded in "Crossings"): ss at 1.60 V and 105 C now passes (late_ratio 1.680, tT 1.018 times the crossing, the +150 mV row 185 mV short of its crossing at tT), and the fs card at 1.60 V and 105 C still voids the same way, with row A's amplifiers keeping their answer at tT and the slide of row B not bracketing its amplifier's flip. late_ratio lies between 1.606 and 1.730 at the other eight crossings and write_margin at least 489 mV at all nine. Two crossings put tT later than the window that the plan sets at the sign-off corners: 1.135 times the crossing at the fast NMOS card at 1.95 V and -40 C, where the +150 mV row has also crossed by tT (37 mV past it), and 1.146 at ss with low resistance and capacitance. At neither is a row misread at tN in the bench; the tester sets the speed word at 1.60 V.
 
 ## Time reversal of the co-simulated array at ss
 In the CI run on revision acaede6 the array bench at ss reported eight time reversals in the Icarus shim, each just after a falling clock edge (65.19, 115.19, 125.19 and 355.20 ns, two a time), and signoff voids a run with any ngspice error. Its waveforms read 0 wrong match bits. The controller's clock bridge sat behind the receiver buffer, so the clock event fell some 0.17 ns after the source's breakpoints, inside a time step that ngspice could still reject after the shim had advanced. The bridge now reads CLK itself, where the source's own breakpoints keep the steps short, and the receiver stays on CLK as its load.
@@ -328,3 +328,8 @@ The time step follows the circuit, not the tolerances: in the full trim_nominal 
 - **The slices' twelve load rows as one.** The rows that a four-row slice leaves out are alike: no mismatch, IN of every amplifier at VSS, the same strobes and PREB. One reference line and two amplifiers with every kit device repeated twelve times by m (cells/levels.py writes ref_line_x12 and sense_amp_x12 from cells/ref_line.sp and cells/sense_amp.sp) carry the same charge and current; on a kit nfet and on the MIM capacitor, m=12 gave 12.000 times the current and the charge of one device. The slice went from 2605 to 2023 transistor instances. The full trim_nominal run at tt then took 9101 time points and 41034 iterations (8982 and 40908 before), STN's 50% time in test was 0.6767 ns (0.6715), SL's 0.2655 ns (0.2661), VREF at the first search 0.892 V (the same), no row flagged, and its peak memory fell from 2.03 to 1.58 GB. trim_slice at ss flagged the shifted row and no other, with no wrong bit.
 - **Receivers as capacitors.** The kit buf_2 that loaded CLK and every MN and MT takes 2.40 fC at its input over a full swing at tt (a short deck of the cell alone), so each is now 1.3 fF, in the co-simulation too, where the bridges read the pins. That is 198 transistors fewer in a whole-array run, whose peak memory fell from 3.69 to 3.56 GiB.
 - **Six runs at once.** With a whole-array run at 3.56 GiB, the Makefile's RUN_MB is 3700 MiB, so a machine with 23.2 GiB free runs six simulations at once in place of five.
+
+## Extracted row in a slice: first measurement
+In a scratch copy of the trim_nominal run at tt (revision dd2774c) the four rows were Magic's extraction of the drawn row (`signoff extract signoff/dabtag_row.toml dabtag_row`, C only) in place of cells/dabtag_row.sp with its wire estimates. The drawn row has 250 transistors against the schematic's 209 (the reference line's lumped devices drawn as fingers, and the dummies of the input pairs) and 996 capacitors. The run took 8866 time points and 40055 iterations (9101 and 41034 on the schematic) and 1.71 GB (1.58), so the extraction costs little time in a slice; in a whole array the 41 extra transistors a row would add some 0.5 GB to each run.
+
+It flagged all four rows. At the 50% time of STN in each test search a one-bit-miss match line stood at 1.16 V, against 0.93 V on the schematic, with RL at 0.96 V in both, so the STN amplifier kept its match and the late one did not. The drawn line discharges about a third more slowly by the normal strobe than the schematic with its 11 fF estimate, and the strobe chain's copies, sized on the schematic, fire too early for it. The array benches keep the schematic row until the chain and the reference line are sized against the extraction; `drawn_row` and `extracted_rows` stay in signoff/pending.

@@ -23,21 +23,21 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below comes from CI's own run on a clean clone of revision ba3efb6 (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
+Every figure below comes from CI's own run on a clean clone of revision a2b783d (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|---|---|
 | function_typical, function | wrong match bits, array | 0 | 0 | 0 | 0 | 0 | 0 |
-| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 76.1 | 133.0 | 8.8 | 92.2 | 91.8 |
+| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 76.0 | 133.1 | 9.0 | 92.3 | 92.1 |
 | search_energy | energy of a search with one hit, pJ | at most 25 at tt | 15.8 | 12.4 | 19.8 | 12.7 | 18.4 |
-| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.951 | 1.266 | 0.849 | 1.111 | 0.890 |
+| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.951 | 1.267 | 0.849 | 1.111 | 0.890 |
 | (printed) | VREF at the first search, array, V | | 0.901 | 0.801 | 0.976 | 0.801 | 0.976 |
-| (printed) | STN / SL 50% after CLK, array, ns | | 0.865 / 0.276 | 1.127 / 0.408 | 0.784 / 0.231 | 0.995 / 0.333 | 0.819 / 0.259 |
-| (printed) | STN / SL in use, trim_slice, ns | | 0.867 / 0.266 | 1.142 / 0.389 | 0.779 / 0.225 | 1.002 / 0.317 | 0.814 / 0.250 |
-| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.672 / 0.266 | 0.927 / 0.389 | 0.583 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
+| (printed) | STN / SL 50% after CLK, array, ns | | 0.865 / 0.276 | 1.127 / 0.409 | 0.784 / 0.231 | 0.994 / 0.333 | 0.819 / 0.259 |
+| (printed) | STN / SL in use, trim_slice, ns | | 0.872 / 0.265 | 1.142 / 0.389 | 0.779 / 0.225 | 1.004 / 0.316 | 0.814 / 0.250 |
+| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.677 / 0.265 | 0.929 / 0.389 | 0.583 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
 | sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 11.66 | | | | |
-| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | 159.3 (samples 208.9, 224.4, 215.6, 159.3, 198.2, 203.9) | | | |
-| (printed) | worst ML - VREF, same searches, mV | | | 51.5 to 113.9 | | | |
+| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | 131.7 (samples 231.1, 206.5, 131.7, 205.1, 220.7, 159.4) | | | |
+| (printed) | worst ML - VREF, same searches, mV | | | 20.1 to 124.7 | | | |
 | write_margin | write margin, mV | at least 200 at ss | | 561.7 | | | |
 | late_strobe_ratio | tL over tN | at least 1.5 | 1.673 | 1.597 | 1.738 | 1.642 | 1.669 |
 | trim_flags_shifted_row | shifted row flagged | at least 1 at ss | 1 | 1 | 1 | 1 | 1 |
@@ -48,9 +48,9 @@ Every figure below comes from CI's own run on a clean clone of revision ba3efb6 
 | ctrl_bench | failed checks | 0 | 0 | | | | |
 | model_agreement, ctrl_reset, ctrl_flow rows | | | not built (pending) | | | | |
 
-In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. The normal strobe comes about 195 ps after the test strobe at ss, and every matching or one-bit-mismatching row then stood at least 159 mV from its RL at the strobe in use (design notes, "Differential after trim").
+In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. The normal strobe comes about 195 ps after the test strobe at ss, and every matching or one-bit-mismatching row then stood at least 131.7 mV from its RL at the strobe in use (design notes, "Differential after trim"). These six samples are other draws than those of CI's run on ba3efb6 (159.3 mV at worst), as the ledger below explains; the design aims at 140 mV.
 
-The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge. The falling STN pulse pulls a matching line down for a while through the same capacitors, and how much of that is left at the read depends on the gap between the pulses. With the later STL of this revision the figure at ff fell from 43.7 to 8.8 mV, while tt and the skew corners still read 76 to 133 mV (design notes, "Compensating capacitors move a matching line").
+The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge. The falling STN pulse pulls a matching line down for a while through the same capacitors, and how much of that is left at the read depends on the gap between the pulses. With the later STL of revision ba3efb6 the figure at ff fell from 43.7 to 8.8 mV (9.0 mV in this run), while tt and the skew corners still read 76 to 133 mV (design notes, "Compensating capacitors move a matching line").
 
 The planted circuit fault (tests/faults/late_stage_copies.patch, 47 stack copies in stage L of the strobe chain in place of 74) is caught by the faults check of the same run: late_strobe_ratio falls under 1.5.
 
@@ -83,7 +83,7 @@ The whole row is 118.0 um long: the precharge, the 16 cells, the two sense ampli
 
 The two kick capacitors of each amplifier (XCCI and XCCR, MIM on met3, capm and met4) sit over its input pair on one met3 plate, which is STB. Unrelated met3 must keep 1.34 um from a MIM, so IN is brought up to met4 at the pair's outer edge and REF over the latch, and each reaches its top plate on a met4 strap. The reference line starts with its load devices on one strip of 1.2 um fingers (seven on data fingers over seven off search fingers, then four off data fingers on RL), followed by the transmission gate in two fingers a device, its two inverters on one strip and the 0.5 um dummy.
 
-`signoff run signoff/dabtag_row.toml -j 2` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, two benches on the extracted cell part and one on the whole extracted row. Its last run found no DRC error and matched every listed cell:
+`signoff run signoff/dabtag_row.toml -j 2` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, two benches on the extracted cell part and one on the whole extracted row. In CI's run on a clean clone of revision a2b783d it found no DRC error and matched every listed cell:
 
 | Cell | Compared with | Devices |
 |---|---|---|
@@ -145,21 +145,28 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 
 ## Sign-off ledger
 
-Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision ba3efb6 on 8 cores, which ran 5 simulations at a time (the Makefile takes the number from the cores and the free memory, since a whole-array run peaks at 3.7 GB). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in.
+Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision a2b783d on 8 cores, which ran 6 simulations at a time (the Makefile takes the number from the cores and the free memory, with RUN_MB = 3700 MiB for a whole-array run). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in. A transistor instance with m= counts once: the slices' twelve load rows are one row of devices with m=12.
 
-| Bench | Transistors | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
+| Bench | Transistor instances | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
 |---|---|---|---|---|---|---|---|---|
-| array | 4784 | 37 | 627 | 29.7 | 5 | 3.70 | 142.2 | 150 |
-| trim_mc | 4784 | 76 | 224 | 31.1 | 6 | 3.61 | 182.3 | 120 |
-| trim_slice | 2605 | 47 | 226 | 9.7 | 5 | 1.98 | 45.7 | 60 with trim_nominal |
-| trim_nominal | 2605 | 40 | 224 | 8.5 | 5 | 1.98 | 41.5 | |
-| strobe | 1547 | | | 1.8 | 5 | 1.21 | 5.6 | 10 |
-| sa_offset | 45 | | | 0.3 (wall) | 40 | | 8.4 | 30 with the rest |
-| write_margin | 545 | | | 0.1 (wall) | 1 | | 0.1 | |
-| In all | | | | | | | 425.8 | 400 |
+| array | 4586 | 37 | 627 | 32.4 | 5 | 3.57 | 156.0 | 150 |
+| trim_mc | 4586 | 76 | 226 | 29.4 | 6 | 3.48 | 167.6 | 120 |
+| trim_slice | 2023 | 47 | 226 | 8.4 | 5 | 1.54 | 38.9 | 60 with trim_nominal |
+| trim_nominal | 2023 | 40 | 225 | 6.8 | 5 | 1.54 | 33.6 | |
+| strobe | 1547 | | | 1.7 | 5 | 1.21 | 5.9 | 10 |
+| sa_offset | 45 | | | 0.4 (wall) | 40 | | 10.6 | 30 with the rest |
+| write_margin | 545 | | | 0.2 (wall) | 1 | | 0.2 | |
+| In all | | | | | | | 412.7 | 400 |
 
-The planted fault reruns the strobe bench at the five corners, which took 108 s of wall time in the faults check; `make times` does not count those runs.
+The planted fault reruns the strobe bench at the five corners, which took 113 s of wall time in the faults check; `make times` does not count those runs.
 
-CI took 5574 s (93 minutes) in all, which misses the ledger's 75 minutes, and the benches took 425.8 CPU-minutes against its 400. The previous CI run, on revision f435e35, took 3908 s and 299.7 CPU-minutes with the same benches, corners and samples. Per time point its runs were 12% (array) to 45% (trim_mc) slower. Part of that is the circuit: the trim_nominal deck at tt, run on the otherwise idle machine after CI at the same time as the same deck of f435e35, took 419 s for 8982 time points against 391 s for 8706. The rest is the machine on the day: that deck of f435e35 took 391 s at tt here, while its CI run had taken at most 354 s at any corner, and in this CI run the same deck of ba3efb6 took 498 s. The array also runs one cycle more than before (design notes, "Time reversal of the co-simulated array at ss"). The ledger is listed as unmet in `signoff/pending`.
+CI took 4594 s (76.6 minutes) in all, which misses the ledger's 75 minutes by 94 s, and the benches took 412.7 CPU-minutes against its 400. Both stay listed as unmet in `signoff/pending`. CI's run on revision ba3efb6 had taken 5574 s and 425.8 CPU-minutes at five runs at a time. Three levers were taken, each measured first (design notes, "Sign-off time: levers on the second circuit"):
+- The slices' twelve load rows are one row whose devices are repeated by m. They are alike, without mismatch, and see the same inputs. This cut the slices from 2605 to 2023 transistor instances and from 87.2 to 72.5 CPU-minutes.
+- The kit buf_2 receivers on CLK, MN and MT are now their 1.3 fF input load, which removed 198 transistors from a whole-array run. Its peak memory fell from 3.70 to 3.57 GB (ngspice's count, as in the table).
+- With that peak, six whole-array runs fit in the machine's 23.2 GiB free, in place of five.
 
-The five array runs go first and the six trim_mc samples next, because signoff starts runs in the order of the specification's rows, and memory allows five whole-array runs at once, so the sixth sample runs beside the short benches at the end. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time") give each lever that was measured and why it was or was not taken.
+Six runs at once on 8 cores made each whole-array run slower: the five array runs took 156.0 CPU-minutes against 142.2 at five at a time, with 4% fewer transistors. So the sixth slot saved less wall time than its share.
+
+The trim_mc samples are new draws. With a fixed seed each device takes the next draw in the deck's order (a short deck at ss with seed 3: one nfet placed before two others gave the second the draw that the first had taken without it), and the receivers came before the macro, so the macro's devices took other values than in the earlier run. Their worst differential is 131.7 mV, against 159.3 mV for the earlier draws.
+
+signoff starts runs in the order of the specification's rows. The five array runs therefore go first with the forty offset samples beside them, then the six trim_mc samples, and the slices last. The last two trim_nominal runs ran with no other bench beside them. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time" and "Sign-off time: levers on the second circuit") give each lever that was measured and why it was or was not taken.

@@ -325,9 +325,11 @@ The time step follows the circuit, not the tolerances: in the full trim_nominal 
 
 - **Strobes gated off in write cycles.** A first estimate held every amplifier's strobe input at VSS in the same deck. It took 4971 time points and 42877 iterations, more than the sign-off run, so it gives no estimate of the gain of gating, and nothing was built. The array bench has 17 writes in 37 cycles; the trim benches have three or fewer.
 - **xtrtol above 1 with the controller's clock from a digital source.** In a scratch copy of the array run at tt the controller took its clock from a d_source with the analog clock's 50% times, so that the clock event is a breakpoint and not a crossing, and xtrtol was 7. The Icarus shim still reported a time reversal at the falling edge at 135.025 ns, back to 135.0221 ns: ngspice rejected the step onto the event's breakpoint after the event had run. The array keeps trtol at 1.
-- **The slices' twelve load rows as one.** The rows that a four-row slice leaves out are alike: no mismatch, IN of every amplifier at VSS, the same strobes and PREB. One reference line and two amplifiers with every kit device repeated twelve times by m (cells/levels.py writes ref_line_x12 and sense_amp_x12 from cells/ref_line.sp and cells/sense_amp.sp) carry the same charge and current; on a kit nfet and on the MIM capacitor, m=12 gave 12.000 times the current and the charge of one device. The slice went from 2605 to 2023 transistor instances. The full trim_nominal run at tt then took 9101 time points and 41034 iterations (8982 and 40908 before), STN's 50% time in test was 0.6767 ns (0.6715), SL's 0.2655 ns (0.2661), VREF at the first search 0.892 V (the same), no row flagged, and its peak memory fell from 2.03 to 1.58 GB. trim_slice at ss flagged the shifted row and no other, with no wrong bit.
-- **Receivers as capacitors.** The kit buf_2 that loaded CLK and every MN and MT takes 2.40 fC at its input over a full swing at tt (a short deck of the cell alone), so each is now 1.3 fF, in the co-simulation too, where the bridges read the pins. That is 198 transistors fewer in a whole-array run, whose peak memory fell from 3.69 to 3.56 GiB.
-- **Six runs at once.** With a whole-array run at 3.56 GiB, the Makefile's RUN_MB is 3700 MiB, so a machine with 23.2 GiB free runs six simulations at once in place of five.
+- **The slices' twelve load rows as one.** The rows that a four-row slice leaves out are alike: no mismatch, IN of every amplifier at VSS, the same strobes and PREB. One reference line and two amplifiers with every kit device repeated twelve times by m (cells/levels.py writes ref_line_x12 and sense_amp_x12 from cells/ref_line.sp and cells/sense_amp.sp) carry the same charge and current; on a kit nfet and on the MIM capacitor, m=12 gave 12.000 times the current and the charge of one device. The slice went from 2605 to 2023 transistor instances. The full trim_nominal run at tt then took 9101 time points and 41034 iterations (8982 and 40908 before), STN's 50% time in test was 0.6767 ns (0.6715), SL's 0.2655 ns (0.2661), VREF at the first search 0.892 V (the same), no row flagged, and its peak memory fell from 2.03 to 1.58 GB (ngspice's count). trim_slice at ss flagged the shifted row and no other, with no wrong bit.
+- **Receivers as capacitors.** The kit buf_2 that loaded CLK and every MN and MT takes 2.40 fC at its input over a full swing at tt (a short deck of the cell alone), so each is now 1.3 fF, in the co-simulation too, where the bridges read the pins. That is 198 transistors fewer in a whole-array run, whose peak memory fell from 3695 to 3566 MiB (ngspice's own count, 3784 to 3655 MB).
+- **Six runs at once.** With a whole-array run at 3566 MiB, the Makefile's RUN_MB is 3700 MiB, so a machine with at least 22.7 GiB free (this one has 23.2 GiB) runs six simulations at once in place of five.
+
+CI on a clean clone of revision a2b783d, with the three levers, took 4594 s and 412.7 CPU-minutes, against 5574 s and 425.8 on revision ba3efb6: still 94 s over the ledger's 75 minutes and 12.7 CPU-minutes over its 400. The slices fell from 87.2 to 72.5 CPU-minutes and trim_mc from 182.3 to 167.6, but the five array runs rose from 142.2 to 156.0 with 4% fewer transistors, since six whole-array runs at once on 8 cores slow each other down. The trim_mc samples are new draws, because the mismatch is drawn in the deck's order and the receivers stood before the macro: their worst differential is 131.7 mV, against 159.3 mV for the earlier draws, within the limit of 90 mV and under the design's 140 mV.
 
 ## Extracted row in a slice: first measurement
 In a scratch copy of the trim_nominal run at tt (revision dd2774c) the four rows were Magic's extraction of the drawn row (`signoff extract signoff/dabtag_row.toml dabtag_row`, C only) in place of cells/dabtag_row.sp with its wire estimates. The drawn row has 250 transistors against the schematic's 209 (the reference line's lumped devices drawn as fingers, and the dummies of the input pairs) and 996 capacitors. The run took 8866 time points and 40055 iterations (9101 and 41034 on the schematic) and 1.71 GB (1.58), so the extraction costs little time in a slice; in a whole array the 41 extra transistors a row would add some 0.5 GB to each run.

@@ -323,7 +323,7 @@ Each lever below was measured on scratch copies of the trim_nominal run folder a
 
 The time step follows the circuit, not the tolerances: in the full trim_nominal run at tt an idle cycle (no SE, no WL) took 172 time points, a search 168 and a write 181, 56% of them in the 2.25 ns after the rising edge of CLK and 26% in the 1.25 ns after its fall. So each cycle pays for the clock, the strobe chain and the 32 amplifiers whatever it does.
 
-- **Strobes gated off in write cycles.** A first estimate held every amplifier's strobe input at VSS in the same deck. It took 4971 time points and 42877 iterations, more than the sign-off run. A second, on a copy of the array run at ss cut to 100 ns (a reset cycle and eight writes), fed the amplifiers STN and STL through behavioural sources that pass them only while SE is high. It ran for more than twice the 462 s of the same cut deck ungated before it was stopped. Both estimates took the amplifiers' inputs off the strobe drivers, which then drive only their wire. Much sharper strobe edges are the likely reason for the extra time points, but that was not checked, and neither estimate gives the gain of gating. Nothing was built. In the ungated array run each write cycle takes 444 to 451 accepted time points, as many as a search. The array bench has 17 writes in 37 cycles; the trim benches have three or fewer.
+- **Strobes gated off in write cycles.** A first estimate held every amplifier's strobe input at VSS in the same deck. It took 4971 time points and 42877 iterations, more than the sign-off run. A second, on a copy of the array run at ss cut to 100 ns (a reset cycle and eight writes), fed the amplifiers STN and STL through behavioural sources that pass them only while SE is high. It ran for more than twice the 462 s of the same cut deck ungated before it was stopped. Both estimates took the amplifiers' inputs off the strobe drivers, which then drive only their wire. Much sharper strobe edges are the likely reason for the extra time points, but that was not checked, and neither estimate gives the gain of gating. Nothing was built. In the ungated array run each write cycle takes 444 to 451 accepted time points, as many as a search. A third estimate gated the strobe chain's own output gates with SE in the same cut deck: an NMOS in series with STN's gate and a PMOS across it, and SE on the two inputs of STL's gate that are tied high. STN and STL then stayed low through the eight writes, which took 343 to 352 accepted time points each in place of 444 to 451. The whole cut deck took 4389 time points and 16435 iterations in place of 5825 and 21609, 25% fewer. That estimate also gated the STL that ends PHI, so its writes ended at the fall of CLK rather than at STL, and a design would keep that end from an ungated copy of STL; the real gain is somewhat smaller. The array bench has 17 writes in 37 cycles, so gating would save about a tenth of its time; the trim benches have three writes or fewer. It is not built yet.
 - **xtrtol above 1 with the controller's clock from a digital source.** In a scratch copy of the array run at tt the controller took its clock from a d_source with the analog clock's 50% times, so that the clock event is a breakpoint and not a crossing, and xtrtol was 7. The Icarus shim still reported a time reversal at the falling edge at 135.025 ns, back to 135.0221 ns: ngspice rejected the step onto the event's breakpoint after the event had run. The array keeps trtol at 1.
 - **The slices' twelve load rows as one.** The rows that a four-row slice leaves out are alike: no mismatch, IN of every amplifier at VSS, the same strobes and PREB. One reference line and two amplifiers with every kit device repeated twelve times by m (cells/levels.py writes ref_line_x12 and sense_amp_x12 from cells/ref_line.sp and cells/sense_amp.sp) carry the same charge and current; on a kit nfet and on the MIM capacitor, m=12 gave 12.000 times the current and the charge of one device. The slice went from 2605 to 2023 transistor instances. The full trim_nominal run at tt then took 9101 time points and 41034 iterations (8982 and 40908 before), STN's 50% time in test was 0.6767 ns (0.6715), SL's 0.2655 ns (0.2661), VREF at the first search 0.892 V (the same), no row flagged, and its peak memory fell from 2.03 to 1.58 GB (ngspice's count). trim_slice at ss flagged the shifted row and no other, with no wrong bit.
 - **Receivers as capacitors.** The kit buf_2 that loaded CLK and every MN and MT takes 2.40 fC at its input over a full swing at tt (a short deck of the cell alone), so each is now 1.3 fF, in the co-simulation too, where the bridges read the pins. That is 198 transistors fewer in a whole-array run, whose peak memory fell from 3695 to 3566 MiB (ngspice's own count, 3784 to 3655 MB).

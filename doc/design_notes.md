@@ -263,7 +263,7 @@ Stage N now has 48 copies and stage L, which starts from tN, 74, so that tL stay
 The planted circuit fault is aimed at the strobe bench, the shortest bench with a row at every corner (about 8 CPU-minutes for the five). Two slips in the sense amplifier's input pair on the offset bench were tried first, in scratch copies at tt with its 40 samples. With the pair at 1.5/0.15 the offset sigma was 19.76 mV, under its limit of 20 mV, because the latch and the reference lines carry most of the 11.7 mV. With the pair at 1/0.15 it was 23.8 mV over 39 samples, but one sample fell outside the bench's ramp and failed, which is a crash and no catch. The fault taken swaps the digits of stage L's copies (47 in place of 74): the strobe bench then gives a late_ratio of 1.465 at ss and 1.497 at tt, under the limit of 1.5, and completes at both.
 
 ## Late strobe lengthened
-The sag of RL after a miss comes from the STN amplifier's own REF device. Its tail has no reset, and the falling strobe pulls it to about -0.1 V through the tail device's overlap, so the REF device stays in inversion after the decision and holds a channel that it filled from the floating RL. We put zero-volt probes on the RL terminals in scratch copies of the row_search runs (not kept). Over the STN pulse of the one-bit miss (10.95 to 11.55 ns), the STN amplifier's REF gate took 4.0 fC from RL at ss on the schematic and 4.2 fC on the extracted row, and the extracted ML-RL coupling took another 1.5 fC while ML fell. That charge on about 80 fF is the 105 and 135 mV. In a match ML stays high, so the IN device fills its channel from ML and RL does not sag.
+The sag of RL after a miss comes from the STN amplifier's own REF device. Its tail has no reset, and the falling strobe pulls it to about -0.1 V through the tail device's overlap, so the REF device stays in inversion after the decision and holds a channel that it filled from the floating RL. Zero-volt probes on the RL terminals in scratch copies of the row_search runs (not kept) measured it. Over the STN pulse of the one-bit miss (10.95 to 11.55 ns), the STN amplifier's REF gate took 4.0 fC from RL at ss on the schematic and 4.2 fC on the extracted row, and the extracted ML-RL coupling took another 1.5 fC while ML fell. That charge on about 80 fF is the 105 and 135 mV. In a match ML stays high, so the IN device fills its channel from ML and RL does not sag.
 
 The candidates were tried on scratch copies of the extracted runs at ss and nslow_pfast_cold (run folders /tmp/late_base_ss and /tmp/late_base_nspc, copies not kept). The ref_out figures are those of the late amplifier in the miss search, at the 50% point of the falling STL and at its lowest, in volts.
 
@@ -282,7 +282,7 @@ The candidates were tried on scratch copies of the extracted runs at ss and nslo
 | 0.45 ns, late amplifier's MIM capacitors 1.8 um | 0, -0.01 / -0.04 | 0, 0.01 / 0.00 |
 | 0.45 ns, late amplifier's MIM capacitors 2.0 um | 0, -0.06 / -0.09 | 0, -0.06 / -0.07 |
 
-The answer stays wrong while ref_out is above about 0.28 V at the falling edge, so the late amplifier misses by less than 50 ps of pulse or 30 mV of RL. Larger kick capacitors on the late amplifier alone would also do, but they change the drawn amplifier and lift a matching ML further (droop_mv 29.5 to 7.3 mV at ss with 1.8 um). Taking the sag away means a tail reset, which the first circuit had and lost for its delay. We lengthened the pulse instead. The gate capacitor XWLC of STL's width generator in strobe_gen is now 2.0/2.0 in place of 1.0/2.0, and STN's generator is unchanged. The strobe bench gives (schematic, run folders /tmp/late_strobe_CORNER):
+The answer stays wrong while ref_out is above about 0.28 V at the falling edge, so the late amplifier misses by less than 50 ps of pulse or 30 mV of RL. Larger kick capacitors on the late amplifier alone would also do, but they change the drawn amplifier and lift a matching ML further (droop_mv 29.5 to 7.3 mV at ss with 1.8 um). Taking the sag away means a tail reset, which the first circuit had and lost for its delay. The pulse was lengthened instead. The gate capacitor XWLC of STL's width generator in strobe_gen is now 2.0/2.0 in place of 1.0/2.0, and STN's generator is unchanged. The strobe bench gives (schematic, run folders /tmp/late_strobe_CORNER):
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|

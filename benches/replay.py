@@ -12,7 +12,7 @@ WORD = 16
 FIRST_FALL_NS = 15.0
 PERIOD_NS = 10.0
 # The co-simulated controller moves its outputs some 0.1 ns after the clock's 50% fall
-# (receiver, bridges and its own delay), and the bridge gives them 50 ps edges.
+# (its bridges and its own delay), and the bridge gives them 50 ps edges.
 LAUNCH_NS = 0.1
 EDGE_NS = 0.05
 

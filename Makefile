@@ -4,7 +4,7 @@ ROOT := $(CURDIR)
 BUILD := $(ROOT)/build
 PYTHON ?= python3
 
-.PHONY: all build generated stimulus layout tables test signoff check pending times crossings clean
+.PHONY: all build generated stimulus layout extracted tables test signoff check pending times crossings skew-trim clean
 
 all: build
 
@@ -30,8 +30,9 @@ $(BUILD)/replay/%.vvp: $(BUILD)/cosim/%.svh benches/cosim/dabtag_replay.sv bench
 $(BUILD)/stimulus/%.sp: $(BUILD)/replay/%.vvp benches/replay.py
 	$(PYTHON) benches/replay.py $* $(rows_$*)
 
-# committed files that scripts write must match their scripts
-generated:
+# committed files that scripts write must match their scripts; the decks name devices of the
+# drawn row's extraction
+generated: extracted
 	$(PYTHON) cells/levels.py --check
 	$(PYTHON) benches/decks.py --check
 	$(PYTHON) benches/strobe_deck.py --check
@@ -39,6 +40,10 @@ generated:
 # GDS of the drawn blocks for signoff/dabtag_row.toml, under build/gds
 layout:
 	$(PYTHON) layout/draw_row.py
+
+# C-only extraction of the drawn row, under build/extracted
+extracted: layout
+	signoff extract signoff/dabtag_row.toml dabtag_row
 
 # regenerates the committed sizing tables (about 25 s)
 tables:
@@ -69,6 +74,12 @@ signoff: build
 crossings: build
 	-signoff run crossings/crossings.toml -j $(SIGNOFF_JOBS)
 	$(PYTHON) crossings/record.py
+
+# trim_mc under mismatch at both skew corners, two samples each, outside CI; recorded in
+# doc/skew_trim.md with the revision that made it, failures too
+skew-trim: build
+	-signoff sim signoff/dabtag.toml trim_mc --corner nslow_pfast_cold,nfast_pslow_hot --samples 2 -j $(SIGNOFF_JOBS) --out build/signoff/skew_trim
+	$(PYTHON) crossings/record.py skew_trim
 
 pending:
 	@echo "signoff/pending:"

@@ -5,6 +5,8 @@ import random
 import sys
 from pathlib import Path
 
+import extracted
+
 HERE = Path(__file__).resolve().parent
 WORD = 16
 PERIOD_NS = 10
@@ -84,7 +86,8 @@ def cell_states(rows, state):
         for column in range(WORD):
             one = state(row, column)
             cell = f"xmacro.xrow{row}.xc{column}"
-            words.append(f"v({cell}.vl)={{{'vdd' if one else 0}}} v({cell}.vr)={{{0 if one else 'vdd'}}}")
+            words.append(f"v({extracted.net(cell, 'vl')})={{{'vdd' if one else 0}}} "
+                         f"v({extracted.net(cell, 'vr')})={{{0 if one else 'vdd'}}}")
         lines.append(".ic " + " ".join(words))
     return lines
 
@@ -184,11 +187,12 @@ def deck(name):
     ]
     if setup.get("shifted") is not None:
         row = setup["shifted"]
-        lines += [f"* both stacks of every cell of row {row} at +150 mV: the kit's delvto holds the corner and the mismatch draw"]
-        for column in range(WORD):
+        lines += [f"* both stacks of every cell of row {row} at +150 mV: the kit's delvto holds the corner and the mismatch draw",
+                  "* Devices by their names in the row's extraction, found from their nets (benches/extracted.py)."]
+        for column, names in extracted.stack_devices().items():
             for device in ("xmdl", "xmsl", "xmdr", "xmsr"):
-                path = f"@m.xmacro.xrow{row}.xc{column}.{device}.msky130_fd_pr__nfet_01v8[delvto]"
-                lines += [f"let shift = {path}", f"alter {path} = shift + 0.15"]
+                path = f"@m.xmacro.xrow{row}.{names[device]}.msky130_fd_pr__nfet_01v8[delvto]"
+                lines += [f"* xc{column}.{device}", f"let shift = {path}", f"alter {path} = shift + 0.15"]
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",

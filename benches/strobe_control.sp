@@ -4,7 +4,8 @@ set ok = 1
 
 save v(VDD) v(CLK) v(STN) v(STL) v(PHI) v(VREF) v(ML_A) v(ML_B) v(xrowa.rl) v(xrowb.rl)
 + v(MN_A) v(MT_A) v(MN_B) v(MT_B) v(xrowa.xsan.ref_out) v(xrowa.xsan.in_out)
-+ v(xrowa.xsal.ref_out) v(xrowa.xsal.in_out) v(ml_q) v(rl_q) v(xqsn.ref_out) v(xqsn.in_out)
++ v(xrowa.xsal.ref_out) v(xrowa.xsal.in_out) v(ml_q) v(xq.rl) v(xq.xsan.ref_out) v(xq.xsan.in_out)
++ v(ml_p0) v(rl_p0)
 
 * row B 150 mV slow in both devices of its column-0 stack
 let base_data = @m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto]
@@ -177,13 +178,23 @@ let crossing_a_ns = 1e9*(crossing_a - $clk_rise_1)
 let crossing_b_ns = 1e9*(crossing_b - $clk_rise_1)
 set crossing_a = "$&crossing_a_ns"
 set crossing_b = "$&crossing_b_ns"
+* a stand-in row's crossing, to set beside row A's: the stand-ins load VREF and the strobes as rows
+let stand_in = -1
+let diff_p = v(ml_p0) - v(rl_p0)
+meas tran stand_in when diff_p=0 fall=1 td=0.5n
+if stand_in < 0.5n
+  echo "strobe: a stand-in row did not cross its reference in the first search"
+  set ok = 0
+end
+let stand_in_ns = 1e9*(stand_in - $clk_rise_1)
+set stand_in_crossing = "$&stand_in_ns"
 
 * Kick left in ML - RL of the probe, floating from VREF - 30 mV and VREF, from STN starting
 * to rise to its amplifier's decision; RL of row A floats too, so all it moves is kick.
-let diff_q = v(ml_q) - v(rl_q)
+let diff_q = v(ml_q) - v(xq.rl)
 let decided = -1
 let decided_a = -1
-meas tran decided when v(xqsn.ref_out)=$&half fall=1 td=0.5n
+meas tran decided when v(xq.xsan.ref_out)=$&half fall=1 td=0.5n
 meas tran decided_a when v(xrowa.xsan.ref_out)=$&half fall=1 td=0.5n
 if decided < $stn_start_1 | decided_a < $stn_start_1
   echo "strobe: no decision of the probe or of row A at tT"
@@ -210,8 +221,8 @@ end
 * capacitance of the probe lines from the 1 fC each takes at 7.6 ns
 meas tran ml_q_before find v(ml_q) at=7.55n
 meas tran ml_q_after find v(ml_q) at=7.9n
-meas tran rl_q_before find v(rl_q) at=7.55n
-meas tran rl_q_after find v(rl_q) at=7.9n
+meas tran rl_q_before find v(xq.rl) at=7.55n
+meas tran rl_q_after find v(xq.rl) at=7.9n
 let c_ml_ff = 1/(ml_q_after - ml_q_before)
 let c_rl_ff = 1/(rl_q_after - rl_q_before)
 let c_ratio = c_rl_ff/c_ml_ff
@@ -232,7 +243,7 @@ if mn_b1 < half
   set high_crossing = -1
 end
 set slides = 0
-let slide_stop = $stn_fall_1 + 0.1n
+let slide_stop = $stn_fall_1 + 0.4n
 let slide_read = slide_stop - 0.02n
 set slide_stop = "$&slide_stop"
 set slide_read = "$&slide_read"
@@ -306,6 +317,7 @@ echo "stn_width_ps = $width_n_2"
 echo "stl_width_ps = $width_l_2"
 echo "stn_width_test_ps = $width_n_1"
 echo "crossing_ns = $crossing_a"
+echo "stand_in_crossing_ns = $stand_in_crossing"
 echo "shifted_crossing_ns = $crossing_b"
 echo "sampling_ns = $&sampling_ns"
 echo "sampling_spread_ns = $&sampling_spread_ns"

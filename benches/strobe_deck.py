@@ -3,9 +3,19 @@
 import sys
 from pathlib import Path
 
+import extracted
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "cells"))
+import levels  # noqa: E402
+
 COLUMNS = 16
 STAND_INS = 14
-HERE = Path(__file__).resolve().parent
+# A stand-in's match line: its precharge, one stack and two amplifier inputs, and the rest of a drawn
+# row's load near VREF as one capacitor, so that it crosses VREF in a test search as row A does:
+# 44 fF puts the crossing at 1.177 ns against row A's 1.161 ns at ss and at 0.771 against 0.792 ns
+# at nfast_pslow_hot (strobe bench on the drawn row's extraction; 62 fF crossed 12 % late).
+STAND_IN_ML_FF = 44
 
 
 def bus(name, count=COLUMNS):
@@ -93,9 +103,9 @@ def deck():
             f"XPP{r} ml_p{r} PREB VDD ml_precharge",
             f"XPD{r} ml_p{r} VDD stack_p{r} VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.18 nf=1 ad=0.174 as=0.1 pd=1.78 ps=0.9",
             f"XPS{r} stack_p{r} SLB0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.18 nf=1 ad=0.1 as=0.174 pd=0.9 ps=1.78",
-            f"CPML{r} ml_p{r} VSS 45f",
+            f"CPML{r} ml_p{r} VSS {STAND_IN_ML_FF:g}f",
             f"XPR{r} rl_p{r} VREF PREB VDD VSS ref_line",
-            f"CPRL{r} rl_p{r} VSS 11f",
+            f"CPRL{r} rl_p{r} VSS {levels.ROW_WIRE_FF['RL']:g}f",
             f"XPSN{r} mn_p{r} ml_p{r} rl_p{r} STN VDD VSS sense_amp",
             f"XPSL{r} mt_p{r} ml_p{r} rl_p{r} STL VDD VSS sense_amp",
         ]
@@ -107,10 +117,10 @@ def deck():
     ]
     lines += [
         "",
-        "* Probe: the blocks of dabtag_row held in evaluate with a matching key. Bench switches hold",
-        "* ML at VREF - 30 mV and RL at VREF, except in the first search, when both float and the",
-        "* amplifiers fire on the strobes (the kick left in ML - RL), and in the precharge after it,",
-        "* when both take the same 1 fC (their capacitance near VREF).",
+        "* Probe: a row held in evaluate with a matching key and its late amplifier idle. Bench switches",
+        "* hold ML at VREF - 30 mV and RL at VREF, except in the first search, when both float and the",
+        "* normal amplifier fires on STN (the kick left in ML - RL), and in the precharge after it, when",
+        "* both take the same 1 fC (their capacitance near VREF). RL is the row's own node xq.rl.",
         "VQML q_ml_src 0 {0.5*vdd-0.03}",
         "VQRL q_rl_src 0 {0.5*vdd}",
         "VQHOLD hold_src 0 PWL(0 {vdd} 0.6n {vdd} 0.65n 0 5n 0 5.05n {vdd} 7.4n {vdd} 7.45n 0 8n 0 8.05n {vdd})",
@@ -119,39 +129,49 @@ def deck():
         "RQHOLDB hold_b_src hold_b 1k",
         "XQMN ml_q hold q_ml_src VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "XQMP ml_q hold_b q_ml_src VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "XQRN rl_q hold q_rl_src VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "XQRP rl_q hold_b q_rl_src VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XQRN xq.rl hold q_rl_src VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "XQRP xq.rl hold_b q_rl_src VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "IQML 0 ml_q PWL(0 0 7.6n 0 7.62n 10u 7.7n 10u 7.72n 0)",
-        "IQRL 0 rl_q PWL(0 0 7.6n 0 7.62n 10u 7.7n 10u 7.72n 0)",
-        "XQP ml_q hi_src VDD ml_precharge",
-    ]
-    lines += [f"XQC{c} ml_q hi_src lo_src lo_src bl_hi bl_hi VDD VSS cam10t" for c in range(COLUMNS)]
-    lines += [
-        "XQR rl_q q_rl_src hi_src VDD VSS ref_line",
-        "XQSN mn_q ml_q rl_q STN VDD VSS sense_amp",
-        "XQSL mt_q ml_q rl_q lo_src VDD VSS sense_amp",
-        "CQML ml_q VSS 11f",
-        "CQRL rl_q VSS 11f",
+        "IQRL 0 xq.rl PWL(0 0 7.6n 0 7.62n 10u 7.7n 10u 7.72n 0)",
+        f"XQ mn_q mt_q ml_q lo_src {' '.join(['hi_src'] * COLUMNS)} {' '.join(['lo_src'] * COLUMNS)} "
+        + " ".join(["bl_hi"] * (2 * COLUMNS)) + " q_rl_src STN lo_src hi_src VDD VSS dabtag_row",
         "",
-        "* wire estimates of the array at 0.15 fF/um: 80 um columns, PHI also across the row",
+        "* Wire of the fourteen stand-ins, each a drawn row's, and the stubs from the drivers. The rows",
+        "* built carry their own. PHI runs 80 um down the drivers and across the row.",
     ]
-    lines += ["CWSL0 SL0 VSS 12f", "CWSLB0 SLB0 VSS 12f", "CWSLHIT sl_hit VSS 180f", "CWSLBHIT slb_hit VSS 180f"]
-    lines += ["CWSTN STN VSS 12f", "CWSTL STL VSS 12f", "CWPREB PREB VSS 12f", "CWPHI PHI VSS 23.1f",
-              "CWVREF VREF VSS 12f"]
+    missing = STAND_INS
+    column_wire = {net: missing * value + levels.STUB_FF for net, value in levels.ROW_COLUMN_WIRE_FF.items()}
+    lines += [f"CWSL0 SL0 VSS {column_wire['SL']:.4g}f", f"CWSLB0 SLB0 VSS {column_wire['SLB']:.4g}f",
+              f"CWSLHIT sl_hit VSS {(COLUMNS - 1) * column_wire['SL']:.4g}f",
+              f"CWSLBHIT slb_hit VSS {(COLUMNS - 1) * column_wire['SLB']:.4g}f"]
+    lines += [f"CW{net} {net} VSS {missing * levels.ROW_WIRE_FF[net] + levels.STUB_FF:.4g}f"
+              for net in ("STN", "STL", "PREB", "VREF")]
+    lines += ["CWPHI PHI VSS 23.1f"]
     lines += ["", "* every cell holds a one and every latch a match, as after a block write"]
-    cells = ([f"v(xrow{row}.xc{c}.vl)={{vdd}} v(xrow{row}.xc{c}.vr)=0" for row in "ab" for c in range(COLUMNS)]
-             + [f"v(xqc{c}.vl)={{vdd}} v(xqc{c}.vr)=0" for c in range(COLUMNS)])
+    cells = [f"v({row}.xc{c}.vl)={{vdd}} v({row}.xc{c}.vr)=0" for row in ("xrowa", "xrowb", "xq") for c in range(COLUMNS)]
     latches = ([f"v(MN_{row})={{vdd}} v(xrow{row.lower()}.xsan.outb)=0 v(MT_{row})={{vdd}} v(xrow{row.lower()}.xsal.outb)=0"
                 for row in "AB"]
                + [f"v(mn_p{r})={{vdd}} v(xpsn{r}.outb)=0 v(mt_p{r})={{vdd}} v(xpsl{r}.outb)=0" for r in range(STAND_INS)]
-               + ["v(mn_q)={vdd} v(xqsn.outb)=0 v(mt_q)={vdd} v(xqsl.outb)=0"])
+               + ["v(mn_q)={vdd} v(xq.xsan.outb)=0 v(mt_q)={vdd} v(xq.xsal.outb)=0"])
     for group in (cells, latches):
         for start in range(0, len(group), 8):
             lines.append(".ic " + " ".join(group[start:start + 8]))
     lines += [""]
-    lines += [(HERE / "strobe_control.sp").read_text().rstrip()]
+    lines += [control()]
     lines += [".end"]
     return "\n".join(lines) + "\n"
+
+
+def control():
+    """The control section, with row B's shifted stack named as in the row's extraction."""
+    text = (HERE / "strobe_control.sp").read_text().rstrip()
+    names = extracted.stack_devices()[0]
+    for device in ("xmdl", "xmsl"):
+        schematic = f"@m.xrowb.xc0.{device}."
+        if schematic not in text:
+            sys.exit(f"benches/strobe_control.sp: no {schematic} to rename")
+        text = text.replace(schematic, f"@m.xrowb.{names[device]}.")
+    return text
 
 
 def main():

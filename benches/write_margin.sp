@@ -1,7 +1,8 @@
-Write margin of one row by word-line sweep
+Write margin of one row by word-line sweep, the drawn row extracted
 * Cells 0 to 7 hold 1 and are written 0, cells 8 to 15 the reverse, so both directions flip.
+* The supply node is VDDR because ngspice can take a node named VDD on a long instance line for the parameter vdd.
 
-VSUP VDD 0 {vdd}
+VSUP VDDR 0 {vdd}
 VGND VSS 0 0
 
 * write drivers held on
@@ -26,74 +27,60 @@ RD12 D12 DHI 1k
 RD13 D13 DHI 1k
 RD14 D14 DHI 1k
 RD15 D15 DHI 1k
-XWD0 BL0 BLB0 D0 WE PHI VDD VSS write_driver
-XWD1 BL1 BLB1 D1 WE PHI VDD VSS write_driver
-XWD2 BL2 BLB2 D2 WE PHI VDD VSS write_driver
-XWD3 BL3 BLB3 D3 WE PHI VDD VSS write_driver
-XWD4 BL4 BLB4 D4 WE PHI VDD VSS write_driver
-XWD5 BL5 BLB5 D5 WE PHI VDD VSS write_driver
-XWD6 BL6 BLB6 D6 WE PHI VDD VSS write_driver
-XWD7 BL7 BLB7 D7 WE PHI VDD VSS write_driver
-XWD8 BL8 BLB8 D8 WE PHI VDD VSS write_driver
-XWD9 BL9 BLB9 D9 WE PHI VDD VSS write_driver
-XWD10 BL10 BLB10 D10 WE PHI VDD VSS write_driver
-XWD11 BL11 BLB11 D11 WE PHI VDD VSS write_driver
-XWD12 BL12 BLB12 D12 WE PHI VDD VSS write_driver
-XWD13 BL13 BLB13 D13 WE PHI VDD VSS write_driver
-XWD14 BL14 BLB14 D14 WE PHI VDD VSS write_driver
-XWD15 BL15 BLB15 D15 WE PHI VDD VSS write_driver
+XWD0 BL0 BLB0 D0 WE PHI VDDR VSS write_driver
+XWD1 BL1 BLB1 D1 WE PHI VDDR VSS write_driver
+XWD2 BL2 BLB2 D2 WE PHI VDDR VSS write_driver
+XWD3 BL3 BLB3 D3 WE PHI VDDR VSS write_driver
+XWD4 BL4 BLB4 D4 WE PHI VDDR VSS write_driver
+XWD5 BL5 BLB5 D5 WE PHI VDDR VSS write_driver
+XWD6 BL6 BLB6 D6 WE PHI VDDR VSS write_driver
+XWD7 BL7 BLB7 D7 WE PHI VDDR VSS write_driver
+XWD8 BL8 BLB8 D8 WE PHI VDDR VSS write_driver
+XWD9 BL9 BLB9 D9 WE PHI VDDR VSS write_driver
+XWD10 BL10 BLB10 D10 WE PHI VDDR VSS write_driver
+XWD11 BL11 BLB11 D11 WE PHI VDDR VSS write_driver
+XWD12 BL12 BLB12 D12 WE PHI VDDR VSS write_driver
+XWD13 BL13 BLB13 D13 WE PHI VDDR VSS write_driver
+XWD14 BL14 BLB14 D14 WE PHI VDDR VSS write_driver
+XWD15 BL15 BLB15 D15 WE PHI VDDR VSS write_driver
 
 * word line ramped through the driver's output resistance
 VWL WLI 0 pwl(0 0 5n 0 105n {vdd})
 RWL WLI WL 500
-CWL WL VSS 10f
 
-* search lines idle and match line held by its precharge
+* search lines idle, precharge on, amplifiers idle: a row of the array between searches
 RSL SL VSS 1k
 RSLB SLB VSS 1k
-XPRE ML VSS VDD ml_precharge
-CML ML VSS 11f
-XC0 ML SL SLB WL BL0 BLB0 VDD VSS cam10t
-XC1 ML SL SLB WL BL1 BLB1 VDD VSS cam10t
-XC2 ML SL SLB WL BL2 BLB2 VDD VSS cam10t
-XC3 ML SL SLB WL BL3 BLB3 VDD VSS cam10t
-XC4 ML SL SLB WL BL4 BLB4 VDD VSS cam10t
-XC5 ML SL SLB WL BL5 BLB5 VDD VSS cam10t
-XC6 ML SL SLB WL BL6 BLB6 VDD VSS cam10t
-XC7 ML SL SLB WL BL7 BLB7 VDD VSS cam10t
-XC8 ML SL SLB WL BL8 BLB8 VDD VSS cam10t
-XC9 ML SL SLB WL BL9 BLB9 VDD VSS cam10t
-XC10 ML SL SLB WL BL10 BLB10 VDD VSS cam10t
-XC11 ML SL SLB WL BL11 BLB11 VDD VSS cam10t
-XC12 ML SL SLB WL BL12 BLB12 VDD VSS cam10t
-XC13 ML SL SLB WL BL13 BLB13 VDD VSS cam10t
-XC14 ML SL SLB WL BL14 BLB14 VDD VSS cam10t
-XC15 ML SL SLB WL BL15 BLB15 VDD VSS cam10t
+RPREB PREB VSS 1k
+RSTB STB VSS 1k
+VREFS VREFS 0 {0.5*vdd}
+RREF VREFS VREF 5k
+XROW MN MT ML WL SL SL SL SL SL SL SL SL SL SL SL SL SL SL SL SL SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB SLB BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 VREF STB STB PREB VDDR VSS dabtag_row
 
-.ic v(xc0.vl)={vdd} v(xc0.vr)={0} v(xc1.vl)={vdd} v(xc1.vr)={0} v(xc2.vl)={vdd} v(xc2.vr)={0} v(xc3.vl)={vdd} v(xc3.vr)={0} v(xc4.vl)={vdd} v(xc4.vr)={0} v(xc5.vl)={vdd} v(xc5.vr)={0} v(xc6.vl)={vdd} v(xc6.vr)={0} v(xc7.vl)={vdd} v(xc7.vr)={0} v(xc8.vl)={0} v(xc8.vr)={vdd} v(xc9.vl)={0} v(xc9.vr)={vdd} v(xc10.vl)={0} v(xc10.vr)={vdd} v(xc11.vl)={0} v(xc11.vr)={vdd} v(xc12.vl)={0} v(xc12.vr)={vdd} v(xc13.vl)={0} v(xc13.vr)={vdd} v(xc14.vl)={0} v(xc14.vr)={vdd} v(xc15.vl)={0} v(xc15.vr)={vdd}
+.ic v(xrow.xc0.vl)={vdd} v(xrow.xc0.vr)={0} v(xrow.xc1.vl)={vdd} v(xrow.xc1.vr)={0} v(xrow.xc2.vl)={vdd} v(xrow.xc2.vr)={0} v(xrow.xc3.vl)={vdd} v(xrow.xc3.vr)={0} v(xrow.xc4.vl)={vdd} v(xrow.xc4.vr)={0} v(xrow.xc5.vl)={vdd} v(xrow.xc5.vr)={0} v(xrow.xc6.vl)={vdd} v(xrow.xc6.vr)={0} v(xrow.xc7.vl)={vdd} v(xrow.xc7.vr)={0} v(xrow.xc8.vl)={0} v(xrow.xc8.vr)={vdd} v(xrow.xc9.vl)={0} v(xrow.xc9.vr)={vdd} v(xrow.xc10.vl)={0} v(xrow.xc10.vr)={vdd} v(xrow.xc11.vl)={0} v(xrow.xc11.vr)={vdd} v(xrow.xc12.vl)={0} v(xrow.xc12.vr)={vdd} v(xrow.xc13.vl)={0} v(xrow.xc13.vr)={vdd} v(xrow.xc14.vl)={0} v(xrow.xc14.vr)={vdd} v(xrow.xc15.vl)={0} v(xrow.xc15.vr)={vdd}
 .tran 50p 110n uic
 
 .control
 set num_threads=1
 run
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vddr) at=1n
 let half = supply / 2
-meas tran flip0 find v(wl) when v(xc0.vl)=$&half cross=1
-meas tran flip1 find v(wl) when v(xc1.vl)=$&half cross=1
-meas tran flip2 find v(wl) when v(xc2.vl)=$&half cross=1
-meas tran flip3 find v(wl) when v(xc3.vl)=$&half cross=1
-meas tran flip4 find v(wl) when v(xc4.vl)=$&half cross=1
-meas tran flip5 find v(wl) when v(xc5.vl)=$&half cross=1
-meas tran flip6 find v(wl) when v(xc6.vl)=$&half cross=1
-meas tran flip7 find v(wl) when v(xc7.vl)=$&half cross=1
-meas tran flip8 find v(wl) when v(xc8.vl)=$&half cross=1
-meas tran flip9 find v(wl) when v(xc9.vl)=$&half cross=1
-meas tran flip10 find v(wl) when v(xc10.vl)=$&half cross=1
-meas tran flip11 find v(wl) when v(xc11.vl)=$&half cross=1
-meas tran flip12 find v(wl) when v(xc12.vl)=$&half cross=1
-meas tran flip13 find v(wl) when v(xc13.vl)=$&half cross=1
-meas tran flip14 find v(wl) when v(xc14.vl)=$&half cross=1
-meas tran flip15 find v(wl) when v(xc15.vl)=$&half cross=1
+meas tran flip0 find v(wl) when v(xrow.xc0.vl)=$&half cross=1
+meas tran flip1 find v(wl) when v(xrow.xc1.vl)=$&half cross=1
+meas tran flip2 find v(wl) when v(xrow.xc2.vl)=$&half cross=1
+meas tran flip3 find v(wl) when v(xrow.xc3.vl)=$&half cross=1
+meas tran flip4 find v(wl) when v(xrow.xc4.vl)=$&half cross=1
+meas tran flip5 find v(wl) when v(xrow.xc5.vl)=$&half cross=1
+meas tran flip6 find v(wl) when v(xrow.xc6.vl)=$&half cross=1
+meas tran flip7 find v(wl) when v(xrow.xc7.vl)=$&half cross=1
+meas tran flip8 find v(wl) when v(xrow.xc8.vl)=$&half cross=1
+meas tran flip9 find v(wl) when v(xrow.xc9.vl)=$&half cross=1
+meas tran flip10 find v(wl) when v(xrow.xc10.vl)=$&half cross=1
+meas tran flip11 find v(wl) when v(xrow.xc11.vl)=$&half cross=1
+meas tran flip12 find v(wl) when v(xrow.xc12.vl)=$&half cross=1
+meas tran flip13 find v(wl) when v(xrow.xc13.vl)=$&half cross=1
+meas tran flip14 find v(wl) when v(xrow.xc14.vl)=$&half cross=1
+meas tran flip15 find v(wl) when v(xrow.xc15.vl)=$&half cross=1
 let worst = flip0
 let worst = max(worst, flip1)
 let worst = max(worst, flip2)

@@ -8,6 +8,17 @@ COLUMNS = 16
 ROWS = 16
 HERE = Path(__file__).resolve().parent
 
+# Wire of one drawn row, fF: the C-only extraction of the row that layout/draw_row.py draws
+# (make extracted, that is signoff extract signoff/dabtag_row.toml dabtag_row), summed net by net;
+# tests/test_levels.py holds these figures to that extraction.
+# ML crosses the 16 cells and both amplifiers; RL runs beside it through the amplifiers only.
+ROW_WIRE_FF = {"ML": 27.8, "RL": 16.8, "WL": 17.9, "STN": 5.7, "STL": 5.7, "PREB": 2.4, "VREF": 1.1,
+               "MN": 2.4, "MT": 2.4}
+# the column segments that each row carries, per column
+ROW_COLUMN_WIRE_FF = {"SL": 1.3, "SLB": 1.3, "BL": 0.9, "BLB": 0.9}
+# from the drivers to the first row, 10 um at 0.15 fF/um
+STUB_FF = 1.5
+
 
 def bus(name, count=COLUMNS):
     return " ".join(f"{name}{index}" for index in range(count))
@@ -26,15 +37,13 @@ def row():
         "XSAN MN ML RL STN VDD VSS sense_amp",
         "XSAL MT ML RL STL VDD VSS sense_amp",
         "",
-        "* wire estimates at 0.15 fF/um of minimum metal, coupling included",
-        "* ML: 16 cells of 4 um and 10 um to the sense amplifiers",
-        "CML ML VSS 11f",
-        "* RL runs beside ML over the same length",
-        "CRL RL VSS 11f",
-        "* WL: 16 cells of 4 um",
-        "CWL WL VSS 10f",
-        ".ends dabtag_row",
+        "* Wire of the drawn row, coupling included: Magic's C-only extraction of build/gds/dabtag_row.gds",
+        "* (signoff extract signoff/dabtag_row.toml dabtag_row), summed net by net. The array and slice",
+        "* benches simulate that extraction itself; these loads serve a run on the schematic.",
     ]
+    lines += [f"C{net} {net} VSS {value:g}f" for net, value in ROW_WIRE_FF.items()]
+    lines += [f"C{net}{c} {net}{c} VSS {ROW_COLUMN_WIRE_FF[net]:g}f" for net in ROW_COLUMN_WIRE_FF for c in range(COLUMNS)]
+    lines += [".ends dabtag_row"]
     return "\n".join(lines) + "\n"
 
 
@@ -69,11 +78,12 @@ def block(name, rows):
     across = 0.15 * (4 * COLUMNS + 10)
     lines += [
         "",
-        f"* wire estimates at 0.15 fF/um: columns of {ROWS} rows of 5 um, lines across the 64 um row width",
+        "* Each row carries its own stretch of the columns. Outside the rows: the stubs from the drivers,",
+        f"* and PHI, which runs {ROWS} rows of 5 um to the drivers and across the 64 um row width, at 0.15 fF/um.",
     ]
-    lines += [f"C{net}{c} {net}{c} VSS {column:g}f" for net in ("SL", "SLB", "BL", "BLB") for c in range(COLUMNS)]
-    lines += [f"C{net} {net} VSS {column:g}f" for net in ("STN", "STL", "PREB")]
-    lines += [f"CPHI PHI VSS {column + across:g}f", f"CVREF VREF VSS {column:g}f"]
+    lines += [f"C{net}{c} {net}{c} VSS {STUB_FF:g}f" for net in ("SL", "SLB", "BL", "BLB") for c in range(COLUMNS)]
+    lines += [f"C{net} {net} VSS {STUB_FF:g}f" for net in ("STN", "STL", "PREB", "VREF")]
+    lines += [f"CPHI PHI VSS {column + across:g}f"]
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -118,6 +128,10 @@ def absent_rows(count):
     lines += [f"XLA{net}{c} {net}{c} VSS VSS VSS sky130_fd_pr__nfet_01v8 W={access:g} L=0.15 nf=1 "
               f"ad={access * 0.29:.4g} as={access * 0.29:.4g} pd={2 * access + 0.58:.4g} ps={2 * access + 0.58:.4g}"
               for net in ("BL", "BLB") for c in range(COLUMNS)]
+    lines += [f"* their wire, {count} times a drawn row's"]
+    lines += [f"CL{net}{c} {net}{c} VSS {count * ROW_COLUMN_WIRE_FF[net]:.4g}f" for net in ROW_COLUMN_WIRE_FF for c in range(COLUMNS)]
+    lines += [f"CL{net} {net} VSS {count * ROW_WIRE_FF[net]:.4g}f" for net in ("STN", "STL", "PREB", "VREF")]
+    lines += [f"CLRL load_rl VSS {count * ROW_WIRE_FF['RL']:.4g}f"]
     lines += [f"* precharge gates, {count} x 1.0/0.15 lumped",
               f"XLPRE VDD PREB VDD VDD sky130_fd_pr__pfet_01v8 W={count:g} L=0.15 nf=1 "
               f"ad={count * 0.29:.4g} as={count * 0.29:.4g} pd={2 * count + 0.58:.4g} ps={2 * count + 0.58:.4g}"]

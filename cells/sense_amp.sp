@@ -14,9 +14,10 @@ XMTAIL tail STB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12
 * Kick compensation. When the strobe rises the tail falls from about VDD - Vth and pulls both
 * floating lines down through the pair, which leaves the conducting device little overdrive at
 * 0.5 x VDD and -40 C. Equal MIM capacitors from the strobe give back a like charge on both inputs.
-XCCI IN STB sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-* 1.6x1.6 um, about 5 fF: with ML at 0.1 V a decision at ss takes about 270 ps instead of 490 ps
-XCCR REF STB sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+XCCI IN STB sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+* 1.96x1.96 um, about 7.7 fF: first sized on a 60 fF match line, then scaled with the drawn
+* line's 82 fF near VREF, which gives back the decision time at 1.60 V, -40 C
+XCCR REF STB sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 * same as XCCI
 
 * cross-coupled latch

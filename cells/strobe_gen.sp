@@ -28,11 +28,14 @@ XB2N TAP rise_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 p
 XB2P TAP rise_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends strobe_stage
 
-* Lumped matching-cell copies on each stage node. 20 on stage T place tT at 1.05 to 1.11 x the
-* nominal crossing at the amplifier's sampling instant. 48 on stage N put tN 195 ps after tT at
-* ss, a guard band that covers the amplifier's sampling lag as well as 90 mV and 2.5 offset
-* sigmas of further fall. 74 on stage L, which starts from tN, keep tL near 1.6 x tN at ss.
-.subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=20 cells_n=48 cells_l=74
+* Lumped matching-cell copies on each stage node, each with its share of the drawn match line's
+* wire: 27.8 fF over 16 cells in the row's extraction, 1.74 fF a cell. 17 on stage T put tT at 1.079
+* to 1.119 x the nominal crossing at the amplifier's sampling instant over the five corners (strobe
+* bench, extracted row); the plan asks 1.08 to 1.12, and the 4 % spread is the window's width
+* (design notes, "Strobe chain on the drawn row"). 31 on stage N put tN some 310 ps after tT at
+* ss, a guard band that covers the sampling lag as well as 90 mV and 2.5 offset sigmas of further
+* fall. 36 on stage L, which starts from tN, keep tL near 1.6 x tN at ss.
+.subckt strobe_gen STN STL CKS TEST VDD VSS cells_t=17 cells_n=31 cells_l=36 wire=1.74f
 
 * evaluate signals for the detector loads
 * 0.42/0.84: each drives one or two 1/0.15 loads
@@ -48,6 +51,7 @@ XTDON node_t VDD t_inner VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={
 XTSOFF t_inner VSS VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.1*cells_t} as={0.174*cells_t} pd={0.9*cells_t} ps={1.78*cells_t}
 XTDOFF node_t VSS t_off VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.174*cells_t} as={0.1*cells_t} pd={1.78*cells_t} ps={0.9*cells_t}
 XTSON t_off VDD VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_t} l=0.18 ad={0.1*cells_t} as={0.174*cells_t} pd={0.9*cells_t} ps={1.78*cells_t}
+CTW node_t VSS {wire*cells_t}
 * an amplifier input, over its off 6/0.15 tail
 XTIN VDD node_t t_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XTTAIL t_tail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -59,6 +63,7 @@ XNDON node_n VDD n_inner VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_n} l=0.18 ad={
 XNSOFF n_inner VSS VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_n} l=0.18 ad={0.1*cells_n} as={0.174*cells_n} pd={0.9*cells_n} ps={1.78*cells_n}
 XNDOFF node_n VSS n_off VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_n} l=0.18 ad={0.174*cells_n} as={0.1*cells_n} pd={1.78*cells_n} ps={0.9*cells_n}
 XNSON n_off VDD VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_n} l=0.18 ad={0.1*cells_n} as={0.174*cells_n} pd={0.9*cells_n} ps={1.78*cells_n}
+CNW node_n VSS {wire*cells_n}
 XNIN VDD node_n n_tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNTAIL n_tail VSS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
@@ -68,6 +73,7 @@ XLDON node_l VDD l_inner VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_l} l=0.18 ad={
 XLSOFF l_inner VSS VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_l} l=0.18 ad={0.1*cells_l} as={0.174*cells_l} pd={0.9*cells_l} ps={1.78*cells_l}
 XLDOFF node_l VSS l_off VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_l} l=0.18 ad={0.174*cells_l} as={0.1*cells_l} pd={1.78*cells_l} ps={0.9*cells_l}
 XLSON l_off VDD VSS VSS sky130_fd_pr__nfet_01v8 w={0.6*cells_l} l=0.18 ad={0.1*cells_l} as={0.174*cells_l} pd={0.9*cells_l} ps={1.78*cells_l}
+CLW node_l VSS {wire*cells_l}
 
 * tap select: STN starts from tap_t with TEST high, else from tap_n
 * 0.84 NMOS and 1.68 PMOS: each drives one width stage, off the strobe path
@@ -96,8 +102,9 @@ XWNPRE width_n sel_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * stack copy, so the width follows the match-line speed
 XWNSD width_n VDD wn_stack VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.174 as=0.1 pd=1.78 ps=0.9
 XWNSS wn_stack sel_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.18 ad=0.1 as=0.174 pd=0.9 ps=1.78
-* 1.0/2.0 gate capacitor: 300 to 350 ps at tt and at least 250 ps at every corner
-XWNC VSS width_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1.3/2.0 gate capacitor: about 530 ps at ss and 310 ps at ff. On the drawn row a near miss at tT
+* takes some 490 ps to reach the set-reset latch at 1.60 V, -40 C.
+XWNC VSS width_n VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2.0 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XWNDN end_n width_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XWNDP end_n width_n VDD VDD sky130_fd_pr__pfet_01v8 w=4.8 l=0.15 ad=1.392 as=1.392 pd=10.76 ps=10.76
 XWNIN end_n_b end_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

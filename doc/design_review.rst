@@ -201,3 +201,41 @@ the sign-off run times. The revised plan was then read once more for faults that
      - Two-pass trim benches, chained tags in the array, one block write in trim_mc, a strobe bench of at most
        two CPU-minutes, and a ledger of 400 CPU-minutes and 75 minutes on eight cores.
      - The run-time table that CI prints, kept in the README
+   * - R24
+     - The drawn row carries far more wire than the schematic estimated: 27.8 fF on ML and 16.8 fF on RL in
+       its extraction against 11 fF each, and the strobe chain's copies, sized on the estimate, fired about a
+       third early against the drawn line.
+     - Breaks trim_nominal and every row judged on the extraction
+     - The row's schematic carries the extracted wire net by net (held to the extraction by a test); every
+       array, slice, strobe and write bench simulates the extraction; each copy in the chain carries its
+       share of the drawn line's wire.
+     - The strobe bench and the slices on the extracted row at every corner, printing tT over the crossing,
+       C_RL over C_ML and the kick left in ML - RL
+   * - R25
+     - After a one-bit miss the normal amplifier leaves RL some 135 mV below VREF, and the late amplifier's
+       miss decision then needs most of STL's pulse at ss and nslow_pfast_cold.
+     - Can break function at nslow_pfast_cold under mismatch
+     - At least 25% of the pulse to spare at every corner on the extracted row
+     - late_pulse on the extracted row, the shortest STL pulse that still resolves a miss after an STN miss,
+       at every corner, set beside the chain's pulse
+   * - R26
+     - At the fs card, 1.60 V and 105 C, test mode flagged every row of a slice while use read no wrong bit;
+       tT comes before the nominal crossing there.
+     - Costs speed, not function, unless the test temperature is fixed
+     - The datasheet fixes the test at -40 C and says what a hot test does (not written yet)
+     - Crossings run with trim_slice and trim_nominal at that crossing, recorded (not run on the extracted
+       row yet)
+   * - R27
+     - A whole-array run holds about 4.1 GB on the extracted row, so five instead of six fit in memory.
+     - CI over its limit once the extraction is in
+     - The whole-array runs measured on the extraction first, the job count from the free memory, and CI
+       kept within 100 minutes on 8 cores by measured levers
+     - The ledger table from CI's own run, kept in the README
+   * - R28
+     - Under mismatch, test mode at a skew corner flagged most rows while tT sat at 1.049 of the nominal
+       crossing there.
+     - Defeats the trim's purpose at the skew corners
+     - tT over the nominal crossing between 1.08 and 1.12 at every corner, set on the extracted row with the
+       +150 mV row still flagged at ss
+     - The strobe bench at every corner; trim_mc at both skew corners, two samples each (make skew-trim,
+       recorded in doc/skew_trim.md)

@@ -77,12 +77,14 @@ PAIR_FINGERS = 4
 # Unrelated met3 must stay 1.34 um from a MIM (capm.11 in Magic's rules), so IN comes up to
 # met4 at the left edge and REF over the latch, and both reach the top plates on met4 straps.
 # The two risers sit on opposite sides, because side by side they coupled IN to REF by 0.5 fF.
-KICK_CAP = 1.6
+# The tops stay 0.74 um under the cell's top edge, so that mirrored rows keep 1.34 um from a MIM
+# to the next row's bottom plate. REF's riser is as far from XCCR as IN's is from XCCI.
+KICK_CAP = 1.96
 KICK_CAP_LEFT = 2.1
-KICK_CAP_BOTTOM = 2.485
+KICK_CAP_BOTTOM = 2.125
 KICK_CAP_GAP = 0.84
 IN_RISER_X = 0.45
-REF_RISER_X = 7.8
+REF_RISER_X = 8.51
 
 # met1 tracks of the amplifier, besides ML and RL
 TAIL_TRACK = (1.46, 1.75)
@@ -856,8 +858,10 @@ def kick_capacitors(cell, stb_x):
     size, bottom = KICK_CAP, KICK_CAP_BOTTOM
     lefts = (KICK_CAP_LEFT, KICK_CAP_LEFT + size + KICK_CAP_GAP)
 
-    # Bottom plate, 0.5 um deeper below the capacitors so that STB's via2 keeps clear of them
-    box(cell, MET3, lefts[0] - 0.14, bottom - 0.5, lefts[1] + size + 0.14, bottom + size + 0.14)
+    # Bottom plate with a tab 0.5 um below the capacitors, so that STB's via2 keeps clear of them
+    # and the plate covers no more of RL than it must
+    box(cell, MET3, lefts[0] - 0.14, bottom - 0.14, lefts[1] + size + 0.14, bottom + size + 0.14)
+    box(cell, MET3, stb_x - 0.185, bottom - 0.5, stb_x + 0.185, bottom - 0.14)
     stb_y = bottom - 0.3
     box(cell, MET2, stb_x - 0.185, stb_y - 0.185, stb_x + 0.185, stb_y + 0.185)
     box(cell, VIA2, stb_x - 0.1, stb_y - 0.1, stb_x + 0.1, stb_y + 0.1)

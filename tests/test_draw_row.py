@@ -25,7 +25,6 @@ SCHEMATICS = {
     "row_amps": ROOT / "tests" / "cases" / "row_amps.sp",
     "dabtag_row": ROOT / "tests" / "cases" / "dabtag_row.sp",
 }
-WIRE_ESTIMATES = ("CML", "CRL", "CWL")
 
 
 def elements(path):
@@ -65,8 +64,11 @@ def test_row_spans_its_cells(drawn):
     assert (x1 - x0, y1 - y0) == pytest.approx((draw_row.CELL_WIDTH, draw_row.CELL_HEIGHT))
 
 
-def test_row_reference_is_the_schematic_row_without_wire_estimates():
+def test_row_reference_is_the_schematic_row_without_its_wire():
+    """The row's schematic carries the extracted wire as capacitors to VSS for a run on the
+    schematic; the layout is matched with the same row less those capacitors."""
     schematic = elements(ROOT / "cells" / "dabtag_row.sp")
     reference = elements(SCHEMATICS["dabtag_row"])
-    assert [line for line in schematic if line[0] not in WIRE_ESTIMATES] == reference
-    assert {line[0] for line in schematic} - {line[0] for line in reference} == set(WIRE_ESTIMATES)
+    wire = [line for line in schematic if line[0].startswith("C")]
+    assert wire and all(line[2] == "VSS" for line in wire)
+    assert [line for line in schematic if not line[0].startswith("C")] == reference

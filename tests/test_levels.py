@@ -44,3 +44,31 @@ def test_a_file_without_a_subcircuit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(levels, "HERE", tmp_path)
     with pytest.raises(SystemExit, match="no subcircuit"):
         levels.copies("empty", 12)
+
+
+def extracted_totals(path):
+    """Each net's capacitance in a C-only extraction, fF, every capacitor counted on both its nets."""
+    scale = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
+    totals = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        value = words[3].lower()
+        suffix = value[-1] if value[-1] in "fpa" else ""
+        farads = float(value[:-1] if suffix else value) * scale[suffix]
+        for net in words[1:3]:
+            totals[net] = totals.get(net, 0.0) + farads
+    return totals
+
+
+def test_row_wire_is_the_drawn_rows_extraction():
+    """The wire that the schematic row and the slice's absent rows carry, against make extracted's
+    extraction of the drawn row (missing, this fails); RL is internal there, named rl."""
+    totals = extracted_totals(ROOT / "build" / "extracted" / "dabtag_row.spice")
+    for net, figure in levels.ROW_WIRE_FF.items():
+        assert totals[net if net != "RL" else "rl"] == pytest.approx(figure, abs=0.1), net
+    for bus_name, figure in levels.ROW_COLUMN_WIRE_FF.items():
+        widest = max(totals[f"{bus_name}{column}"] for column in range(levels.COLUMNS))
+        narrowest = min(totals[f"{bus_name}{column}"] for column in range(levels.COLUMNS))
+        assert narrowest - 0.15 <= figure <= widest + 0.15, bus_name

@@ -335,3 +335,33 @@ CI on a clean clone of revision a2b783d, with the three levers, took 4594 s and 
 In a scratch copy of the trim_nominal run at tt (revision dd2774c) the four rows were Magic's extraction of the drawn row (`signoff extract signoff/dabtag_row.toml dabtag_row`, C only) in place of cells/dabtag_row.sp with its wire estimates. The drawn row has 250 transistors against the schematic's 209 (the reference line's lumped devices drawn as fingers, and the dummies of the input pairs) and 996 capacitors. The run took 8866 time points and 40055 iterations (9101 and 41034 on the schematic) and 1.71 GB (1.58), so the extraction costs little time in a slice; in a whole array the 41 extra transistors a row would add some 0.5 GB to each run.
 
 It flagged all four rows. At the 50% time of STN in each test search a one-bit-miss match line stood at 1.16 V, against 0.93 V on the schematic, with RL at 0.96 V in both, so the STN amplifier kept its match and the late one did not. The drawn line discharges about a third more slowly by the normal strobe than the schematic with its 11 fF estimate, and the strobe chain's copies, sized on the schematic, fire too early for it. The array benches keep the schematic row until the chain and the reference line are sized against the extraction; `drawn_row` and `extracted_rows` stay in signoff/pending.
+
+## Strobe chain on the drawn row
+The array, slice, strobe and write benches now simulate the drawn row's C-only extraction (`signoff extract signoff/dabtag_row.toml dabtag_row`), and the row's schematic carries the same wire net by net as capacitors (ML 27.8 fF, RL 16.8, WL 17.9, STN and STL 5.7 each; cells/levels.py, held to the extraction by tests/test_levels.py). With the chain as it was (20, 48 and 74 stack copies on stages T, N and L, no wire), the extracted row's nominal line crossed RL 20 to 24% later than the chain expected (0.81 ns after CLK at tt and 1.11 ns at ss in the first strobe runs on the extraction, scratch, not kept), so every row would have been flagged, and the strobe bench voided. Each copy now carries its share of the drawn line's wire, 27.8 fF over 16 cells or 1.74 fF, and the counts were set again on the strobe bench with the extracted rows. Scratch sweeps (not kept, stand-in rows at 62 fF, next sections), tT over the nominal crossing at the amplifier's sampling instant at tt, ss, ff, nslow_pfast_cold and nfast_pslow_hot:
+
+| Stage T | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
+|---|---|---|---|---|---|
+| 17 copies, 1.74 fF each (taken) | 1.119 | 1.109 | 1.091 | 1.079 | 1.087 |
+| 16 copies, 2.0 fF each | 1.117 | 1.124 | 1.102 | 1.094 | 1.086 |
+| 17 copies, 1.80 fF each | 1.118 | 1.124 | 1.101 | 1.094 | 1.097 |
+| 17 copies and 27.8 fF in all | 1.108 | 1.094 | 1.081 | 1.064 | 1.077 |
+| 17 copies, 1.74 fF, detector pull-up XDETU 1.5 um | 1.118 | 1.094 | 1.101 | 1.064 | 1.097 |
+| 17 copies, 27.8 fF in all, tap buffer's PMOS XB2P 1.5 um | 1.106 | 1.124 | 1.101 | 1.079 | 1.087 |
+| 17 copies, 27.8 fF in all, XB2P 0.84 um | 1.137 | void | 1.123 | 1.126 | 1.106 |
+
+Copies upsized on the PMOS side of the STN path, 18 copies at 1.3 fF, a detector PMOS of 0.42 um and a detector pull-up of 3.0 um each widened the spread; only their spread was noted. In the XB2P 0.84 run at ss the later STL ended past the bench's stop time. The spread over the corners stays 4.0 to 4.5%, the width of the plan's window of 1.08 to 1.12, and what is left of it is mostly ss against nslow_pfast_cold, the PMOS skew of the amplifier's sampling lag, which no knob of the chain took apart. The chain keeps 17 copies at 1.74 fF, 31 on stage N and 36 on stage L, and the STN width capacitor XWNC went from 1.0/2.0 to 1.3/2.0 (next section). In the strobe run of this revision, tT comes at 1.079 to 1.119 of the crossing, 0.1% under the window at nslow_pfast_cold and with no margin at tt, and stays listed in signoff/pending.
+
+## Slow decisions on the drawn amplifier at -40 C
+With the chain's copies resized, the strobe bench on the extraction at ss gave a near-miss decision of the STN amplifier of 580 to 690 ps, against 369 ps on the schematic with the same wire on ML and RL: the decision outlasted STN's pulse of about 495 ps, and the set-reset latch flipped only at the next reset. The schematic with the extracted wire lumped crossed at the same times, so the difference lies in the drawn amplifier. The extraction couples ML and RL to the amplifier's inner nodes, and in_out to ref_out by 1.5 fF; grounding that last coupling alone in a scratch copy took the decision from 582 to 557 ps. The kick capacitors had been sized on a 60 fF line and the drawn line has some 82 fF near VREF, so both MIMs went from 1.6 x 1.6 to 1.96 x 1.96 um (2.56 to 3.84 um2, about 7.7 fF), drawn in the same place with the plate's tab for STB's via, and STN's pulse was widened to about 530 ps at ss. The row stays DRC-clean and LVS-matched with them. In the strobe run of this revision no decision is late at any corner, and the slowest takes 516 ps at ss inside STN's 529 ps.
+
+## The slide read a slow decision as a match
+The strobe bench finds the sampling instant by sliding row B's crossing until its STN amplifier flips, and read MN 0.1 ns after STN's falling edge. With decisions of some 500 ps at ss, a miss still under way there read as a match, and the slide bracketed the wrong crossing. MN is now read 0.4 ns after that edge.
+
+## Stand-in rows
+The fourteen stand-ins of the strobe bench carry a match line of one stack and a capacitor for the rest. With 62 fF their first-search crossing came 12% after row A's at ss; with 54 fF 7%; with 44 fF it comes at 1.177 ns against 1.161 ns at ss and at 0.771 against 0.792 ns at nfast_pslow_hot. The bench now prints the stand-in's crossing beside row A's.
+
+## Late strobe's shortest pulse on the drawn row
+layout/late_pulse.sp bisects the shortest STL pulse for which the extracted row's late amplifier reads a one-bit miss after STN's miss decision, with 20 ps edges. In `signoff sim signoff/dabtag_row.toml late_pulse` at the five corners it gave 135, 322, 93, 307 and 93 ps at tt, ss, ff, nslow_pfast_cold and nfast_pslow_hot. The chain gives 437, 625, 358, 569 and 402 ps in the strobe run of this revision, so 46% (nslow_pfast_cold) to 77% of the pulse is to spare against the plan's 25%. Its first bracket began at 0.1 ns, which already resolved at ff and nfast_pslow_hot.
+
+## Whole-array runs on the extraction
+A whole-array run on the drawn row's extraction holds 4.06 GB (resident size, array at tt and trim_mc at the skew corners of this revision), against 3.57 GB on the schematic. The Makefile's RUN_MB is raised to match, which gives five runs at once on this machine's 23.5 GiB in place of six.

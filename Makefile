@@ -54,9 +54,9 @@ test: build
 
 # One simulation per core, but no more whole-array runs than the free memory holds: each holds up to
 # RUN_MB (MiB), almost all of it the kit's model cards, which ngspice keeps for every device instance.
-# A whole-array run peaks at 3566 MiB (ngspice prints 3655 MB), so 3700 leaves 4% and gives six runs
-# at once from 22.7 GiB free.
-RUN_MB ?= 3700
+# On the drawn row's extraction a whole-array run holds 4066 MiB resident (ngspice prints 4165 MB), so
+# 4200 leaves 3% and gives five runs at once from 22.9 GiB free.
+RUN_MB ?= 4200
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_MB) \
 	'/^MemAvailable:/ { jobs = int(($$2 / 1024 - 1024) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 

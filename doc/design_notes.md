@@ -364,4 +364,4 @@ The fourteen stand-ins of the strobe bench carry a match line of one stack and a
 layout/late_pulse.sp bisects the shortest STL pulse for which the extracted row's late amplifier reads a one-bit miss after STN's miss decision, with 20 ps edges. In `signoff sim signoff/dabtag_row.toml late_pulse` at the five corners it gave 135, 322, 93, 307 and 93 ps at tt, ss, ff, nslow_pfast_cold and nfast_pslow_hot. The chain gives 437, 625, 358, 569 and 402 ps in the strobe run of this revision, so 46% (nslow_pfast_cold) to 77% of the pulse is to spare against the plan's 25%. Its first bracket began at 0.1 ns, which already resolved at ff and nfast_pslow_hot.
 
 ## Whole-array runs on the extraction
-A whole-array run on the drawn row's extraction holds 4.06 GB (resident size, array at tt and trim_mc at the skew corners of this revision), against 3.57 GB on the schematic. The Makefile's RUN_MB is raised to match, which gives five runs at once on this machine's 23.5 GiB in place of six.
+A whole-array run on the drawn row's extraction holds 4066 MiB resident (ngspice prints 4165 MB; array at tt and trim_mc at the skew corners, scratch runs on the circuits of revision 7c65971), against 3566 MiB on the schematic. The array at tt took 43.7 CPU-minutes beside three other runs, against 32.4 in the schematic's CI run. The Makefile's RUN_MB is now 4200 MiB, which gives five runs at once on this machine in place of six. Revision 7c65971 still had 3700, and a CI run started on it ran six at once; it was stopped before the whole-array runs could exhaust the memory.

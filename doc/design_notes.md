@@ -365,3 +365,6 @@ layout/late_pulse.sp bisects the shortest STL pulse for which the extracted row'
 
 ## Whole-array runs on the extraction
 A whole-array run on the drawn row's extraction holds 4066 MiB resident (ngspice prints 4165 MB; array at tt and trim_mc at the skew corners, scratch runs on the circuits of revision 7c65971), against 3566 MiB on the schematic. The array at tt took 43.7 CPU-minutes beside three other runs, against 32.4 in the schematic's CI run. The Makefile's RUN_MB is now 4200 MiB, which gives five runs at once on this machine in place of six. Revision 7c65971 still had 3700, and a CI run started on it ran six at once; it was stopped before the whole-array runs could exhaust the memory.
+
+## Droop on the drawn row
+In CI's run on a clean clone of revision dbcfbe3 the array bench on the extracted row read droop_mv at -1.3 mV at tt, 66.0 at ss, -40.1 at ff, 15.2 at nslow_pfast_cold and 18.1 at nfast_pslow_hot. The specification takes the droop at ff, limit at most 60 mV. At ff the hit row's matching line stands at 1.950 V at the clock edge and rises to 2.007 V within 0.5 ns, before STN rises, as PREB releases the precharge and the search lines rise. The drawn line couples 2.7 fF to the search lines (and 0.07 fF to PREB), which the schematic's wire, lumped to VSS, did not; which of the two edges gives how much of the 57 mV was not separated. STN's pulse then takes it down to 1.80 V and back. Where STL leaves 10% of the supply it stands at 1.990 V, 40 mV above its level at the edge. The figure is real and the line has not fallen, and signoff takes it as met at ff. At tt, where the specification does not judge it, a run of this bench alone at tt was refused for its -1.3 mV, which signoff read as a figure without its unit's prefix. The schematic had read 9.0 mV at ff (CI on revision a2b783d).

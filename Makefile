@@ -41,9 +41,11 @@ generated: extracted
 layout:
 	$(PYTHON) layout/draw_row.py
 
-# C-only extraction of the drawn row, under build/extracted
+# C-only extraction of the drawn row, under build/extracted, and the same with its parallel fingers
+# merged (m = N), which the array, slice, strobe and write benches simulate
 extracted: layout
 	signoff extract signoff/dabtag_row.toml dabtag_row
+	$(PYTHON) layout/merge_fingers.py build/extracted/dabtag_row.spice build/extracted/dabtag_row.merged.spice
 
 # regenerates the committed sizing tables (about 25 s)
 tables:
@@ -54,9 +56,9 @@ test: build
 
 # One simulation per core, but no more whole-array runs than the free memory holds: each holds up to
 # RUN_MB (MiB), almost all of it the kit's model cards, which ngspice keeps for every device instance.
-# On the drawn row's extraction a whole-array run holds 4066 MiB resident (ngspice prints 4165 MB), so
-# 4200 leaves 3% and gives five runs at once from 22.9 GiB free.
-RUN_MB ?= 4200
+# On the drawn row's extraction with its parallel fingers merged a whole-array run holds 3590 MiB
+# resident (ngspice prints 3673 MB), so 3700 leaves 3% and gives six runs at once from 22.7 GiB free.
+RUN_MB ?= 3700
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) -v run=$(RUN_MB) \
 	'/^MemAvailable:/ { jobs = int(($$2 / 1024 - 1024) / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 

@@ -4,8 +4,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-# written by `signoff extract signoff/dabtag_row.toml dabtag_row` (make extracted)
-ROW = ROOT / "build" / "extracted" / "dabtag_row.spice"
+# the netlist that the benches simulate: Magic's extraction with its parallel fingers merged
+# (make extracted: `signoff extract signoff/dabtag_row.toml dabtag_row`, then layout/merge_fingers.py)
+ROW = ROOT / "build" / "extracted" / "dabtag_row.merged.spice"
 COLUMNS = 16
 STACK_SIZE = {"w": "0.6", "l": "0.18"}
 

@@ -41,7 +41,7 @@ def main(folder, output):
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("ns from CLK rising")
     axes[1].legend(loc="upper right", fontsize=8)
-    figure.suptitle("Search with one hit, tt, schematic (array bench)")
+    figure.suptitle("Search with one hit, tt, extracted row (array bench)")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

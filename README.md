@@ -56,7 +56,7 @@ The planted circuit fault (tests/faults/late_stage_copies.patch, 47 stack copies
 
 ![Search with one hit at tt](doc/search_tt.png)
 
-The plot is written by `doc/plot_search.py` from the array run at tt of the same CI run (schematic).
+The plot is written by `doc/plot_search.py` from the array run at tt of CI's run on a clean clone of revision dbcfbe3 (extracted row); the tables above are still those of revision a2b783d, on the schematic.
 
 ## Strobe bench
 

@@ -368,3 +368,18 @@ A whole-array run on the drawn row's extraction holds 4066 MiB resident (ngspice
 
 ## Droop on the drawn row
 In CI's run on a clean clone of revision dbcfbe3 the array bench on the extracted row read droop_mv at -1.3 mV at tt, 66.0 at ss, -40.1 at ff, 15.2 at nslow_pfast_cold and 18.1 at nfast_pslow_hot. The specification takes the droop at ff, limit at most 60 mV. At ff the hit row's matching line stands at 1.950 V at the clock edge and rises to 2.007 V within 0.5 ns, before STN rises, as PREB releases the precharge and the search lines rise. The drawn line couples 2.7 fF to the search lines (and 0.07 fF to PREB), which the schematic's wire, lumped to VSS, did not; which of the two edges gives how much of the 57 mV was not separated. STN's pulse then takes it down to 1.80 V and back. Where STL leaves 10% of the supply it stands at 1.990 V, 40 mV above its level at the edge. The figure is real and the line has not fallen, and signoff takes it as met at ff. At tt, where the specification does not judge it, a run of this bench alone at tt was refused for its -1.3 mV, which signoff read as a figure without its unit's prefix. The schematic had read 9.0 mV at ff (CI on revision a2b783d).
+
+## CI over its time on the extracted row
+CI on a clean clone of revision dbcfbe3 took 7717 s and 559.1 CPU-minutes, over its 120 minutes. With five runs at once the eleven whole-array runs took three waves: the five array runs (0 to 44 minutes), five trim_mc samples (45 to 88) and the sixth sample alone (87 to 127), while the slices, the strobe bench and the rest ran beside it. Each whole-array run took 40 to 44 minutes. The levers below were measured on scratch copies of that revision's array run at tt cut to 100 ns (a reset cycle and eight writes), at most three runs at once; times are ngspice's analysis time, time points and iterations its own counts.
+
+| Lever | Time points | Iterations | Analysis time, s | Peak, MB (ngspice) | Taken |
+|---|---|---|---|---|---|
+| Magic's extraction as written (250 transistors a row) | 5746 | 20526 | 550 | 4152 | |
+| Parallel fingers merged, m = mult = N (211 instances a row) | 5658 | 20310 | 499 and 500 | 3673 | yes |
+| Merged, and the 403 coupling capacitors under 0.05 fF of a row moved to ground on both nets | 5680 | 20368 | 471 | 3672 | no: 6% for a change of the drawn coupling |
+| Merged, largest step 0.5 ns in place of ngspice's default 0.1 ns | 5367 | 19641 | 551 | 3672 | no: 3% fewer iterations, no gain in time |
+| Merged, MN and MT not bridged to the controller (CLK alone) | 5705 | 20402 | 559 | 3672 | no: the controller's events cost nothing |
+
+The last two ran beside two other runs, and the merged deck took 551 s beside them, so their times compare with that. The cut run spends its time points where the circuit moves: per write cycle, some 186 in the 2.5 ns after the rising edge of CLK (strobe chain and amplifiers), 122 in the 2.5 ns after its fall (the write) and about 50 in the 5 ns between.
+
+Merged fingers are the same circuit: each group of fingers shares its model, gate, bulk, width and length and joins the same two nets, and one kit instance with m = N carries N times the current and the charge of one. mult = N makes the kit divide that instance's Vt draw by the square root of N, as for the mean of N independent fingers, so the merged group is the same in distribution but its draws are new: trim_mc's samples are new draws of the same spread. Each merged instance carries the mean junction area and perimeter of its fingers, summed on the side where each lies. layout/merge_fingers.py writes the merged netlist from Magic's (make extracted), and signoff takes it through the drawn row's `extracted` key, which matches it with the row's schematic (netgen: circuits match uniquely) before any bench runs. A whole-array run then holds 3590 MiB resident in place of 4068, so the Makefile's RUN_MB is 3700 MiB and six runs go at once on this machine: the eleven whole-array runs take two waves.

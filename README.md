@@ -23,23 +23,23 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below comes from CI's own run on a clean clone of revision a2b783d (`make check`), on the schematic netlists: the array benches do not use the drawn row yet. The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
+Every figure below comes from CI's own run on a clean clone of revision 7b6d417 (`make check`). The array, slice, strobe and write benches simulate the drawn row's C-only extraction (its parallel fingers merged, see the ledger below); the strobe chain, the clock buffer, the drivers and the reference decoupling are still schematics with their wire estimates, so signoff labels the rows "met on the schematic". The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|---|---|
 | function_typical, function | wrong match bits, array | 0 | 0 | 0 | 0 | 0 | 0 |
-| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | 76.0 | 133.1 | 9.0 | 92.3 | 92.1 |
-| search_energy | energy of a search with one hit, pJ | at most 25 at tt | 15.8 | 12.4 | 19.8 | 12.7 | 18.4 |
-| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 0.951 | 1.267 | 0.849 | 1.111 | 0.890 |
-| (printed) | VREF at the first search, array, V | | 0.901 | 0.801 | 0.976 | 0.801 | 0.976 |
-| (printed) | STN / SL 50% after CLK, array, ns | | 0.865 / 0.276 | 1.127 / 0.409 | 0.784 / 0.231 | 0.994 / 0.333 | 0.819 / 0.259 |
-| (printed) | STN / SL in use, trim_slice, ns | | 0.872 / 0.265 | 1.142 / 0.389 | 0.779 / 0.225 | 1.004 / 0.316 | 0.814 / 0.250 |
-| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.677 / 0.265 | 0.929 / 0.389 | 0.583 / 0.226 | 0.802 / 0.317 | 0.629 / 0.250 |
-| sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 11.66 | | | | |
-| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | 131.7 (samples 231.1, 206.5, 131.7, 205.1, 220.7, 159.4) | | | |
-| (printed) | worst ML - VREF, same searches, mV | | | 20.1 to 124.7 | | | |
-| write_margin | write margin, mV | at least 200 at ss | | 561.7 | | | |
-| late_strobe_ratio | tL over tN | at least 1.5 | 1.673 | 1.597 | 1.738 | 1.642 | 1.669 |
+| ml_droop | droop of the matching line where STL starts, mV | at most 60 at ff | -1.6 | 65.9 | -40.2 | 15.4 | 17.9 |
+| search_energy | energy of a search with one hit, pJ | at most 25 at tt | 20.3 | 15.8 | 25.0 | 16.2 | 23.7 |
+| search_delay (stretch) | CLK to MN of the hit row, ns | at most 2.0 at tt | 1.256 | 1.683 | 1.086 | 1.476 | 1.148 |
+| (printed) | VREF at the first search, array, V | | 0.900 | 0.803 | 0.975 | 0.801 | 0.975 |
+| (printed) | STN / SL 50% after CLK, array, ns | | 1.107 / 0.290 | 1.424 / 0.431 | 0.978 / 0.244 | 1.262 / 0.349 | 1.025 / 0.273 |
+| (printed) | STN / SL in use, trim_slice, ns | | 1.096 / 0.284 | 1.435 / 0.419 | 0.973 / 0.240 | 1.268 / 0.339 | 1.021 / 0.268 |
+| (printed) | STN at tT / SL in test, trim_nominal, ns | | 0.836 / 0.285 | 1.141 / 0.421 | 0.726 / 0.241 | 0.978 / 0.340 | 0.777 / 0.270 |
+| sa_offset_sigma | offset sigma over 40 samples, mV | at most 20 at tt | 14.04 | | | | |
+| ml_differential | worst ML - RL at the strobe in use after trim, 6 samples, mV | at least 90 at ss | | 131.1 (samples 213.4, 214.1, 167.3, 234.6, 217.6, 131.1) | | | |
+| (printed) | worst ML - VREF, same searches, mV | | | -12.3 to 94.2 | | | |
+| write_margin | write margin, mV | at least 200 at ss | | 554.7 | | | |
+| late_strobe_ratio | tL over tN | at least 1.5 | 1.668 | 1.603 | 1.700 | 1.656 | 1.669 |
 | trim_flags_shifted_row | shifted row flagged | at least 1 at ss | 1 | 1 | 1 | 1 | 1 |
 | trim_flags_no_other_row | other rows flagged | 0 at ss | 0 | 0 | 0 | 0 | 0 |
 | trim_search | wrong match bits, row 2 fused late | 0 | 0 | 0 | 0 | 0 | 0 |
@@ -48,32 +48,35 @@ Every figure below comes from CI's own run on a clean clone of revision a2b783d 
 | ctrl_bench | failed checks | 0 | 0 | | | | |
 | model_agreement, ctrl_reset, ctrl_flow rows | | | not built (pending) | | | | |
 
-In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. The normal strobe comes about 195 ps after the test strobe at ss, and every matching or one-bit-mismatching row then stood at least 131.7 mV from its RL at the strobe in use (design notes, "Differential after trim"). These six samples are other draws than those of CI's run on ba3efb6 (159.3 mV at worst), as the ledger below explains; the design aims at 140 mV.
+In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. Every matching or one-bit-mismatching row then stood at least 131.1 mV from its RL at the strobe in use, above the specification's 90 mV and under the design's 140 mV, which stays listed in `signoff/pending`. Sample 6 reads ML 12.3 mV under VREF at that strobe on its worst row: RL, which the amplifier compares with, has sagged further. These six samples are other draws than those of CI's run on dbcfbe3 (110.6 mV at worst), since merging the row's fingers changed the order of the draws (ledger below).
 
-The droop is read where STL leaves 10% of the supply, because the amplifier's compensating capacitors lift ML and RL together on the STL edge. The falling STN pulse pulls a matching line down for a while through the same capacitors, and how much of that is left at the read depends on the gap between the pulses. With the later STL of revision ba3efb6 the figure at ff fell from 43.7 to 8.8 mV (9.0 mV in this run), while tt and the skew corners still read 76 to 133 mV (design notes, "Compensating capacitors move a matching line").
+The droop is read where STL leaves 10% of the supply. On the drawn row the matching line at ff rises by some 57 mV after the clock edge, before STN, through its coupling to the search lines and PREB, and the figure at ff is negative; signoff takes it as met there (design notes, "Droop on the drawn row"). ss reads 65.9 mV, where the specification does not judge the droop.
 
-The planted circuit fault (tests/faults/late_stage_copies.patch, 47 stack copies in stage L of the strobe chain in place of 74) is caught by the faults check of the same run: late_strobe_ratio falls under 1.5.
+The planted circuit fault (tests/faults/late_stage_copies.patch, 26 stack copies in stage L of the strobe chain in place of 36) is caught by the faults check of the same run: late_strobe_ratio falls under 1.5.
 
 ![Search with one hit at tt](doc/search_tt.png)
 
-The plot is written by `doc/plot_search.py` from the array run at tt of CI's run on a clean clone of revision dbcfbe3 (extracted row); the tables above are still those of revision a2b783d, on the schematic.
+The plot is written by `doc/plot_search.py` from the array run at tt of the same CI run (extracted row).
 
 ## Strobe bench
 
-The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows, two real rows (one nominal, one with the stack of column 0 at +150 mV) and a probe row. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe runs of the same CI run (schematic).
+The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows: two extracted rows (one nominal, one with the stack of column 0 at +150 mV), a probe row and thirteen stand-ins. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe runs of the same CI run.
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Target |
 |---|---|---|---|---|---|---|
-| tT / tN / tL after CLK, ns | 0.683 / 0.869 / 1.455 | 0.937 / 1.132 / 1.808 | 0.597 / 0.779 / 1.353 | 0.811 / 1.001 / 1.643 | 0.642 / 0.821 / 1.370 | |
-| tT over the nominal crossing at the sampling instant | 1.081 | 1.110 | 1.052 | 1.049 | 1.049 | 1.04 to 1.12 |
-| sampling instant after the STN edge, ps | 47 | 105 | 31 | 82 | 29 | |
-| margin of the +150 mV row before its crossing at tT, mV | 83 | 114 | 110 | 196 | 104 | at least 24 at ss |
-| kick left in ML - RL at the decision, mV | 1.2 | -0.6 | 0.1 | 2.2 | 0.3 | at most 10 |
-| VREF from idle between STN and the end of STL, mV | 3.7 | 3.0 | 2.9 | 2.7 | 3.4 | at most 10 |
-| RL - VREF when the evaluate phase starts, mV | 0.3 | 2.6 | 0.5 | 4.0 | 0.3 | at most 5 |
-| C_RL over C_ML near VREF | 1.053 | 0.947 | 1.052 | 1.008 | 1.045 | 0.9 to 1.1 |
-| STN / STL pulse, ps | 346 / 441 | 495 / 627 | 289 / 361 | 456 / 570 | 314 / 404 | |
-| slowest decision, ps | 177 | 327 | 133 | 297 | 137 | inside its pulse |
+| tT after CLK, ns | 0.858 | 1.129 | 0.736 | 0.995 | 0.799 | |
+| tT over the nominal crossing at the sampling instant | 1.118 | 1.109 | 1.093 | 1.079 | 1.087 | 1.08 to 1.12 |
+| sampling instant after tT, ps | 81 | 159 | 70 | 134 | 62 | |
+| margin of the +150 mV row before its crossing at tT, mV | 69 | 135 | 79 | 180 | 80 | at least 42 at ss (three offset sigmas) |
+| kick left in ML - RL at the decision, mV | 5.8 | -6.5 | 7.8 | -3.7 | 7.8 | at most 10 |
+| VREF from idle at the strobes, mV | 3.6 | 2.8 | 2.8 | 2.5 | 3.3 | at most 10 |
+| RL - VREF when the evaluate phase starts, mV | 4.0 | 2.9 | 4.9 | 2.4 | 3.9 | at most 5 |
+| C_RL over C_ML near VREF | 1.003 | 0.849 | 0.992 | 0.894 | 0.980 | 0.9 to 1.1 |
+| STN / STL pulse, ps | 382 / 434 | 529 / 624 | 315 / 359 | 493 / 569 | 345 / 402 | |
+| slowest decision, ps | 294 | 516 | 213 | 474 | 231 | inside its pulse |
+| late strobe decisions after their pulse | 0 | 0 | 0 | 0 | 0 | 0 |
+
+tT misses the plan's window by 0.1% at nslow_pfast_cold, and C_RL over C_ML misses it at ss and nslow_pfast_cold; both are listed in `signoff/pending` with their reasons (design notes, "Strobe chain on the drawn row").
 
 ## Layout
 
@@ -83,7 +86,7 @@ The whole row is 118.0 um long: the precharge, the 16 cells, the two sense ampli
 
 The two kick capacitors of each amplifier (XCCI and XCCR, MIM on met3, capm and met4) sit over its input pair on one met3 plate, which is STB. Unrelated met3 must keep 1.34 um from a MIM, so IN is brought up to met4 at the pair's outer edge and REF over the latch, and each reaches its top plate on a met4 strap. The reference line starts with its load devices on one strip of 1.2 um fingers (seven on data fingers over seven off search fingers, then four off data fingers on RL), followed by the transmission gate in two fingers a device, its two inverters on one strip and the 0.5 um dummy.
 
-`signoff run signoff/dabtag_row.toml -j 2` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, two benches on the extracted cell part and one on the whole extracted row. In CI's run on a clean clone of revision a2b783d it found no DRC error and matched every listed cell:
+`signoff run signoff/dabtag_row.toml -j 2` checks the drawn blocks in about 40 s: DRC in Magic and KLayout, LVS in netgen, a capacitance-only extraction, two benches on the extracted cell part and one on the whole extracted row. In CI's run on a clean clone of revision 7b6d417 it found no DRC error and matched every listed cell:
 
 | Cell | Compared with | Devices |
 |---|---|---|
@@ -94,7 +97,7 @@ The two kick capacitors of each amplifier (XCCI and XCCR, MIM on met3, capm and 
 | row_cells | the precharge and 16 cells | 161 |
 | row_stack | three rows, the middle one mirrored | 483 |
 | row_amps | the cells and both amplifiers | 203 |
-| dabtag_row | cells/dabtag_row.sp less its wire estimates CML, CRL and CWL (tests/cases/dabtag_row.sp) | 213 |
+| dabtag_row | cells/dabtag_row.sp less its wire capacitors, which the extraction carries (tests/cases/dabtag_row.sp) | 213 |
 
 PREB is drawn as two columns, one at the precharge and one at the reference line, and the array joins them above the rows. Two planted layout faults are caught by LVS: crossed search lines in cell 5 (row_cells) and a kick capacitor hung on RL in place of ML (dabtag_row).
 
@@ -105,14 +108,15 @@ The row_search bench runs two searches on the whole extracted row, one with the 
 | write margin (write_row), mV | | 554.5 | | | | at least 200 at ss |
 | ML capacitance near VREF, matching word (ml_load), fF | 46.3 | 44.6 | 45.7 | 43.9 | 44.9 | printed |
 | ML capacitance from VDD to VREF (ml_load), fF | 30.5 | 29.1 | 31.5 | 28.5 | 31.6 | printed |
-| ML - RL at STN, matching word (row_search), mV | 958 | 837 | 1050 | 838 | 1052 | printed |
-| RL - ML at STN, one bit mismatching (row_search), mV | 541 | 300 | 667 | 310 | 626 | printed |
-| RL - ML at STL, one bit mismatching (row_search), mV | 804 | 656 | 873 | 670 | 847 | printed |
-| droop of the matching ML at STL (row_search), mV | 31.8 | 29.5 | 16.5 | -1.5 | 71.2 | printed |
-| RL below VREF between the strobes, one bit mismatching (row_search), mV | 132.9 | 138.8 | 153.6 | 133.9 | 170.2 | printed |
+| ML - RL at STN, matching word (row_search), mV | 952 | 832 | 1047 | 832 | 1048 | printed |
+| RL - ML at STN, one bit mismatching (row_search), mV | 496 | 241 | 631 | 250 | 588 | printed |
+| RL - ML at STL, one bit mismatching (row_search), mV | 814 | 633 | 890 | 647 | 862 | printed |
+| droop of the matching ML at STL (row_search), mV | -6.0 | -7.8 | -17.8 | -35.8 | 32.9 | printed |
+| RL below VREF between the strobes, one bit mismatching (row_search), mV | 126.4 | 135.3 | 146.7 | 131.6 | 162.8 | printed |
 | wrong answers of MN and MT over both searches (row_search) | 0 | 0 | 0 | 0 | 0 | printed |
+| shortest STL pulse that reads a one-bit miss after STN's miss decision (late_pulse), ps | 135 | 322 | 93 | 307 | 93 | printed; the chain gives 434 to 624 |
 
-The normal amplifier's decision on a miss leaves RL some 135 mV below VREF, because its REF device keeps a channel filled from the floating RL. With the 0.45 ns STL pulse of the earlier chain the late amplifier then kept the match answer of the first search at ss and nslow_pfast_cold. In a sweep of the bench's STL pulse it needed between 0.45 and 0.50 ns at both corners, and the chain now gives 627 ps at ss and 570 ps at nslow_pfast_cold (design notes, "Late strobe lengthened").
+The normal amplifier's decision on a miss leaves RL some 126 to 163 mV below VREF, because its REF device keeps a channel filled from the floating RL. With the 0.45 ns STL pulse of an earlier chain the late amplifier then kept the match answer of the first search at ss and nslow_pfast_cold on the schematic (design notes, "Late strobe lengthened"). On the extracted row the late_pulse bench bisects the shortest STL pulse that still reads the miss, with 20 ps edges: 135 to 322 ps, against the chain's 434 to 624 ps, so at least 46% of the pulse is to spare (nslow_pfast_cold) against the plan's 25%.
 
 ![The drawn row](doc/row_layout.png)
 
@@ -125,7 +129,7 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the co-simulation images and the replay images of the controller and the drawn row's GDS from source, runs the project's own tests (pytest), and then runs `signoff run` whole on each configuration under signoff/: signoff/dabtag.toml, every bench at every corner of the specification on the schematic, and signoff/dabtag_row.toml, the drawn row's DRC, LVS, extraction and its own benches. It needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make check` builds the co-simulation images and the replay images of the controller and the drawn row's GDS from source, runs the project's own tests (pytest), and then runs `signoff run` whole on each configuration under signoff/: signoff/dabtag.toml, every bench at every corner of the specification, with the drawn row's extraction wherever a bench holds the row, and signoff/dabtag_row.toml, the drawn row's DRC, LVS, extraction and its own benches. It needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/dabtag.toml BENCH --corner tt`.
 
@@ -139,34 +143,31 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
 | signoff/ | the sign-off configurations, a copy of the specification's limits, and the list of open items |
 | crossings/ | the configuration of the crossings run (`make crossings`, outside CI) and its recorder |
-| layout/ | the gdstk script that draws the row's blocks, and the decks of the row's configuration |
+| layout/ | the gdstk script that draws the row's blocks, the script that merges the extraction's parallel fingers, and the decks of the row's configuration |
 | tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the design review and the design notes |
 
 ## Sign-off ledger
 
-Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision a2b783d on 8 cores, which ran 6 simulations at a time (the Makefile takes the number from the cores and the free memory, with RUN_MB = 3700 MiB for a whole-array run). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in. A transistor instance with m= counts once: the slices' twelve load rows are one row of devices with m=12.
+Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision 7b6d417 on 8 cores, which ran 6 simulations at a time (the Makefile takes the number from the cores and the free memory, with RUN_MB = 3700 MiB for a whole-array run). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in. A transistor instance with m= counts once: the slices' twelve load rows are one row of devices with m=12, and each extracted row has 211 instances for Magic's 250 transistors.
 
 | Bench | Transistor instances | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
 |---|---|---|---|---|---|---|---|---|
-| array | 4586 | 37 | 627 | 32.4 | 5 | 3.57 | 156.0 | 150 |
-| trim_mc | 4586 | 76 | 226 | 29.4 | 6 | 3.48 | 167.6 | 120 |
-| trim_slice | 2023 | 47 | 226 | 8.4 | 5 | 1.54 | 38.9 | 60 with trim_nominal |
-| trim_nominal | 2023 | 40 | 225 | 6.8 | 5 | 1.54 | 33.6 | |
-| strobe | 1547 | | | 1.7 | 5 | 1.21 | 5.9 | 10 |
-| sa_offset | 45 | | | 0.4 (wall) | 40 | | 10.6 | 30 with the rest |
-| write_margin | 545 | | | 0.2 (wall) | 1 | | 0.2 | |
-| In all | | | | | | | 412.7 | 400 |
+| array | 4618 | 37 | 607 | 39.3 | 5 | 3.60 | 190.1 | 150 |
+| trim_mc | 4618 | 76 | 226 | 36.2 | 6 | 3.51 | 214.1 | 120 |
+| trim_slice | 2031 | 47 | 242 | 9.3 | 5 | 1.55 | 43.0 | 60 with trim_nominal |
+| trim_nominal | 2031 | 40 | 241 | 7.8 | 5 | 1.55 | 35.9 | |
+| strobe | 1553 | | | 1.7 | 5 | 1.21 | 5.1 | 10 |
+| sa_offset | 45 | | | 0.3 (wall) | 40 | | 9.6 | 30 with the rest |
+| write_margin | 595 | | | 0.2 (wall) | 1 | | 0.2 | |
+| In all | | | | | | | 497.9 | 400 |
 
-The planted fault reruns the strobe bench at the five corners, which took 113 s of wall time in the faults check; `make times` does not count those runs.
+The planted fault reruns the strobe bench at the five corners, which took 108 s of wall time in the faults check; `make times` does not count those runs.
 
-CI took 4594 s (76.6 minutes) in all, which misses the ledger's 75 minutes by 94 s, and the benches took 412.7 CPU-minutes against its 400. Both stay listed as unmet in `signoff/pending`. CI's run on revision ba3efb6 had taken 5574 s and 425.8 CPU-minutes at five runs at a time. Three levers were taken, each measured first (design notes, "Sign-off time: levers on the second circuit"):
-- The slices' twelve load rows are one row whose devices are repeated by m. They are alike, without mismatch, and see the same inputs. This cut the slices from 2605 to 2023 transistor instances and from 87.2 to 72.5 CPU-minutes.
-- The kit buf_2 receivers on CLK, MN and MT are now their 1.3 fF input load, which removed 198 transistors from a whole-array run. Its peak memory fell from 3.70 to 3.57 GB (ngspice's count, as in the table).
-- With that peak, six whole-array runs fit in the machine's 23.2 GiB free, in place of five.
+CI took 5448 s (90.8 minutes) in all: within CI's 120 minutes and the 100 minutes that design review R27 allows, but over the ledger's 75 minutes, and the benches took 497.9 CPU-minutes against its 400. The ledger stays listed as unmet in `signoff/pending`. CI's run on revision dbcfbe3, the first with the extracted row, had taken 7717 s and 559.1 CPU-minutes, and the one on a2b783d, on the schematic row, 4594 s and 412.7.
 
-Six runs at once on 8 cores made each whole-array run slower: the five array runs took 156.0 CPU-minutes against 142.2 at five at a time, with 4% fewer transistors. So the sixth slot saved less wall time than its share.
+On the extraction as Magic writes it a whole-array run held 4.07 GB, so only five fitted at once and the eleven whole-array runs took three waves. Magic writes each finger of the reference line's devices, the amplifiers' input pairs, tails, output PMOS and dummies as a transistor of its own; layout/merge_fingers.py merges the fingers of each device into one kit instance with m = mult = N (design notes, "CI over its time on the extracted row"). The merged netlist is the same circuit, and signoff matches it with the row's schematic before any bench runs. A whole-array run now holds 3.60 GB and runs about 9% faster, six fit at once, and the whole-array runs take two waves: the five array runs with the offset samples and the first trim_mc sample, then the other five samples, with the slices beside them and after. Three more levers were measured on a cut array run and not taken: moving the smallest coupling capacitors to ground (6%, but it changes the drawn coupling), a largest step of 0.5 ns (no gain) and leaving MN and MT unbridged (no gain). Gating the strobes off in write cycles was estimated at a tenth of the array's time and is not built.
 
-The trim_mc samples are new draws. With a fixed seed each device takes the next draw in the deck's order (a short deck at ss with seed 3: one nfet placed before two others gave the second the draw that the first had taken without it), and the receivers came before the macro, so the macro's devices took other values than in the earlier run. Their worst differential is 131.7 mV, against 159.3 mV for the earlier draws.
+The trim_mc samples are new draws. With a fixed seed each device takes the next draw in the deck's order, and the merged row has fewer instances, so the macro's devices took other values than in the earlier runs. Their worst differential is 131.1 mV, against 110.6 mV for the draws of dbcfbe3 and 131.7 mV for those of a2b783d.
 
-signoff starts runs in the order of the specification's rows. The five array runs therefore go first with the forty offset samples beside them, then the six trim_mc samples, and the slices last. The last two trim_nominal runs ran with no other bench beside them. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time" and "Sign-off time: levers on the second circuit") give each lever that was measured and why it was or was not taken.
+signoff starts runs in the order of the specification's rows. The five array runs therefore go first with the forty offset samples beside them, then the six trim_mc samples, and the slices last. A 2-core machine cannot run this sign-off within CI's 120 minutes. The design notes ("Sign-off run time", "Sign-off time: levers on the second circuit" and "CI over its time on the extracted row") give each lever that was measured and why it was or was not taken.

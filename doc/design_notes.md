@@ -384,4 +384,4 @@ The last two ran beside two other runs, and the merged deck took 551 s beside th
 
 Merged fingers are the same circuit: each group of fingers shares its model, gate, bulk, width and length and joins the same two nets, and one kit instance with m = N carries N times the current and the charge of one. mult = N makes the kit divide that instance's Vt draw by the square root of N, as for the mean of N independent fingers, so the merged group is the same in distribution but its draws are new: trim_mc's samples are new draws of the same spread. Each merged instance carries the mean junction area and perimeter of its fingers, summed on the side where each lies. layout/merge_fingers.py writes the merged netlist from Magic's (make extracted), and signoff takes it through the drawn row's `extracted` key, which matches it with the row's schematic (netgen: circuits match uniquely) before any bench runs. A whole-array run then holds 3590 MiB resident in place of 4068, so the Makefile's RUN_MB is 3700 MiB and six runs go at once on this machine: the eleven whole-array runs take two waves.
 
-CI on a clean clone of revision 7b6d417, with the merged row and six runs at once, took 5448 s and 497.9 CPU-minutes. The five array runs took 36.5 to 39.3 CPU-minutes each and the six trim_mc samples at most 36.2, against 40.8 to 43.8 and 41.9 on dbcfbe3. Every figure of the array, slices and strobe bench lies within a few tenths of a percent of those of dbcfbe3 (no wrong bit, flag counts unchanged, tT over the crossing within 0.011), and the strobe runs give the same figures as a scratch run of the same revision. The trim_mc samples are new draws (worst differential 131.1 mV). That is within the 100 minutes of design review R27, but not the ledger's 75 minutes and 400 CPU-minutes, which stay listed.
+CI on a clean clone of revision 7b6d417, with the merged row and six runs at once, took 5448 s and 497.9 CPU-minutes. The five array runs took 36.5 to 39.3 CPU-minutes each and the six trim_mc samples at most 36.2, against 40.8 to 43.8 and 41.9 on dbcfbe3. Against dbcfbe3 no bench read a wrong bit and no flag count changed; the array's energy, delays and VREF moved by less than 1%, its droop by at most 0.3 mV, and tT over the crossing in the strobe bench by at most 0.011 (ff, 1.082 to 1.093, inside the window). The strobe runs give the same figures as a scratch run of the same revision. The trim_mc samples are new draws (worst differential 131.1 mV). That is within the 100 minutes of design review R27, but not the ledger's 75 minutes and 400 CPU-minutes, which stay listed.

@@ -41,7 +41,6 @@ def merge(text):
     """The extraction with its parallel fingers merged; returns (netlist, fingers before, instances after)."""
     lines = text.splitlines()
     groups = defaultdict(list)
-    first = {}
     for index, line in enumerate(lines):
         found = transistor(line)
         if found is None:
@@ -57,7 +56,6 @@ def merge(text):
             sides = (float(parameters.get("as", 0)), float(parameters.get("ps", 0)),
                      float(parameters.get("ad", 0)), float(parameters.get("pd", 0)))
         groups[key].append((index, name, sides))
-        first.setdefault(key, index)
 
     merged = {}
     for key, fingers in groups.items():
@@ -70,7 +68,7 @@ def merge(text):
         area_high = sum(f[2][2] for f in fingers) / count
         perimeter_high = sum(f[2][3] for f in fingers) / count
         name = fingers[0][1]
-        merged[first[key]] = (
+        merged[fingers[0][0]] = (
             f"{name} {low} {gate} {high} {bulk} {model} w={width} l={length} "
             f"ad={area_low:.9g} pd={perimeter_low:.9g} as={area_high:.9g} ps={perimeter_high:.9g} "
             f"m={count} mult={count}")

@@ -60,7 +60,7 @@ The plot is written by `doc/plot_search.py` from the array run at tt of the same
 
 ## Strobe bench
 
-The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows: two extracted rows (one nominal, one with the stack of column 0 at +150 mV), a probe row and thirteen stand-ins. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe runs of the same CI run.
+The strobe bench holds the strobe chain and the clock buffer with the loads of sixteen rows: two extracted rows (one nominal, one with the stack of column 0 at +150 mV), fourteen stand-ins for the other rows, and a probe row. Each amplifier decides against its previous answer both ways, and the sampling instant at tT is found by sliding the shifted row's crossing until its STN amplifier flips. These figures come from the strobe runs of the same CI run.
 
 | Figure | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Target |
 |---|---|---|---|---|---|---|

@@ -380,7 +380,7 @@ CI on a clean clone of revision dbcfbe3 took 7717 s and 559.1 CPU-minutes, over 
 | Merged, largest step 0.5 ns in place of ngspice's default 0.1 ns | 5367 | 19641 | 551 | 3672 | no: 3% fewer iterations, no gain in time |
 | Merged, MN and MT not bridged to the controller (CLK alone) | 5705 | 20402 | 559 | 3672 | no: the controller's events cost nothing |
 
-The last two ran beside two other runs, and the merged deck took 551 s beside them, so their times compare with that. The cut run spends its time points where the circuit moves: per write cycle, some 186 in the 2.5 ns after the rising edge of CLK (strobe chain and amplifiers), 122 in the 2.5 ns after its fall (the write) and about 50 in the 5 ns between.
+The last two ran later on a machine that ran the same merged deck in 551 s (beside the unbridged run), so their times compare with that and not with 499 s. The cut run spends its time points where the circuit moves: per write cycle, some 186 in the 2.5 ns after the rising edge of CLK (strobe chain and amplifiers), 122 in the 2.5 ns after its fall (the write) and about 50 in the 5 ns between.
 
 Merged fingers are the same circuit: each group of fingers shares its model, gate, bulk, width and length and joins the same two nets, and one kit instance with m = N carries N times the current and the charge of one. mult = N makes the kit divide that instance's Vt draw by the square root of N, as for the mean of N independent fingers, so the merged group is the same in distribution but its draws are new: trim_mc's samples are new draws of the same spread. Each merged instance carries the mean junction area and perimeter of its fingers, summed on the side where each lies. layout/merge_fingers.py writes the merged netlist from Magic's (make extracted), and signoff takes it through the drawn row's `extracted` key, which matches it with the row's schematic (netgen: circuits match uniquely) before any bench runs. A whole-array run then holds 3590 MiB resident in place of 4068, so the Makefile's RUN_MB is 3700 MiB and six runs go at once on this machine: the eleven whole-array runs take two waves.
 

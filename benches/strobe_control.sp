@@ -19,15 +19,16 @@ alter @m.xrowb.xc0.xmsl.msky130_fd_pr__nfet_01v8[delvto] = $&shifted
 let shift_applied_mv = 1000*(@m.xrowb.xc0.xmdl.msky130_fd_pr__nfet_01v8[delvto] - $base_data)
 set shift_applied_mv = "$&shift_applied_mv"
 
-* two searches: miss at tT, hit at tN and tL
-tran 200p 13.6n 0 200p
+* Two searches: miss at tT, hit at tN and tL. The second cycle's STL and PHI fall up to 4 ns
+* after its clock edge at slow NMOS, 1.60 V and 105 C.
+tran 200p 15n 0 200p
 meas tran supply find v(vdd) at=0.3n
 let half = supply/2
 let tenth = supply/10
 set half = "$&half"
 meas tran vref_idle find v(vref) at=0.4n
-meas tran vref_low min v(vref) from=0.5n to=13.6n
-meas tran vref_high max v(vref) from=0.5n to=13.6n
+meas tran vref_low min v(vref) from=0.5n to=15n
+meas tran vref_high max v(vref) from=0.5n to=15n
 let diff_a = v(ml_a) - v(xrowa.rl)
 let diff_b = v(ml_b) - v(xrowb.rl)
 let rl_a_error = v(xrowa.rl) - v(vref)

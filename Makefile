@@ -9,6 +9,7 @@ PYTHON ?= python3
 all: build
 
 include rtl/logic.mk
+include model/model.mk
 include demo/demo.mk
 
 build: generated cosim stimulus layout

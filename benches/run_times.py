@@ -64,9 +64,12 @@ def run_figures(run):
     log = (run / "run.log").read_text(errors="replace") if (run / "run.log").is_file() else ""
     found = {name: float(pattern.findall(log)[-1]) if pattern.findall(log) else None for name, pattern in FIELDS.items()}
     written = [path.stat().st_mtime for path in run.iterdir() if path.is_file()]
-    started = [path.stat().st_mtime for path in run.glob("*.sp")]
+    # a deck bench starts when its deck is written, a command bench when signoff writes its netlists
+    first = ["*.sp"] if (run / "run.log").is_file() else ["header.spice", "cells.spice"]
+    started = [path.stat().st_mtime for pattern in first for path in run.glob(pattern)]
     found["wall_s"] = max(written) - min(started) if written and started else None
-    found["transistors"] = transistors(run / "cells.spice", run / "run.sp")
+    # a command bench runs decks of its own, which signoff does not keep as run.sp
+    found["transistors"] = transistors(run / "cells.spice", run / "run.sp") if (run / "run.log").is_file() else None
     return found
 
 
@@ -82,9 +85,10 @@ def main(folder):
     print("| Bench | Transistor instances | Cycles | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all |")
     print("|---|---|---|---|---|---|---|---|")
     for bench in benches:
-        runs = sorted(path for path in bench.rglob("run.log"))
-        figures = [run_figures(log.parent) for log in runs]
+        runs = sorted({path.parent for name in ("run.log", "command.log") for path in bench.rglob(name)})
+        figures = [run_figures(run) for run in runs]
         if not figures:
+            print(f"| {bench.name} | no run found | | | | 0 | | |")
             continue
         # a command bench or one whose deck prints no accounting falls back to its wall time
         seconds = [f["cpu_s"] if f["cpu_s"] is not None else f["wall_s"] for f in figures]
@@ -99,7 +103,8 @@ def main(folder):
         source = "" if all(f["cpu_s"] is not None for f in figures) else " (wall)"
         peak = f"{max(peaks) / 1024:.2f}" if peaks else "n/a"
         longest = minutes(max(known) if known else None)
-        print(f"| {bench.name} | {max(f['transistors'] for f in figures)} | {cycles or 'n/a'} | {per_cycle} | "
+        counted = [f["transistors"] for f in figures if f["transistors"] is not None]
+        print(f"| {bench.name} | {max(counted) if counted else 'n/a'} | {cycles or 'n/a'} | {per_cycle} | "
               f"{longest}{source} | {len(figures)} | {peak} | {cpu / 60:.1f} |")
     print(f"| In all | | | | | | | {total_cpu / 60:.1f} |")
     print()

@@ -72,3 +72,25 @@ def test_log_without_accounting_shows_no_figure(tmp_path, capsys):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(SystemExit):
         run_times.main(tmp_path / "spec")
+
+
+def test_command_bench_counts_its_wall_time(tmp_path, capsys):
+    import os
+
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    for name in ("header.spice", "cells.spice", "command.log"):
+        (folder / name).write_text("")
+    os.utime(folder / "header.spice", (1000, 1000))
+    os.utime(folder / "cells.spice", (1000, 1000))
+    os.utime(folder / "command.log", (1000 + 120, 1000 + 120))
+    run_times.main(tmp_path / "spec")
+    out = capsys.readouterr().out
+    assert "| model | n/a | n/a | n/a | 2.0 (wall) | 1 | n/a | 2.0 |" in out
+
+
+def test_bench_without_a_run_is_named(tmp_path, capsys):
+    run_folder(tmp_path)
+    (tmp_path / "spec" / "ctrl_flow" / "tt").mkdir(parents=True)
+    run_times.main(tmp_path / "spec")
+    assert "| ctrl_flow | no run found |" in capsys.readouterr().out

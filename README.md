@@ -23,7 +23,7 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below comes from CI's own run on a clean clone of revision 7b6d417 (`make check`). The array, slice, strobe and write benches simulate the drawn row's C-only extraction (its parallel fingers merged, see the ledger below); the strobe chain, the clock buffer, the drivers and the reference decoupling are still schematics with their wire estimates, so signoff labels the rows "met on the schematic". The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons.
+Every figure below comes from CI's own run on a clean clone of revision 7b6d417 (`make check`). The array, slice, strobe and write benches simulate the drawn row's C-only extraction (its parallel fingers merged, see the ledger below); the strobe chain, the clock buffer, the drivers and the reference decoupling are still schematics with their wire estimates, so signoff labels the rows "met on the schematic". The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons. The model and controller rows come from `signoff sim signoff/dabtag.toml model` (and ctrl_reset, ctrl_flow) on the working tree of revision caadb93, before they joined CI. The datasheet, doc/datasheet.md, gives the pins, timing, tester's procedure and main curves.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|---|---|
@@ -46,13 +46,27 @@ Every figure below comes from CI's own run on a clean clone of revision 7b6d417 
 | trim_nominal | rows flagged without shift | 0 | 0 | 0 | 0 | 0 | 0 |
 | (printed) | FAIL_WORD of trim_slice / trim_nominal | | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | ctrl_bench | failed checks | 0 | 0 | | | | |
-| model_agreement, ctrl_reset, ctrl_flow rows | | | not built (pending) | | | | |
+| model_agreement | model against the drawn row, RL - ML of a one-bit miss at STN, % | at most 15 at tt | 9.0 (model 412.6 mV, row 378.5 mV) | | | | |
+| ctrl_reset | unknown output bits after reset, Icarus | 0 | 0 | | | | |
+| ctrl_route | violations after detailed routing, stock flow on sky130hd | 0 | 0 | | | | |
+| ctrl_setup_slow, ctrl_hold_slow | worst setup / hold slack at ss_n40C_1v60, 5% derate, ns | at least 0 | 0.401 / 0.280 | | | | |
+| ctrl_setup_fast, ctrl_hold_fast | worst setup / hold slack at ff_n40C_1v95, 5% derate, ns | at least 0 | 1.457 / 0.081 | | | | |
 
 In trim_mc no sample had a wrong match bit, a FAIL_WORD bit or a flagged row. Every matching or one-bit-mismatching row then stood at least 131.1 mV from its RL at the strobe in use, above the specification's 90 mV and under the design's 140 mV, which stays listed in `signoff/pending`. Sample 6 reads ML 12.3 mV under VREF at that strobe on its worst row: RL, which the amplifier compares with, has sagged further. These six samples are other draws than those of CI's run on dbcfbe3 (110.6 mV at worst), since merging the row's fingers changed the order of the draws (ledger below).
 
 The droop is read where STL leaves 10% of the supply. On the drawn row the matching line at ff rises by some 57 mV after the clock edge, before STN, through its coupling to the search lines and PREB, and the figure at ff is negative; signoff takes it as met there (design notes, "Droop on the drawn row"). ss reads 65.9 mV, where the specification does not judge the droop.
 
-The planted circuit fault (tests/faults/late_stage_copies.patch, 26 stack copies in stage L of the strobe chain in place of 36) is caught by the faults check of the same run: late_strobe_ratio falls under 1.5.
+Five planted faults are patches applied to a copy, each caught by the row it is aimed at:
+
+| Fault | Slip | Caught by | Figure under the fault |
+|---|---|---|---|
+| tests/faults/late_stage_copies.patch | 26 stack copies in stage L of the strobe chain in place of 36 | late_strobe_ratio | 1.489 at ss |
+| tests/faults/early_normal_strobe.patch | 21 copies in stage N in place of 31, so tN comes 160 ps early at tt | model_agreement | 21.5% (model 204.4 mV, row 168.2 mV) |
+| tests/faults/crossed_search_lines.patch | search lines crossed in cell 5 of the drawn row | LVS of row_cells | mismatch |
+| tests/faults/kick_capacitor_on_reference.patch | a kick capacitor hung on RL in place of ML | LVS of dabtag_row | mismatch |
+| tests/faults/match_select_swapped.patch | MATCH takes MN where SPEED is set and MT elsewhere | ctrl_bench | 1074 failed checks |
+
+The figures of the late_stage_copies, early_normal_strobe and match_select_swapped faults come from `signoff run signoff/dabtag.toml --only faults` on the working tree of revision 9d4af5d; the LVS faults are checked in signoff/dabtag_row.toml. A slip in a drawn block's schematic can't move the model's figure, because signoff refuses a drawn row whose extraction differs from its schematic before any bench runs, so the model's fault is in the strobe chain (model/README.md).
 
 ![Search with one hit at tt](doc/search_tt.png)
 
@@ -133,19 +147,24 @@ make check
 
 While designing, one bench runs at one corner with `signoff sim signoff/dabtag.toml BENCH --corner tt`.
 
+`make demo` runs the macro's main job in about half a minute at tt: one row searched with its own word and with a one-bit miss, nominal and with its stacks at +150 mV, through the strobe chain and clock buffer, and writes build/demo/match_lines_tt.png, ML against RL with tT, tN and tL marked. `make datasheet-curves`, `make supply-sweep` and `make model-rates` make the datasheet's curves, outside CI.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the upper levels dabtag_row, dabtag_slice and dabtag_array written by cells/levels.py |
-| rtl/ | the controller dabtag_ctrl.sv, and its self-checking bench around a timed array model in rtl/bench/ |
+| rtl/ | the controller dabtag_ctrl.sv, its self-checking bench around a timed array model in rtl/bench/, and its reset test in rtl/bench/reset/ |
+| flow/ | the controller through the stock OpenROAD flow on sky130hd (flow/run.sh), its constraints and the timing at the slow and fast corners |
+| model/ | the Python model of the match lines, its bench (block simulations and the fit) and its predicted rates (model/README.md) |
+| demo/ | `make demo` and the datasheet's match-line curves |
 | benches/ | ngspice decks (array and trim decks written by decks.py), the controller's co-simulation and replay tops (benches/cosim/), bench programs, the replay script replay.py, the measurement script searches.py and the ledger script run_times.py |
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
 | signoff/ | the sign-off configurations, a copy of the specification's limits, and the list of open items |
 | crossings/ | the configuration of the crossings run (`make crossings`, outside CI) and its recorder |
 | layout/ | the gdstk script that draws the row's blocks, the script that merges the extraction's parallel fingers, and the decks of the row's configuration |
 | tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the design review and the design notes |
+| doc/ | the datasheet, the design review, the design notes, the crossings and skew-trim records, and the scripts of their plots |
 
 ## Sign-off ledger
 

@@ -23,7 +23,7 @@ Each row has a precharged match line (ML) that any mismatching cell pulls down, 
 
 ## Results
 
-Every figure below comes from CI's own run on a clean clone of revision 7b6d417 (`make check`). The array, slice, strobe and write benches simulate the drawn row's C-only extraction (its parallel fingers merged, see the ledger below); the strobe chain, the clock buffer, the drivers and the reference decoupling are still schematics with their wire estimates, so signoff labels the rows "met on the schematic". The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons. The model and controller rows come from `signoff sim signoff/dabtag.toml model` (and ctrl_reset, ctrl_flow) on the working tree of revision caadb93, before they joined CI. The datasheet, doc/datasheet.md, gives the pins, timing, tester's procedure and main curves.
+Every figure below comes from CI's own run on a clean clone of revision 86bb529 (`make check`), which gave the same figures as its run on 7b6d417 for every bench that both ran, and ended in SIGNOFF PASS for signoff/dabtag.toml and signoff/dabtag_row.toml. The array, slice, strobe and write benches simulate the drawn row's C-only extraction (its parallel fingers merged, see the ledger below); the strobe chain, the clock buffer, the drivers and the reference decoupling are still schematics with their wire estimates, so signoff labels the rows "met on the schematic". The limits are the specification's. Rows not met or not built stand in `signoff/pending` with their reasons. The model row is the model's figure against the drawn row's extraction, and the controller rows come from Icarus and from the routed controller. The datasheet, doc/datasheet.md, gives the pins, timing, tester's procedure and main curves.
 
 | Row | Figure | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot |
 |---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Five planted faults are patches applied to a copy, each caught by the row it is 
 | tests/faults/kick_capacitor_on_reference.patch | a kick capacitor hung on RL in place of ML | LVS of dabtag_row | mismatch |
 | tests/faults/match_select_swapped.patch | MATCH takes MN where SPEED is set and MT elsewhere | ctrl_bench | 1074 failed checks |
 
-The figures of the late_stage_copies, early_normal_strobe and match_select_swapped faults come from `signoff run signoff/dabtag.toml --only faults` on the working tree of revision 9d4af5d; the LVS faults are checked in signoff/dabtag_row.toml. A slip in a drawn block's schematic can't move the model's figure, because signoff refuses a drawn row whose extraction differs from its schematic before any bench runs, so the model's fault is in the strobe chain (model/README.md).
+The faults check of CI's run on 86bb529 passed all three faults of signoff/dabtag.toml and both of signoff/dabtag_row.toml, and the figures in the last column were read from its runs of the patched copies. A slip in a drawn block's schematic can't move the model's figure, because signoff refuses a drawn row whose extraction differs from its schematic before any bench runs, so the model's fault is in the strobe chain (model/README.md).
 
 ![Search with one hit at tt](doc/search_tt.png)
 
@@ -168,22 +168,25 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 
 ## Sign-off ledger
 
-Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision 7b6d417 on 8 cores, which ran 6 simulations at a time (the Makefile takes the number from the cores and the free memory, with RUN_MB = 3700 MiB for a whole-array run). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, so their wall time stands in. A transistor instance with m= counts once: the slices' twelve load rows are one row of devices with m=12, and each extracted row has 211 instances for Magic's 250 transistors.
+Each bench run is one ngspice process on one thread. The table is `make times` from CI's run on a clean clone of revision 86bb529 on 8 cores, which ran 6 simulations at a time (the Makefile takes the number from the cores and the free memory, with RUN_MB = 3700 MiB for a whole-array run). CPU-minutes are ngspice's own count of analysis time; sa_offset and write_margin print none, and the command benches (model, ctrl_bench, ctrl_reset, ctrl_flow) run decks or tools of their own, so their wall time stands in. ctrl_flow runs the flow on two threads. A transistor instance with m= counts once: the slices' twelve load rows are one row of devices with m=12, and each extracted row has 211 instances for Magic's 250 transistors.
 
 | Bench | Transistor instances | Clock edges | Time points a cycle | CPU-minutes a run (longest) | Runs | Peak memory, GB | CPU-minutes in all | Plan's ledger |
 |---|---|---|---|---|---|---|---|---|
-| array | 4618 | 37 | 607 | 39.3 | 5 | 3.60 | 190.1 | 150 |
-| trim_mc | 4618 | 76 | 226 | 36.2 | 6 | 3.51 | 214.1 | 120 |
-| trim_slice | 2031 | 47 | 242 | 9.3 | 5 | 1.55 | 43.0 | 60 with trim_nominal |
-| trim_nominal | 2031 | 40 | 241 | 7.8 | 5 | 1.55 | 35.9 | |
-| strobe | 1553 | | | 1.7 | 5 | 1.21 | 5.1 | 10 |
+| array | 4618 | 37 | 607 | 36.7 | 5 | 3.60 | 178.3 | 150 |
+| trim_mc | 4618 | 76 | 226 | 34.0 | 6 | 3.51 | 202.2 | 120 |
+| trim_slice | 2031 | 47 | 242 | 8.3 | 5 | 1.55 | 37.4 | 60 with trim_nominal |
+| trim_nominal | 2031 | 40 | 241 | 6.7 | 5 | 1.55 | 31.3 | |
+| strobe | 1553 | | | 1.7 | 5 | 1.21 | 4.9 | 10 |
 | sa_offset | 45 | | | 0.3 (wall) | 40 | | 9.6 | 30 with the rest |
 | write_margin | 595 | | | 0.2 (wall) | 1 | | 0.2 | |
-| In all | | | | | | | 497.9 | 400 |
+| model | | | | 0.9 (wall) | 1 | | 0.9 | |
+| ctrl_flow | | | | 2.4 (wall) | 1 | | 2.4 | |
+| ctrl_bench, ctrl_reset | | | | 0.0 (wall) | 1 each | | 0.0 | |
+| In all | | | | | | | 467.1 | 400 |
 
-The planted fault reruns the strobe bench at the five corners, which took 108 s of wall time in the faults check; `make times` does not count those runs.
+The faults check reruns the strobe bench at the five corners, the model bench at tt and the controller's bench, which took 176 s of wall time; `make times` does not count those runs.
 
-CI took 5448 s (90.8 minutes) in all: within CI's 120 minutes and the 100 minutes that design review R27 allows, but over the ledger's 75 minutes, and the benches took 497.9 CPU-minutes against its 400. The ledger stays listed as unmet in `signoff/pending`. CI's run on revision dbcfbe3, the first with the extracted row, had taken 7717 s and 559.1 CPU-minutes, and the one on a2b783d, on the schematic row, 4594 s and 412.7.
+CI took 5193 s (86.6 minutes) in all: within CI's 120 minutes and the 100 minutes that design review R27 allows, but over the ledger's 75 minutes, and the benches took 467.1 CPU-minutes against its 400. The ledger stays listed as unmet in `signoff/pending`. CI's run on revision 7b6d417 had taken 5448 s and 497.9 CPU-minutes with the same circuits. Its whole-array runs took 36.5 to 39.3 CPU-minutes each against 33.1 to 36.7 here, for the same figures, so the machine's speed varies between runs. CI's run on revision dbcfbe3, the first with the extracted row, had taken 7717 s and 559.1 CPU-minutes, and the one on a2b783d, on the schematic row, 4594 s and 412.7.
 
 On the extraction as Magic writes it a whole-array run held 4.07 GB, so only five fitted at once and the eleven whole-array runs took three waves. Magic writes each finger of the reference line's devices, the amplifiers' input pairs, tails, output PMOS and dummies as a transistor of its own; layout/merge_fingers.py merges the fingers of each device into one kit instance with m = mult = N (design notes, "CI over its time on the extracted row"). The merged netlist is the same circuit, and signoff matches it with the row's schematic before any bench runs. A whole-array run now holds 3.60 GB and runs about 9% faster, six fit at once, and the whole-array runs take two waves: the five array runs with the offset samples and the first trim_mc sample, then the other five samples, with the slices beside them and after. Three more levers were measured on a cut array run and not taken: moving the smallest coupling capacitors to ground (6%, but it changes the drawn coupling), a largest step of 0.5 ns (no gain) and leaving MN and MT unbridged (no gain). Gating the strobes off in write cycles was estimated at a tenth of the array's time and is not built.
 

@@ -133,5 +133,31 @@ The drawn row: the precharge at the left, 16 cells, then the reference line and 
 ## Figures at each corner
 
 <!-- rows table: written by doc/datasheet_table.py -->
-This table is written from CI's final sign-off run by doc/datasheet_table.py.
+Figures from CI's run on a clean clone of revision 86bb529; an empty cell is a corner at which the specification does not take that row.
+
+| Row | Limit | tt | ss | ff | nslow_pfast_cold | nfast_pslow_hot | Unit | Source |
+|---|---|---|---|---|---|---|---|---|
+| Whole array, wrong match bits over the write and search sequence, typical | at most 0 | 0 |  |  |  |  | bits | extracted row |
+| Whole array, wrong match bits over the write and search sequence, every corner | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | extracted row |
+| Sense-amplifier input offset sigma, untrimmed, transistors | at most 20 | 14.04 (sigma of 40 samples) |  |  |  |  | mV | schematic |
+| Worst match-line differential against the reference at the strobe in use, after trim, extracted | at least 90 |  | 131.1 (worst of 6 samples, 131.1 to 234.6) |  |  |  | mV | extracted row |
+| Droop of a matching match line at the late strobe, extracted | at most 60 |  |  | -40.17 |  |  | mV | extracted row |
+| Write margin by word-line sweep, extracted cell | at least 200 |  | 554.7 |  |  |  | mV | extracted row |
+| Late strobe delay over normal strobe delay, from the clock edge | at least 1.5 | 1.668 | 1.603 | 1.7 | 1.656 | 1.669 | x | extracted row |
+| Four-row slice, pull-down pair of one row at +150 mV: that row flagged | at least 1 |  | 1 |  |  |  | rows | extracted row |
+| Four-row slice, pull-down pair of one row at +150 mV: no other row flagged | at most 0 |  | 0 |  |  |  | rows | extracted row |
+| Four-row slice with that speed word fused: wrong match bits | at most 0 | 0 | 0 | 0 | 0 | 0 | bits | extracted row |
+| Four-row slice without mismatch: rows flagged by test mode | at most 0 | 0 | 0 | 0 | 0 | 0 | rows | extracted row |
+| Energy per search with one hit, transistors | at most 25 | 20.27 |  |  |  |  | pJ | extracted row |
+| Search delay from clock edge to match output at the normal strobe, extracted | at most 2.0 (stretch) | 1.256 |  |  |  |  | ns | extracted row |
+| Model against transistors, match-line differential at the normal strobe | at most 15 | 9.009 |  |  |  |  | % | model against the extracted row |
+| Controller self-checking bench around the array model, failed checks | at most 0 | 0 |  |  |  |  | checks | RTL |
+| Controller reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  |  |  |  | outputs | RTL |
+| Controller through the stock flow, violations after detailed routing | at most 0 | 0 |  |  |  |  | violations | routed layout |
+| Controller worst setup slack, slow corner, 5% derate | at least 0 | 0.4013 |  |  |  |  | ns | routed layout |
+| Controller worst hold slack, slow corner, 5% derate | at least 0 | 0.2804 |  |  |  |  | ns | routed layout |
+| Controller worst setup slack, fast corner, 5% derate | at least 0 | 1.457 |  |  |  |  | ns | routed layout |
+| Controller worst hold slack, fast corner, 5% derate | at least 0 | 0.0806 |  |  |  |  | ns | routed layout |
 <!-- end of rows table -->
+
+The controller's rows are taken once and stand in the tt column: the reset test and the bench run in Icarus, and the slack rows come from the routed controller timed at the kit's ss_n40C_1v60 Liberty (slow) and ff_n40C_1v95 (fast). The drawn row is DRC-clean and LVS-matched in the same run (signoff/dabtag_row.toml). Open items stand in signoff/pending.

@@ -385,3 +385,18 @@ The last two ran later on a machine that ran the same merged deck in 551 s (besi
 Merged fingers are the same circuit: each group of fingers shares its model, gate, bulk, width and length and joins the same two nets, and one kit instance with m = N carries N times the current and the charge of one. mult = N makes the kit divide that instance's Vt draw by the square root of N, as for the mean of N independent fingers, so the merged group is the same in distribution but its draws are new: trim_mc's samples are new draws of the same spread. Each merged instance carries the mean junction area and perimeter of its fingers, summed on the side where each lies. layout/merge_fingers.py writes the merged netlist from Magic's (make extracted), and signoff takes it through the drawn row's `extracted` key, which matches it with the row's schematic (netgen: circuits match uniquely) before any bench runs. A whole-array run then holds 3590 MiB resident in place of 4068, so the Makefile's RUN_MB is 3700 MiB and six runs go at once on this machine: the eleven whole-array runs take two waves.
 
 CI on a clean clone of revision 7b6d417, with the merged row and six runs at once, took 5448 s and 497.9 CPU-minutes. The five array runs took 36.5 to 39.3 CPU-minutes each and the six trim_mc samples at most 36.2, against 40.8 to 43.8 and 41.9 on dbcfbe3. Against dbcfbe3 no bench read a wrong bit and no flag count changed; the array's energy, delays and VREF moved by less than 1%, its droop by at most 0.3 mV, and tT over the crossing in the strobe bench by at most 0.011 (ff, 1.082 to 1.093, inside the window). The strobe runs give the same figures as a scratch run of the same revision. The trim_mc samples are new draws (worst differential 131.1 mV). That is within the 100 minutes of design review R27, but not the ledger's 75 minutes and 400 CPU-minutes, which stay listed.
+
+## Strobe bench too short at the slow, hot crossings
+The crossings run on the extracted row gave no late_ratio at ss and at the fs card, 1.60 V and 105 C. The second cycle's STL and PHI fell 3.5 to 4 ns after its clock edge there, and the deck stopped at 13.6 ns, 3.1 ns after that edge, so the measures of those falls found nothing. The bench now runs to 15 ns. At the nine crossings late_ratio is then 1.611 to 1.694 (doc/crossings.md).
+
+## A hot test flags every row
+At the fs card, 1.60 V and 105 C, tT comes at 1.023 of a nominal row's crossing, against 1.079 to 1.118 at the five sign-off corners. Tested there, the slice flagged all three nominal rows beside the +150 mV row and all four rows of the unshifted slice, with FAIL_WORD clear and no wrong bit in use (crossings run on the extracted row, revision 98f3997). This is design review R26 seen again on the drawn row. It costs speed and not function, since a flagged row is read at tL, where test checked every late answer. It is not mended in the circuit. The datasheet fixes the test temperature at -40 C and says what a hot test does.
+
+## Model's planted slip refused before the model ran
+The first planted fault of the model put one search device of cam10t at L = 0.36 in the schematic. signoff compares the drawn row's extraction with its schematic before any bench runs, so it refused the run and the model bench gave no value, and a run that gives no value does not show a figure of the model moving. Every block that the model simulates apart from the row (cam10t, ml_precharge, ref_line, sense_amp) is drawn and compared that way. The fault is now in the strobe chain, which the model and the row both simulate as its schematic: 21 copies in stage N in place of 31 bring tN 160 ps early at tt. The model follows the earlier strobe, and its differential falls from 412.6 to 204.4 mV with the row's 378.5 to 168.2 mV. What the model leaves out (the amplifiers' kick, and ML's fall coupled into RL) is then a larger share of a smaller differential, and its error rises from 9.0 to 21.5%. Note that a model which took in the kick would agree better there and might stop catching this slip.
+
+## Model above the row by 9%
+At tt the model's RL - ML of a one-bit miss at STN is 412.6 mV against the row's 378.5 mV. Its line crosses VREF within 10 ps of the row's, so I_stack, I_leak and C_ML agree. The difference is at the strobe itself: by STN's 50% point the row's RL stands 92.6 mV above VREF, kicked by the amplifiers and by ML's fall, while the model holds RL at VREF. The error is 3.4 to 14.1% over the grid of corners and supplies, within the specification's 15% but not the goal of 5%, which stays in `signoff/pending`. The model's offset sigma, 9.1 mV, counts only the thresholds of the input pair and latch, against 14.04 mV in the sa_offset bench.
+
+## Controller reset and timing
+rst_n clears every register of the controller asynchronously. The host drives it from the same clock, so the constraints time it as an input launched at the falling edge, with recovery and removal checked, and the flow buffers it for removal. No synchroniser was added, since it would move the controller's first cycle, which the array and trim benches replay. With CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95) and a hold margin of 0.1 ns, the routed controller has 0.401 and 0.280 ns of setup and hold slack at the slow corner and 1.457 and 0.081 ns at the fast one, with a 5% derate and no route violation (flow/run.sh on the working tree of revision caadb93). At the slow process the critical path was 0.26 ns slower at -40 C than at 100 C on this layout, so the cold Liberty is the slow corner.

@@ -24,7 +24,7 @@ The fitted parameters are written to parameters.json in the run's folder, and th
 
 The bench compares the model with the transistors on RL - ML of a one-bit miss at the 50% point of STN, in the same run of decks/row.sp that gives the strobe times. signoff holds diff_error_pct to the specification's row model_agreement (at most 15% at tt). The model's line crosses VREF within about 10 ps of the row's, but its differential at STN is larger than the row's, because the model leaves out the amplifiers' kick on the two lines, which has begun by the 50% point of STN, and what ML's fall couples into RL. The offset sigma leaves out the mismatch of the transmission gates and kick capacitors, so it reads below the sa_offset bench's figure.
 
-A slip in the schematic of a drawn block, such as a stack device of cam10t at the wrong length, would move the model's stack current and leave the extracted row as it is, but signoff compares the drawn row's extraction with its schematic before any bench runs and refuses such a run, so the model's figure never moves under it. The planted fault of the model is therefore in the strobe chain, which is simulated as a schematic in the model and in the row alike (tests/faults/early_normal_strobe.patch): the normal stage with 21 copies in place of 31 brings tN some 160 ps early at tt, the model's differential at tN falls from 412.6 to 204.4 mV with the row's (378.5 to 168.2 mV), and the error rises from 9.0 to 21.5%, because what the model leaves out is a larger share of the smaller differential (`signoff sim signoff/dabtag.toml model --corner tt` on a patched copy of the working tree at revision 9d4af5d). A model that took in the amplifiers' kick would agree better there and might no longer catch this slip.
+A slip in the schematic of a drawn block, such as a stack device of cam10t at the wrong length, would move the model's stack current and leave the extracted row as it is, but signoff compares the drawn row's extraction with its schematic before any bench runs and refuses such a run, so the model's figure never moves under it. The planted fault of the model is therefore in the strobe chain, which is simulated as a schematic in the model and in the row alike (tests/faults/early_normal_strobe.patch): the normal stage with 21 copies in place of 31 brings tN some 160 ps early at tt, the model's differential at tN falls from 412.6 to 204.4 mV with the row's (378.5 to 168.2 mV), and the error rises from 9.0 to 21.5%, because what the model leaves out is a larger share of the smaller differential (`signoff sim signoff/dabtag.toml model --corner tt` on a patched copy of the working tree at revision 9d4af5d, and the faults check of CI on a clean clone of revision 86bb529). A model that took in the amplifiers' kick would agree better there and might no longer catch this slip.
 
 ## Rates against supply
 

@@ -5,7 +5,6 @@ import argparse
 import csv
 import math
 import re
-import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -15,6 +14,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from plot_match_lines import revision  # noqa: E402
+from searches import Failed  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ["energy_pj", "delay_ns", "errors", "droop_mv"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -23,21 +25,6 @@ COLUMNS = ["vdd_v", "status", *FIGURES, "cpu_minutes", "run_date", "run"]
 # the specification's limits at tt, 1.80 V, drawn as a reference
 ENERGY_LIMIT_PJ = 25
 DELAY_LIMIT_NS = 2.0
-
-
-class Failed(Exception):
-    pass
-
-
-def revision():
-    """HEAD's short name, and whether the working tree held anything uncommitted."""
-    def git(*words):
-        done = subprocess.run(["git", "--no-optional-locks", *words], cwd=ROOT, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise Failed(f"git {' '.join(words)} failed: {done.stderr.strip()}")
-        return done.stdout.strip()
-    head = git("rev-parse", "--short", "HEAD")
-    return head + (" with uncommitted work" if git("status", "--porcelain") else "")
 
 
 def figures(path):

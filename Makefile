@@ -4,22 +4,25 @@ ROOT := $(CURDIR)
 BUILD := $(ROOT)/build
 PYTHON ?= python3
 
-.PHONY: all build generated stimulus layout extracted tables test signoff check pending times crossings skew-trim clean
+.PHONY: all build generated stimulus layout extracted bank-state tables test signoff check pending times crossings skew-trim clean
 
 all: build
 
 include rtl/logic.mk
 include model/model.mk
 include demo/demo.mk
+include bank/bank.mk
 
-build: generated cosim stimulus layout
+build: generated cosim stimulus layout bank-state
 
 # Trim benches run in two passes: the controller's RTL launches the stimulus here, with MN
 # and MT low, and replays the sampled MN and MT after each run (benches/searches.py).
-REPLAYED := trim_mc trim_slice trim_nominal
+REPLAYED := trim_mc trim_slice trim_nominal bank_slice bank_array
 rows_trim_mc := 16
 rows_trim_slice := 4
 rows_trim_nominal := 4
+rows_bank_slice := 4
+rows_bank_array := 32
 
 .SECONDARY: $(patsubst %,$(BUILD)/replay/%.vvp,$(REPLAYED))
 
@@ -27,7 +30,7 @@ stimulus: $(patsubst %,$(BUILD)/stimulus/%.sp,$(REPLAYED))
 
 $(BUILD)/replay/%.vvp: $(BUILD)/cosim/%.svh benches/cosim/dabtag_replay.sv benches/cosim/dabtag_host.sv $(CTRL_RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) $(IVERILOG_FLAGS) -s dabtag_replay -DPROGRAM='"$<"' -o $@ benches/cosim/dabtag_replay.sv benches/cosim/dabtag_host.sv $(CTRL_RTL)
+	$(IVERILOG) $(IVERILOG_FLAGS) -s dabtag_replay -P dabtag_replay.ROWS=$(call ctrl_rows,$*) -DPROGRAM='"$<"' -o $@ benches/cosim/dabtag_replay.sv benches/cosim/dabtag_host.sv $(CTRL_RTL)
 
 $(BUILD)/stimulus/%.sp: $(BUILD)/replay/%.vvp benches/replay.py
 	$(PYTHON) benches/replay.py $* $(rows_$*)
@@ -39,15 +42,21 @@ generated: extracted
 	$(PYTHON) benches/decks.py --check
 	$(PYTHON) benches/strobe_deck.py --check
 
+# initial state of the bank's benches, named as in the bank row's extraction, under build/bank
+bank-state: extracted
+	$(PYTHON) benches/bank_deck.py
+
 # GDS of the drawn blocks for signoff/dabtag_row.toml, under build/gds
 layout:
 	$(PYTHON) layout/draw_row.py
 
-# C-only extraction of the drawn row, under build/extracted, and the same with its parallel fingers
-# merged (m = N), which the array, slice, strobe and write benches simulate
+# C-only extraction of the drawn row and of the bank's row, under build/extracted, and the same with
+# their parallel fingers merged (m = N), which the array, slice, strobe and write benches simulate
 extracted: layout
 	signoff extract signoff/dabtag_row.toml dabtag_row
 	$(PYTHON) layout/merge_fingers.py build/extracted/dabtag_row.spice build/extracted/dabtag_row.merged.spice
+	signoff extract signoff/dabtag_row.toml dabtag_row32
+	$(PYTHON) layout/merge_fingers.py build/extracted/dabtag_row32.spice build/extracted/dabtag_row32.merged.spice
 
 # regenerates the committed sizing tables (about 25 s)
 tables:
@@ -91,6 +100,9 @@ pending:
 
 times:
 	@$(PYTHON) benches/run_times.py build/signoff/dabtag/spec
+	@echo
+	@echo "The 32-row bank (signoff/dabtag_bank32.toml):"
+	@$(PYTHON) benches/run_times.py build/signoff/dabtag_bank32/spec
 
 check: test signoff
 

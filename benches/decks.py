@@ -63,9 +63,9 @@ def edges(program):
 def stop_ns(name):
     """The co-simulated array runs until 2 ns after the rising edge that follows its last falling
     edge, where its last MATCH shows; a replayed bench stops just after the last falling edge,
-    when the RTL takes MN and MT."""
+    when the RTL takes MN and MT. The bank's slice (benches/bank_slice.sp) is replayed as well."""
     last_fall = FIRST_RISE_NS + PERIOD_NS / 2 + PERIOD_NS * (edges(name) - 1)
-    if BENCHES[name].get("cosim"):
+    if BENCHES.get(name, {}).get("cosim"):
         return last_fall + PERIOD_NS / 2 + 2.0
     return last_fall + 0.5
 

@@ -7,6 +7,8 @@ ROOT = Path(__file__).resolve().parent.parent
 # the netlist that the benches simulate: Magic's extraction with its parallel fingers merged
 # (make extracted: `signoff extract signoff/dabtag_row.toml dabtag_row`, then layout/merge_fingers.py)
 ROW = ROOT / "build" / "extracted" / "dabtag_row.merged.spice"
+# the bank's row, whose search devices return to VSR
+ROW32 = ROOT / "build" / "extracted" / "dabtag_row32.merged.spice"
 COLUMNS = 16
 STACK_SIZE = {"w": "0.6", "l": "0.18"}
 
@@ -28,9 +30,10 @@ def devices(text):
     return found
 
 
-def stack_devices(path=ROW):
+def stack_devices(path=ROW, ground="VSS"):
     """The four compare-stack devices of every cell, by their nets: {column: {device: name}}, where
-    device is the schematic's name (xmdl, xmsl, xmdr, xmsr) and name the extraction's, in lower case."""
+    device is the schematic's name (xmdl, xmsl, xmdr, xmsr) and name the extraction's, in lower case.
+    ground is the net that the search devices return to."""
     if not Path(path).is_file():
         sys.exit(f"{path}: no extraction of the drawn row (make extracted)")
     found = devices(Path(path).read_text())
@@ -39,9 +42,9 @@ def stack_devices(path=ROW):
         cell = f"xc{column}"
         wanted = {
             "xmdl": (net(cell, "vl"), {"ML", net(cell, "nl")}),
-            "xmsl": (f"SLB{column}", {net(cell, "nl"), "VSS"}),
+            "xmsl": (f"SLB{column}", {net(cell, "nl"), ground}),
             "xmdr": (net(cell, "vr"), {"ML", net(cell, "nr")}),
-            "xmsr": (f"SL{column}", {net(cell, "nr"), "VSS"}),
+            "xmsr": (f"SL{column}", {net(cell, "nr"), ground}),
         }
         names[column] = {}
         for device, (gate, sides) in wanted.items():

@@ -21,6 +21,10 @@ BENCHES = {
     "trim_mc": {"rows": 16, "shifted": None, "cosim": False},
     "trim_slice": {"rows": 4, "shifted": 2, "cosim": False},
     "trim_nominal": {"rows": 4, "shifted": None, "cosim": False},
+    # four rows of the 32-row bank, run by the 32-row controller
+    "bank_slice": {"rows": 4, "shifted": 2, "cosim": False},
+    # the whole 32-row bank, written and searched without test mode
+    "bank_array": {"rows": 32, "shifted": None, "cosim": False},
 }
 WORD = 16
 WL_IDLE = 0.1
@@ -159,7 +163,10 @@ def expected(search, rows):
 # figures
 
 def check_stop(fine, bench):
-    stop = decks.stop_ns(bench) * 1e-9
+    try:
+        stop = decks.stop_ns(bench) * 1e-9
+    except (KeyError, FileNotFoundError):
+        raise Failed(f"no program for {bench} under benches/programs, so its deck's stop time is unknown") from None
     if fine.time[-1] < stop - STOP_SLACK:
         raise Failed(f"the waveforms end at {fine.time[-1] * 1e9:.3f} ns, before the deck's stop time of {stop * 1e9:.3f} ns")
 
@@ -350,37 +357,40 @@ def replay_checks(launched, answered, rows):
 
 def trim_figures(bench, fine, launched, answered, program):
     """Figures of a replayed bench: a trim figure counts only where TEST rose, test mode finished and no
-    FAIL_WORD bit is set, and trim_mc's differential only where every match bit is right as well."""
+    FAIL_WORD bit is set, and a differential only where every match bit is right as well. A program
+    without test mode, as the bank's, prints no trim figure."""
     setup = BENCHES[bench]
     rows = setup["rows"]
     high = float(np.median(fine["vddm"]))
     rises, falls, period = clock_edges(fine, high)
     replay_checks(launched, answered, rows)
-    late = word_lines_idle(fine, falls, rows)
-    if late:
-        when, level = late[0]
-        raise Failed(f"a word line is at {level:.3f} V when CLK falls at {when * 1e9:.2f} ns (limit {WL_IDLE} V)")
     out = timing_figures(fine, rises, lambda rise: fine.at("se", rise + CONTROL_SAMPLE) > high / 2, high)
     found = [edge.match & ((1 << rows) - 1) for edge in answered if edge.match_valid]
     last = answered[-1]
     out |= {"errors": count_errors(program, found, rows), "searches": len(program.searches)}
     speed_word = last.speed_word & ((1 << rows) - 1)
-    flagged = [row for row in range(rows) if speed_word >> row & 1]
-    out["flagged"] = len(flagged)
-    if setup["shifted"] is not None:
-        out["flagged_shifted"] = int(setup["shifted"] in flagged)
-        out["flagged_others"] = len([row for row in flagged if row != setup["shifted"]])
-    out["fail_word"] = last.fail_word & ((1 << rows) - 1)
-    out["test_done"] = last.test_done
     missing = []
+    # A late word line voids the run, but its figures are printed, so that what the rows answered is seen.
+    late = word_lines_idle(fine, falls, rows)
+    if late:
+        when, level = late[0]
+        missing.append(f"a word line is at {level:.3f} V when CLK falls at {when * 1e9:.2f} ns (limit {WL_IDLE} V)"
+                       f", at {len(late)} falling edges in all")
     if program.tests:
+        flagged = [row for row in range(rows) if speed_word >> row & 1]
+        out["flagged"] = len(flagged)
+        if setup["shifted"] is not None:
+            out["flagged_shifted"] = int(setup["shifted"] in flagged)
+            out["flagged_others"] = len([row for row in flagged if row != setup["shifted"]])
+        out["fail_word"] = last.fail_word & ((1 << rows) - 1)
+        out["test_done"] = last.test_done
         if fine["test"].max() < high / 2:
             missing.append("TEST never rose in the waveforms")
         if not last.test_done:
             missing.append("test mode did not finish (TEST_DONE low)")
         if out["fail_word"]:
             missing.append(f"FAIL_WORD is {out['fail_word']:04x}")
-    if bench == "trim_mc":
+    if bench in ("trim_mc", "bank_slice", "bank_array"):
         cycles = mission_cycles(fine, rises, high)
         if len(cycles) < len(program.searches):
             raise Failed(f"the program has {len(program.searches)} searches in use, the waveforms show {len(cycles)}")

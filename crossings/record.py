@@ -4,19 +4,15 @@ skew_trim doc/skew_trim.md from the last `make skew-trim`, failures included."""
 
 import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from revision import revision
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff" / "crossings"
 SKEW_RUNS = ROOT / "build" / "signoff" / "skew_trim"
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
-
-
-def revision():
-    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
-    return described.stdout.strip() or "unknown"
 
 
 HEADINGS = {

@@ -3,7 +3,8 @@ Design review
 
 The plan was worked through concrete cases at the worst corner before any circuit was drawn. Each finding
 below gives the failing case, its severity, the fix that the design now carries, and the bench or run that
-covers it. A bench named here is one of the benches of the sign-off configuration ``signoff/dabtag.toml``.
+covers it. A bench named here is one of the benches of the sign-off configurations ``signoff/dabtag.toml`` and, for
+the 32-row bank, ``signoff/dabtag_bank32.toml``.
 Where the covering run has not been built yet, the row says so and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -222,9 +223,9 @@ the sign-off run times. The revised plan was then read once more for faults that
      - At the fs card, 1.60 V and 105 C, test mode flagged every row of a slice while use read no wrong bit;
        tT comes before the nominal crossing there.
      - Costs speed, not function, unless the test temperature is fixed
-     - The datasheet fixes the test at -40 C and says what a hot test does (not written yet)
-     - Crossings run with trim_slice and trim_nominal at that crossing, recorded (not run on the extracted
-       row yet)
+     - The datasheet fixes the test at -40 C and says what a hot test does
+     - Crossings run with trim_slice and trim_nominal at that crossing on the extracted row, recorded in
+       doc/crossings.md
    * - R27
      - A whole-array run holds about 4.1 GB on the extracted row, so five instead of six fit in memory.
      - CI over its limit once the extraction is in
@@ -239,3 +240,31 @@ the sign-off run times. The revised plan was then read once more for faults that
        +150 mV row still flagged at ss
      - The strobe bench at every corner; trim_mc at both skew corners, two samples each (make skew-trim,
        recorded in doc/skew_trim.md)
+   * - R29
+     - The bank's footers gated from PHI would put some 2.2 pF on it; PHI would reach 50% about 2 ns late at
+       ss and every row would read wrong.
+     - Breaks function, the trim and FAIL_WORD in every row
+     - FOOT = PHI and SE from a gate of its own beside PHI's, on CLK, done_b and SE, with one 64/128
+       inverter; PHI keeps the 16-row load less the footers. The slice carries 28 rows of footer gates.
+     - bank_strobe (FOOT at 90% ahead of the search lines at 10%) and bank_slice (SL's 50% against the
+       16-row macro's plus 10%), in ``signoff/dabtag_bank32.toml``
+   * - R30
+     - A footer that is on in every search saves no leakage while the clock runs.
+     - The bank's leakage figure cannot be met as first planned
+     - The saving is stated for standby only, measured over 100 us with CLK low; the footer is 9.6/0.18
+       and sized from the one-bit miss
+     - The footer bench at ff: standby leakage with the footer and with VSR on VSS
+   * - R31
+     - The strobe chain's stacks returned straight to VSS, so the footer's delay would have moved tT under
+       the crossing at the skew corners.
+     - Breaks trim_nominal at the skew corners of the bank
+     - strobe_gen32: every stage stack and pulse-width stack returns through a copy of the footer gated
+       by FOOT, and the stages start from PHI; the 5% is taken against the same row with VSR on VSS
+     - bank_strobe at ss and ff in CI and at the five corners in ``make bank`` (doc/bank.md); the footer
+       bench's crossing at ss
+   * - R32
+     - The first plan judged none of the bank's figures in CI, or added about 115 CPU-minutes.
+     - No figure of the bank gated in CI, or CI over its limit
+     - ``signoff/dabtag_bank32.toml`` at ss and ff only: the loaded slice, the strobe bench and the
+       footer bench; the other corners and the whole bank at tt in ``make bank``
+     - The ledger table from CI's own run

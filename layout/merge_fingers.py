@@ -1,4 +1,4 @@
-"""The drawn row's extraction with its parallel fingers merged, for the benches that simulate it.
+"""A drawn row's extraction with its parallel fingers merged, for the benches that simulate it.
 
 Magic writes each finger of a wide device as a transistor of its own. Fingers of one device share
 their model, gate, bulk, width and length and join the same two nets, so they are merged here into
@@ -10,6 +10,7 @@ they lie. Every capacitor and every device that has no parallel twin is copied a
 with its name, so that decks can reach into the row by the extraction's names.
 
     python3 layout/merge_fingers.py build/extracted/dabtag_row.spice build/extracted/dabtag_row.merged.spice
+    python3 layout/merge_fingers.py build/extracted/dabtag_row32.spice build/extracted/dabtag_row32.merged.spice
 
 signoff matches the merged netlist with the row's schematic (cell key `extracted`).
 """

@@ -6,38 +6,46 @@
 // strobes, 0.7 to 2.7 ns after it. Test mode block-writes ~P and P, searches P
 // with each bit inverted and P itself, repeats this with ~P, and flags in
 // SPEED_WORD the rows whose two strobes disagree in any of these searches and
-// in FAIL_WORD the rows whose late strobe is wrong.
+// in FAIL_WORD the rows whose late strobe is wrong. ROWS sets the width of
+// every row-wide port and word, 16 for the macro and 32 for the bank.
 
 `timescale 1ns / 1ps
 
-module dabtag_ctrl (
-  input  logic        clk,
-  input  logic        rst_n,
+module dabtag_ctrl #(
+  parameter int ROWS = 16
+) (
+  input  logic                      clk,
+  input  logic                      rst_n,
 
-  input  logic        req_valid,
-  input  logic [1:0]  req_op,
-  input  logic [3:0]  req_row,
-  input  logic [15:0] req_data,
-  input  logic [15:0] speed,
+  input  logic                      req_valid,
+  input  logic [1:0]                req_op,
+  input  logic [$clog2(ROWS) - 1:0] req_row,
+  input  logic [15:0]               req_data,
+  input  logic [ROWS - 1:0]         speed,
 
-  input  logic [15:0] mn,
-  input  logic [15:0] mt,
+  input  logic [ROWS - 1:0]         mn,
+  input  logic [ROWS - 1:0]         mt,
 
-  output logic        se,
-  output logic        we,
-  output logic        test,
-  output logic [15:0] k,
-  output logic [15:0] d,
-  output logic [15:0] wsel,
+  output logic                      se,
+  output logic                      we,
+  output logic                      test,
+  output logic [15:0]               k,
+  output logic [15:0]               d,
+  output logic [ROWS - 1:0]         wsel,
 
-  output logic [15:0] match,
-  output logic        hit,
-  output logic        match_valid,
-  output logic [15:0] speed_word,
-  output logic [15:0] fail_word,
-  output logic        test_done,
-  output logic        ready
+  output logic [ROWS - 1:0]         match,
+  output logic                      hit,
+  output logic                      match_valid,
+  output logic [ROWS - 1:0]         speed_word,
+  output logic [ROWS - 1:0]         fail_word,
+  output logic                      test_done,
+  output logic                      ready
 );
+
+  // row count
+  if (ROWS != 16 && ROWS != 32) begin : unsupported_rows
+    $error("dabtag_ctrl: ROWS must be 16 or 32");
+  end
 
   localparam logic [1:0] OP_WRITE_ALL = 2'd0;
   localparam logic [1:0] OP_WRITE     = 2'd1;
@@ -67,7 +75,8 @@ module dabtag_ctrl (
   logic [5:0]  half_step;
   logic [15:0] half_pattern;
   logic        launch_se, launch_we, launch_test;
-  logic [15:0] launch_k, launch_d, launch_wsel;
+  logic [15:0] launch_k, launch_d;
+  logic [ROWS - 1:0] launch_wsel;
   result_t     launch_result;
 
   assign ready = !testing;
@@ -115,7 +124,7 @@ module dabtag_ctrl (
         end
         OP_WRITE: begin
           launch_we   = 1'b1;
-          launch_wsel = 16'd1 << req_row;
+          launch_wsel = ROWS'(1) << req_row;
           launch_d    = req_data;
         end
         OP_SEARCH: begin

@@ -1,4 +1,4 @@
-"""The controller testbench on a scratch copy of rtl/, clean and with each planted bug."""
+"""The controller testbench on a scratch copy of rtl/, clean and with each planted bug, at 16 and 32 rows."""
 
 import os
 import re
@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUGS = ROOT / "tests" / "cases" / "ctrl_bugs"
 IVERILOG = os.environ.get("IVERILOG", "iverilog")
 VVP = os.environ.get("VVP", "vvp")
-FIGURE = re.compile(r"^failures = (\d+)$", re.MULTILINE)
+# the name that the bench prints its failure count under, by row count
+FIGURES = {16: "failures", 32: "failures_rows32"}
 
 NAMES = [
     "speed_last_search",
@@ -25,22 +26,23 @@ NAMES = [
 ]
 
 
-def bench_failures(work):
-    """Builds and runs the testbench of work/rtl and returns its failure count."""
+def bench_failures(work, rows=16):
+    """Builds and runs the testbench of work/rtl at a row count and returns its failure count."""
     rtl = work / "rtl"
-    image = work / "dabtag_ctrl_tb.vvp"
+    image = work / f"dabtag_ctrl_tb_{rows}.vvp"
     sources = [rtl / "dabtag_ctrl.sv", *sorted((rtl / "bench").glob("*.sv"))]
     build = subprocess.run(
-        [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-s", "dabtag_ctrl_tb", "-o", str(image), *map(str, sources)],
+        [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-s", "dabtag_ctrl_tb", "-P", f"dabtag_ctrl_tb.ROWS={rows}",
+         "-o", str(image), *map(str, sources)],
         capture_output=True, text=True, timeout=120,
     )
     assert build.returncode == 0, build.stdout + build.stderr
 
     run = subprocess.run([VVP, "-n", str(image)], cwd=work, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr
-    figures = FIGURE.findall(run.stdout)
-    assert len(figures) == 1, run.stdout[-3000:]
-    return int(figures[0])
+    figures = re.findall(r"^(failures\w*) = (\d+)$", run.stdout, re.MULTILINE)
+    assert [name for name, _ in figures] == [FIGURES[rows]], run.stdout[-3000:]
+    return int(figures[0][1])
 
 
 def scratch(tmp_path):
@@ -48,16 +50,30 @@ def scratch(tmp_path):
     return tmp_path
 
 
-def test_clean_bench_passes(tmp_path):
-    assert bench_failures(scratch(tmp_path)) == 0
+@pytest.mark.parametrize("rows", sorted(FIGURES))
+def test_clean_bench_passes(tmp_path, rows):
+    assert bench_failures(scratch(tmp_path), rows) == 0
+
+
+def test_other_row_count_is_refused(tmp_path):
+    work = scratch(tmp_path)
+    rtl = work / "rtl"
+    build = subprocess.run(
+        [IVERILOG, "-g2012", "-Wall", "-Wno-timescale", "-s", "dabtag_ctrl_tb", "-P", "dabtag_ctrl_tb.ROWS=24",
+         "-o", str(work / "rows24.vvp"), str(rtl / "dabtag_ctrl.sv"), *map(str, sorted((rtl / "bench").glob("*.sv")))],
+        capture_output=True, text=True, timeout=120,
+    )
+    assert build.returncode != 0
+    assert "ROWS must be 16 or 32" in build.stdout + build.stderr
 
 
 def test_every_patch_is_listed():
     assert sorted(path.stem for path in BUGS.glob("*.patch")) == sorted(NAMES)
 
 
+@pytest.mark.parametrize("rows", sorted(FIGURES))
 @pytest.mark.parametrize("name", NAMES)
-def test_planted_bug_is_caught(tmp_path, name):
+def test_planted_bug_is_caught(tmp_path, name, rows):
     patch = BUGS / f"{name}.patch"
     assert patch.read_text().startswith("Deliberate test bug")
 
@@ -69,6 +85,6 @@ def test_planted_bug_is_caught(tmp_path, name):
     assert applied.returncode == 0, applied.stdout + applied.stderr
     assert (work / "rtl" / "dabtag_ctrl.sv").read_text() != (ROOT / "rtl" / "dabtag_ctrl.sv").read_text()
 
-    failures = bench_failures(work)
-    print(f"{name}: failures = {failures}")
+    failures = bench_failures(work, rows)
+    print(f"{name} at {rows} rows: failures = {failures}")
     assert failures > 0

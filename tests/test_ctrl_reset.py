@@ -1,4 +1,4 @@
-"""The controller's reset test (make ctrl-reset) on scratch copies of rtl/."""
+"""The controller's reset test (make ctrl-reset, at 16 and then 32 rows) on scratch copies of rtl/."""
 
 import re
 import shutil
@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+FIGURE_32 = re.compile(r"^unknown_outputs_rows32 = (\d+)$", re.MULTILINE)
 
 
 def scratch(tmp_path):
@@ -31,6 +32,7 @@ def test_clean_controller_has_no_unknown_output(tmp_path):
     result = reset_test(scratch(tmp_path))
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     assert FIGURE.findall(result.stdout) == ["0"]
+    assert FIGURE_32.findall(result.stdout) == ["0"]
 
 
 def test_register_left_out_of_reset_is_counted(tmp_path):
@@ -44,6 +46,8 @@ def test_register_left_out_of_reset_is_counted(tmp_path):
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr
     figures = FIGURE.findall(result.stdout)
     assert figures == ["52"]
+    # at 32 rows the sixteen more row writes put the test request at 425 ns: checks to 421 ns
+    assert FIGURE_32.findall(result.stdout) == ["84"]
 
 
 def test_run_that_never_tests_fails(tmp_path):

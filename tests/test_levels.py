@@ -72,3 +72,19 @@ def test_row_wire_is_the_drawn_rows_extraction():
         widest = max(totals[f"{bus_name}{column}"] for column in range(levels.COLUMNS))
         narrowest = min(totals[f"{bus_name}{column}"] for column in range(levels.COLUMNS))
         assert narrowest - 0.15 <= figure <= widest + 0.15, bus_name
+
+
+def test_bank_row_wire_is_its_extraction():
+    """The same for the bank's row, whose VSR and FOOT are pins of the extraction."""
+    totals = extracted_totals(ROOT / "build" / "extracted" / "dabtag_row32.spice")
+    for net, figure in levels.ROW32_WIRE_FF.items():
+        assert totals[net if net != "RL" else "rl"] == pytest.approx(figure, abs=0.1), net
+
+
+def test_bank_slice_carries_28_rows_of_footer_gates():
+    text = levels.texts()["dabtag_bank32_slice.sp"]
+    assert ".subckt ref_line_x28 " in text and ".subckt sense_amp_x28 " in text
+    footers = [line for line in text.splitlines() if line.startswith("XLFOOT ")]
+    assert len(footers) == 1 and " FOOT " in footers[0] and "W=268.8 L=0.18" in footers[0]
+    assert text.count(" dabtag_row32") == 4
+    assert levels.texts()["dabtag_bank32.sp"].count(" dabtag_row32") == 32

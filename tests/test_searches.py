@@ -441,3 +441,231 @@ def test_deck_stops_after_the_last_sampled_edge(bench):
     launched = replay.read_log(ROOT / "build" / "stimulus" / f"{bench}.log")
     assert len(launched) == decks.edges(bench)
     assert decks.stop_ns(bench) == pytest.approx(replay.edge_time_ns(len(launched) - 1) + 0.5)
+
+
+# the bank's slice, run by the 32-row controller
+
+def slice_run(bench, shifted=2):
+    """A scene of the whole slice program, from the stimulus that the controller launched for the
+    bench: TEST and SE as launched, and MN and MT answering each search from the tags that the
+    writes left. The shifted row reads a one-bit miss as a match at tT, and every row is right at
+    tN and tL."""
+    launched = replay.read_log(ROOT / "build" / "stimulus" / f"{bench}.log")
+    scene = Scene(rows=4, cycles=len(launched) + 1)
+    t = scene.time
+    tags = [None] * 4
+    answers = [(0, 0)]
+    controls = {"se": [], "test": []}
+    for index, launch in enumerate(launched):
+        fall = 15e-9 + 10e-9 * index
+        for name in controls:
+            controls[name].append((fall + 0.1e-9, VDD if getattr(launch, name) else 0))
+        normal = late = 0
+        for row in range(4):
+            hit = not launch.se or tags[row] == launch.k
+            slow = launch.se and launch.test and row == shifted and bin(tags[row] ^ launch.k).count("1") == 1
+            normal |= int(hit or slow) << row
+            late |= int(hit) << row
+        answers.append((normal, late))
+        if launch.we:
+            tags = [launch.d if launch.wsel >> row & 1 else tags[row] for row in range(4)]
+    scene.fine["se"] = level(t, controls["se"])
+    scene.fine["test"] = level(t, controls["test"])
+    for row in range(4):
+        for prefix, which in (("mn", 0), ("mt", 1)):
+            # each answer settles 2 ns after the falling edge before the one that samples it
+            changes = [(10e-9 * index + 7e-9, VDD if answer[which] >> row & 1 else 0) for index, answer in enumerate(answers)]
+            scene.fine[f"{prefix}{row}"] = level(t, changes)
+        scene.fine[f"wl{row}"] = np.zeros_like(t)
+    return scene, launched
+
+
+@pytest.fixture
+def slice_stop(monkeypatch):
+    """The deck of each slice stops 0.5 ns after the last falling edge that its program takes."""
+    monkeypatch.setattr(decks, "stop_ns", lambda name: 15.0 + 10.0 * (decks.edges(name) - 1) + 0.5)
+
+
+def test_bank_slice_is_judged_as_the_trim_slice(tmp_path, capsys, slice_stop):
+    printed = {}
+    for bench in ("trim_slice", "bank_slice"):
+        scene, _ = slice_run(bench)
+        folder = tmp_path / bench
+        folder.mkdir()
+        scene.write(folder)
+        code = searches.main([bench, "--folder", str(folder)])
+        output = capsys.readouterr()
+        assert code == 0, output.err
+        printed[bench] = output.out
+    values = dict(line.split(" = ") for line in printed["bank_slice"].strip().split("\n"))
+    assert values["flagged_shifted"] == "1" and values["flagged_others"] == "0"
+    assert values["errors"] == "0" and values["fail_word"] == "0" and values["test_done"] == "1"
+    assert values["searches"] == "6"
+    # the bank's slice also prints the differential in use, as trim_mc does
+    extra = [line for line in printed["bank_slice"].splitlines() if line.startswith("worst_diff")]
+    assert [line.split(" = ")[0] for line in extra] == ["worst_diff_mv", "worst_diff_vref_mv"]
+    kept = [line for line in printed["bank_slice"].splitlines() if not line.startswith("worst_diff")]
+    assert kept == printed["trim_slice"].splitlines()
+
+
+def test_bank_slice_flags_the_row_that_is_slow(tmp_path, capsys, slice_stop):
+    scene, _ = slice_run("bank_slice", shifted=1)
+    scene.write(tmp_path)
+    code = searches.main(["bank_slice", "--folder", str(tmp_path)])
+    output = capsys.readouterr()
+    values = dict(line.split(" = ") for line in output.out.strip().split("\n"))
+    assert code == 0, output.err
+    assert values["flagged_shifted"] == "0" and values["flagged_others"] == "1" and values["flagged"] == "1"
+    # row 2 is fused to the late strobe by the program, and row 1, slow only at tT, reads right in use
+    assert values["errors"] == "0"
+
+
+def test_bank_slice_stops_with_the_trim_slice():
+    """Both replay the same program, so their decks stop at the same time."""
+    assert decks.stop_ns("bank_slice") == decks.stop_ns("trim_slice") == 475.5
+
+
+def test_bank_slice_without_a_program_fails(tmp_path, capsys, monkeypatch):
+    scene, _ = slice_run("bank_slice")
+    scene.write(tmp_path)
+    monkeypatch.setattr(decks, "HERE", tmp_path)
+    code = searches.main(["bank_slice", "--folder", str(tmp_path), "--program", str(ROOT / "benches" / "programs" / "bank_slice.txt")])
+    output = capsys.readouterr()
+    assert code == 1 and output.out == "" and "no program for bank_slice" in output.err
+
+
+def test_bank_slice_replay_takes_words_of_32_rows(tmp_path):
+    """MN and MT of rows beyond the slice reach the 32-row controller: a slow row 20 and a row 31
+    whose late strobe reads a one-bit miss as a match set bits 20 and 31 of the words."""
+    image = ROOT / "build" / "replay" / "bank_slice.vvp"
+    launched = replay.read_log(ROOT / "build" / "stimulus" / "bank_slice.log")
+    assert [edge.wsel for edge in launched if edge.we] == [0xffffffff, 0xffffffff, 0xffffffff]
+    every = (1 << 32) - 1
+    words, pending = [], (0, 0)
+    for launch in launched:
+        words.append(pending)
+        if not launch.se or launch.k == 0xa5c3 and not launch.test or launch.k in (0x5a3c, 0xa5c3) and launch.test:
+            pending = (every, every)
+        elif launch.test:
+            pending = (1 << 20 | 1 << 31, 1 << 31)
+        else:
+            pending = (0, 0)
+    replay.write_samples(tmp_path / "samples.txt", words)
+    answered = replay.run(image, tmp_path / "replay.log", tmp_path / "samples.txt")
+    searches.replay_checks(launched, answered, 4)
+    assert answered[-1].test_done
+    assert answered[-1].speed_word == 1 << 20 and answered[-1].fail_word == 1 << 31
+    assert [edge.match for edge in answered if edge.match_valid][-1] == every
+
+
+def test_bank_slice_stimulus_is_that_of_the_trim_slice():
+    """Both slices run the same program, so the 32-row controller must launch what the 16-row one
+    does toward the slice's four rows."""
+    trim = (ROOT / "build" / "stimulus" / "trim_slice.sp").read_text().split("\n")
+    bank = (ROOT / "build" / "stimulus" / "bank_slice.sp").read_text().split("\n")
+    assert "bank_slice" in bank[0] and len(bank) == len(trim)
+    assert bank[1:] == trim[1:]
+
+
+# the whole bank, run by the 32-row controller
+
+BANK_ROWS = 32
+
+
+def test_bank_array_program_hits_one_row_a_search():
+    program = searches.read_program(ROOT / "benches" / "programs" / "bank_array.txt", BANK_ROWS)
+    assert len(program.searches) == BANK_ROWS and program.tests == 0
+    assert [searches.expected(search, BANK_ROWS) for search in program.searches] == [1 << row for row in range(BANK_ROWS)]
+    tags = program.searches[-1].tags
+    for column in range(16):
+        assert 0 < sum(tags[row] >> column & 1 for row in range(BANK_ROWS)) < BANK_ROWS
+
+
+def test_bank_array_deck_stops_after_the_last_sampled_edge():
+    launched = replay.read_log(ROOT / "build" / "stimulus" / "bank_array.log")
+    assert len(launched) == decks.edges("bank_array") == 66
+    assert decks.stop_ns("bank_array") == pytest.approx(665.5)
+
+
+def bank_run(monkeypatch, wrong=None, late_word_line=False):
+    """The whole bank program on a 25 ps grid, from the stimulus that the controller launched:
+    MN and MT answer each search from the tags written, and each row that misses drops its ML to
+    0.5625 V at STN, 337.5 mV under its RL. wrong = (search, row) flips that row's answer; a late word
+    line stays high 0.3 ns past the falling edge of the first write."""
+    monkeypatch.setattr(sys.modules[__name__], "STEP", 0.025e-9)
+    launched = replay.read_log(ROOT / "build" / "stimulus" / "bank_array.log")
+    scene = Scene(rows=BANK_ROWS, cycles=len(launched) + 1, stop=decks.stop_ns("bank_array") * 1e-9 + 1e-9)
+    t = scene.time
+    tags = [None] * BANK_ROWS
+    answers = [0]
+    controls = {"se": []}
+    misses = {row: [] for row in range(BANK_ROWS)}
+    searched = 0
+    for index, launch in enumerate(launched):
+        fall = 15e-9 + 10e-9 * index
+        controls["se"].append((fall + 0.1e-9, VDD if launch.se else 0))
+        word = 0
+        for row in range(BANK_ROWS):
+            hit = not launch.se or tags[row] == launch.k
+            if launch.se and wrong == (searched, row):
+                hit = not hit
+            if launch.se and not hit:
+                misses[row].append(scene.rises[index + 1])
+            word |= int(hit) << row
+        searched += launch.se
+        answers.append(word)
+        if launch.we:
+            tags = [launch.d if launch.wsel >> row & 1 else tags[row] for row in range(BANK_ROWS)]
+    scene.fine["se"] = level(t, controls["se"])
+    for row in range(BANK_ROWS):
+        changes = [(10e-9 * index + 7e-9, VDD if answer >> row & 1 else 0) for index, answer in enumerate(answers)]
+        scene.fine[f"mn{row}"] = scene.fine[f"mt{row}"] = level(t, changes)
+        points = [(0, VDD)]
+        for rise in misses[row]:
+            points += [(rise, VDD), (rise + 0.6e-9, 0.6), (rise + 5e-9, 0), (rise + 6e-9, VDD)]
+        scene.fine[f"ml{row}"] = ramp(t, points + [(t[-1], VDD)])
+        scene.fine[f"wl{row}"] = np.zeros_like(t)
+    if late_word_line:
+        first = next(launch for launch in launched if launch.we)
+        fall = 15e-9 + 10e-9 * (first.index + 1)
+        scene.fine["wl0"] = ramp(t, [(fall - 5e-9, 0), (fall - 4.95e-9, VDD), (fall + 0.3e-9, VDD), (fall + 0.35e-9, 0)])
+    return scene
+
+
+def bank_values(scene, folder, capsys):
+    program = searches.read_program(ROOT / "benches" / "programs" / "bank_array.txt", BANK_ROWS)
+    try:
+        values, missing = searches.replayed("bank_array", folder, scene.waves(), program)
+    except searches.Failed as error:
+        return None, [str(error)]
+    return values, missing
+
+
+def test_bank_array_known_answer(tmp_path, monkeypatch, capsys):
+    values, missing = bank_values(bank_run(monkeypatch), tmp_path, capsys)
+    assert missing == []
+    assert values["errors"] == 0 and values["searches"] == 32
+    assert values["worst_diff_mv"] == pytest.approx(337.5, abs=1) and values["worst_diff_vref_mv"] == pytest.approx(337.5, abs=1)
+    # STN and CLK both cross 50% half an edge early
+    assert values["stn_ns"] == pytest.approx(0.9, abs=0.01)
+    # no test mode in the program, so no trim figure
+    assert not {"flagged", "fail_word", "test_done"} & set(values)
+
+
+def test_bank_array_wrong_bit_in_a_high_row_voids_the_run(tmp_path, monkeypatch, capsys):
+    values, missing = bank_values(bank_run(monkeypatch, wrong=(5, 27)), tmp_path, capsys)
+    assert values["errors"] == 1
+    assert missing == ["1 match bits are wrong in use"]
+
+
+def test_bank_array_late_word_line_voids_the_run_with_its_figures(tmp_path, monkeypatch, capsys):
+    values, missing = bank_values(bank_run(monkeypatch, late_word_line=True), tmp_path, capsys)
+    assert values["errors"] == 0
+    assert len(missing) == 1 and "word line is at 1.800 V" in missing[0]
+
+
+def test_bank_array_with_too_few_rows_in_the_waveforms_fails(tmp_path, monkeypatch, capsys):
+    scene = bank_run(monkeypatch)
+    del scene.fine["mn31"]
+    values, missing = bank_values(scene, tmp_path, capsys)
+    assert values is None and "no column mn31" in missing[0]

@@ -2,17 +2,19 @@
 
 `timescale 1ns / 1ps
 
-module dabtag_host (
-  input  logic        clk,
-  input  logic        ready,
-  input  logic [15:0] speed_word,
-  output logic        rst_n,
-  output logic        req_valid,
-  output logic [1:0]  req_op,
-  output logic [3:0]  req_row,
-  output logic [15:0] req_data,
-  output logic [15:0] speed,
-  output logic        done
+module dabtag_host #(
+  parameter int ROWS = 16
+) (
+  input  logic                      clk,
+  input  logic                      ready,
+  input  logic [ROWS - 1:0]         speed_word,
+  output logic                      rst_n,
+  output logic                      req_valid,
+  output logic [1:0]                req_op,
+  output logic [$clog2(ROWS) - 1:0] req_row,
+  output logic [15:0]               req_data,
+  output logic [ROWS - 1:0]         speed,
+  output logic                      done
 );
 
   // operation codes of benches/cosim/program.py
@@ -36,7 +38,7 @@ module dabtag_host (
 
   // Presents a request from the current falling edge and returns at the edge
   // that takes it. The next request may follow at that same edge.
-  task automatic issue(input logic [1:0] op, input logic [3:0] row,
+  task automatic issue(input logic [1:0] op, input logic [$clog2(ROWS) - 1:0] row,
                        input logic [15:0] data);
     req_op    <= op;
     req_row   <= row;
@@ -52,10 +54,11 @@ module dabtag_host (
     do @(negedge clk); while (!ready);
   endtask
 
+  // a program word holds the code in bits 63:60, the row in 39:32 and the argument in 31:0
   initial begin
-    logic [31:0] word;
+    logic [63:0] word;
     logic [3:0]  code;
-    logic [23:0] argument;
+    logic [31:0] argument;
 
     req_valid = 1'b0;
     req_op    = '0;
@@ -70,8 +73,8 @@ module dabtag_host (
 
     for (int index = 0; !done; index++) begin
       word     = program_word(index);
-      code     = word[31:28];
-      argument = word[23:0];
+      code     = word[63:60];
+      argument = word[31:0];
 
       case (code)
         CODE_END: begin
@@ -85,13 +88,13 @@ module dabtag_host (
           repeat (argument) @(negedge clk);
           rst_n <= 1'b1;
         end
-        CODE_WRITE:     issue(OP_WRITE, word[27:24], argument[15:0]);
-        CODE_WRITE_ALL: issue(OP_WRITE_ALL, 4'd0, argument[15:0]);
-        CODE_SEARCH: issue(OP_SEARCH, 4'd0, argument[15:0]);
-        CODE_TEST:   issue(OP_TEST, 4'd0, argument[15:0]);
+        CODE_WRITE:     issue(OP_WRITE, word[32 +: $clog2(ROWS)], argument[15:0]);
+        CODE_WRITE_ALL: issue(OP_WRITE_ALL, '0, argument[15:0]);
+        CODE_SEARCH: issue(OP_SEARCH, '0, argument[15:0]);
+        CODE_TEST:   issue(OP_TEST, '0, argument[15:0]);
         CODE_FUSE: begin
           settle();
-          speed <= argument[15:0];
+          speed <= argument[ROWS - 1:0];
         end
         CODE_FUSE_TEST: begin
           settle();

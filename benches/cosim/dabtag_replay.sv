@@ -5,36 +5,40 @@
 
 `timescale 1ns / 1ps
 
-module dabtag_replay;
+module dabtag_replay #(
+  parameter int ROWS = 16
+);
 
   // the decks' clock: low first, rising at 10 ns, 100 MHz
   localparam real FIRST_RISE_NS = 10.0;
   localparam real PERIOD_NS     = 10.0;
   localparam int  MOST_EDGES    = 4096;
 
-  logic        clk = 1'b0;
-  logic [15:0] mn = '0;
-  logic [15:0] mt = '0;
+  logic                      clk = 1'b0;
+  logic [ROWS - 1:0]         mn = '0;
+  logic [ROWS - 1:0]         mt = '0;
 
-  logic        rst_n, req_valid, ready, done;
-  logic [1:0]  req_op;
-  logic [3:0]  req_row;
-  logic [15:0] req_data, speed;
-  logic        se, we, test, match_valid, test_done;
-  logic [15:0] k, d, wsel, match, speed_word, fail_word;
+  logic                      rst_n, req_valid, ready, done;
+  logic [1:0]                req_op;
+  logic [$clog2(ROWS) - 1:0] req_row;
+  logic [15:0]               req_data;
+  logic [ROWS - 1:0]         speed;
+  logic                      se, we, test, match_valid, test_done;
+  logic [15:0]               k, d;
+  logic [ROWS - 1:0]         wsel, match, speed_word, fail_word;
 
-  logic [31:0] samples [MOST_EDGES];
-  int          sample_count = 0;
-  int          edge_index = 0;
-  int          log_file;
-  string       samples_path, log_path;
+  logic [2 * ROWS - 1:0]     samples [MOST_EDGES];
+  int                        sample_count = 0;
+  int                        edge_index = 0;
+  int                        log_file;
+  string                     samples_path, log_path;
 
-  dabtag_host host (
+  dabtag_host #(.ROWS(ROWS)) host (
     .clk, .ready, .speed_word, .rst_n, .req_valid, .req_op, .req_row,
     .req_data, .speed, .done
   );
 
-  dabtag_ctrl ctrl (
+  dabtag_ctrl #(.ROWS(ROWS)) ctrl (
     .clk, .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed, .mn, .mt,
     .se, .we, .test, .k, .d, .wsel, .match, .hit(), .match_valid, .speed_word,
     .fail_word, .test_done, .ready
@@ -57,7 +61,7 @@ module dabtag_replay;
     if ($value$plusargs("samples=%s", samples_path)) begin
       // one line per falling edge: MN then MT, in hexadecimal
       int file, got;
-      logic [15:0] mn_word, mt_word;
+      logic [ROWS - 1:0] mn_word, mt_word;
       file = $fopen(samples_path, "r");
       if (file == 0) $fatal(1, "replay: cannot read %s", samples_path);
       while (sample_count < MOST_EDGES) begin

@@ -1,45 +1,46 @@
-// Timed behavioural model of the 16 x 16 tag array, with stack, amplifier and write faults
+// Timed behavioural model of the tag array (ROWS x 16), with stack, amplifier and write faults
 
 `timescale 1ns / 1ps
 
 module cam_array_model #(
+  parameter int  ROWS          = 16,
   parameter real TEST_STROBE   = 0.8,
   parameter real NORMAL_STROBE = 0.9,
   parameter real LATE_STROBE   = 1.5,
   parameter real WRITE_DONE    = 0.6
 ) (
-  input  logic        clk,
-  input  logic        se,
-  input  logic        we,
-  input  logic        test,
-  input  logic [15:0] k,
-  input  logic [15:0] d,
-  input  logic [15:0] wsel,
-  output logic [15:0] mn,
-  output logic [15:0] mt
+  input  logic              clk,
+  input  logic              se,
+  input  logic              we,
+  input  logic              test,
+  input  logic [15:0]       k,
+  input  logic [15:0]       d,
+  input  logic [ROWS - 1:0] wsel,
+  output logic [ROWS - 1:0] mn,
+  output logic [ROWS - 1:0] mt
 );
 
   // contents and faults, also set by the testbench through hierarchical names
-  logic [15:0] tags [16];
-  logic [15:0] slow_one [16];
-  logic [15:0] slow_zero [16];
-  logic [15:0] dead_one [16];
-  logic [15:0] dead_zero [16];
-  logic [15:0] leaky_rows;
-  logic [15:0] misread_rows;
-  logic [15:0] late_stuck_rows;
-  logic [15:0] no_write_one [16];
-  logic [15:0] no_write_zero [16];
+  logic [15:0]       tags [ROWS];
+  logic [15:0]       slow_one [ROWS];
+  logic [15:0]       slow_zero [ROWS];
+  logic [15:0]       dead_one [ROWS];
+  logic [15:0]       dead_zero [ROWS];
+  logic [ROWS - 1:0] leaky_rows;
+  logic [ROWS - 1:0] misread_rows;
+  logic [ROWS - 1:0] late_stuck_rows;
+  logic [15:0]       no_write_one [ROWS];
+  logic [15:0]       no_write_zero [ROWS];
 
-  logic [15:0] early, late;
-  logic [15:0] keep [16];
-  logic [15:0] written [16];
+  logic [ROWS - 1:0] early, late;
+  logic [15:0]       keep [ROWS];
+  logic [15:0]       written [ROWS];
 
   task automatic clear_faults();
     leaky_rows      = '0;
     misread_rows    = '0;
     late_stuck_rows = '0;
-    for (int row = 0; row < 16; row++) begin
+    for (int row = 0; row < ROWS; row++) begin
       slow_one[row]      = '0;
       slow_zero[row]     = '0;
       dead_one[row]      = '0;
@@ -83,7 +84,7 @@ module cam_array_model #(
 
   initial begin
     clear_faults();
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       tags[row] = '0;
     mn = 'x;
     mt = 'x;
@@ -92,7 +93,7 @@ module cam_array_model #(
   // Without SE the match lines stay precharged, so both strobes read "match"
   // in write and idle cycles.
   always @(posedge clk) begin
-    for (int row = 0; row < 16; row++) begin
+    for (int row = 0; row < ROWS; row++) begin
       early[row] = !se || normal_reads_match(row, tags[row], k);
       late[row]  = !se || late_reads_match(row, tags[row], k);
     end
@@ -103,7 +104,7 @@ module cam_array_model #(
   // A faulty cell keeps its value when written in its failing direction.
   always @(posedge clk) begin
     if (we) begin
-      for (int row = 0; row < 16; row++) begin
+      for (int row = 0; row < ROWS; row++) begin
         if (wsel[row]) begin
           keep[row]    = d & no_write_one[row] | ~d & no_write_zero[row];
           written[row] = d & ~keep[row] | tags[row] & keep[row];

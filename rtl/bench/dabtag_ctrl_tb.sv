@@ -2,7 +2,9 @@
 
 `timescale 1ns / 1ps
 
-module dabtag_ctrl_tb;
+module dabtag_ctrl_tb #(
+  parameter int ROWS = 16
+);
 
   localparam real PERIOD = 10.0;
   localparam int  TEST_CYCLES = 37;
@@ -18,64 +20,68 @@ module dabtag_ctrl_tb;
     logic        test;
     logic [15:0] k;
     logic [15:0] d;
-    logic [15:0] wsel;
+    logic [ROWS - 1:0] wsel;
   } controls_t;
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        req_valid;
-  logic [1:0]  req_op;
-  logic [3:0]  req_row;
-  logic [15:0] req_data;
-  logic [15:0] speed;
-  logic [15:0] mn, mt;
+  localparam int ROW_BITS = $clog2(ROWS);
 
-  logic        se, we, test;
-  logic [15:0] k, d, wsel;
-  logic [15:0] match, speed_word, fail_word;
-  logic        hit, match_valid, test_done, ready;
+  logic                clk = 1'b0;
+  logic                rst_n;
+  logic                req_valid;
+  logic [1:0]          req_op;
+  logic [ROW_BITS-1:0] req_row;
+  logic [15:0]         req_data;
+  logic [ROWS - 1:0]   speed;
+  logic [ROWS - 1:0]   mn, mt;
 
-  logic [15:0] shadow_match;
-  logic        shadow_valid;
+  logic                se, we, test;
+  logic [15:0]         k, d;
+  logic [ROWS - 1:0]   wsel;
+  logic [ROWS - 1:0]   match, speed_word, fail_word;
+  logic                hit, match_valid, test_done, ready;
 
-  int          failures;
-  int          posedges;
-  int          negedges;
-  int          match_results;
-  logic [15:0] tags [16];
+  logic [ROWS - 1:0]   shadow_match;
+  logic                shadow_valid;
 
-  int          expected_cycles [$];
+  int                  failures;
+  int                  posedges;
+  int                  negedges;
+  int                  match_results;
+  logic [15:0]         tags [ROWS];
+
+  int                  expected_cycles [$];
   // Icarus takes no queue of structs, so the controls queue as plain vectors
   logic [$bits(controls_t) - 1:0] expected_controls [$];
-  logic [15:0] expected_matches [$];
-  logic [15:0] shadow_expected [$];
-  bit          shadow_window;
-  int          shadow_results;
-  int          shadow_wrong;
+  logic [ROWS - 1:0]   expected_matches [$];
+  logic [ROWS - 1:0]   shadow_expected [$];
+  bit                  shadow_window;
+  int                  shadow_results;
+  int                  shadow_wrong;
 
-  logic [15:0] other_mn, other_mt;
-  logic        other_se, other_we, other_test, other_ready;
-  logic [15:0] other_k, other_d, other_wsel;
-  bit          other_differs;
-  integer      other_seed;
+  logic [ROWS - 1:0]   other_mn, other_mt;
+  logic                other_se, other_we, other_test, other_ready;
+  logic [15:0]         other_k, other_d;
+  logic [ROWS - 1:0]   other_wsel;
+  bit                  other_differs;
+  integer              other_seed;
 
   // clock, low (precharge) first
   always #(PERIOD / 2) clk = ~clk;
 
-  dabtag_ctrl dut (
+  dabtag_ctrl #(.ROWS(ROWS)) dut (
     .clk, .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed, .mn, .mt,
     .se, .we, .test, .k, .d, .wsel,
     .match, .hit, .match_valid, .speed_word, .fail_word, .test_done, .ready
   );
 
-  cam_array_model array (
+  cam_array_model #(.ROWS(ROWS)) array (
     .clk, .se, .we, .test, .k, .d, .wsel, .mn, .mt
   );
 
   // The same controller on the inverted clock samples MN and MT at the rising
   // edge, before the strobes, and must read the previous search. Its macro
   // outputs drive nothing.
-  dabtag_ctrl wrong_edge (
+  dabtag_ctrl #(.ROWS(ROWS)) wrong_edge (
     .clk(~clk), .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed, .mn, .mt,
     .se(), .we(), .test(), .k(), .d(), .wsel(),
     .match(shadow_match), .hit(), .match_valid(shadow_valid),
@@ -86,7 +92,7 @@ module dabtag_ctrl_tb;
   // outputs toward the macro, and READY, must follow the DUT's at every
   // moment, because the trim benches make their stimulus in a first pass
   // with no array behind the controller.
-  dabtag_ctrl other_readings (
+  dabtag_ctrl #(.ROWS(ROWS)) other_readings (
     .clk, .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed,
     .mn(other_mn), .mt(other_mt),
     .se(other_se), .we(other_we), .test(other_test), .k(other_k), .d(other_d),
@@ -104,16 +110,16 @@ module dabtag_ctrl_tb;
     end
   endtask
 
-  function automatic logic [15:0] true_match(input logic [15:0] key);
-    for (int row = 0; row < 16; row++)
+  function automatic logic [ROWS - 1:0] true_match(input logic [15:0] key);
+    for (int row = 0; row < ROWS; row++)
       true_match[row] = tags[row] == key;
   endfunction
 
   // MATCH that the controller must return, from what each amplifier of the
   // model reads and the fuses
-  function automatic logic [15:0] read_match(input logic [15:0] key,
-                                             input logic [15:0] fuses);
-    for (int row = 0; row < 16; row++)
+  function automatic logic [ROWS - 1:0] read_match(input logic [15:0] key,
+                                                   input logic [ROWS - 1:0] fuses);
+    for (int row = 0; row < ROWS; row++)
       read_match[row] = fuses[row] ? array.late_reads_match(row, tags[row], key)
                                    : array.normal_reads_match(row, tags[row], key);
   endfunction
@@ -122,9 +128,19 @@ module dabtag_ctrl_tb;
     return '0;
   endfunction
 
+  // The faults below and their messages name rows of the 16-row macro. At 32 rows row r
+  // moves to 2r + 1, so that the faults reach both halves of every row-wide word.
+  function automatic int spot(input int row);
+    return ROWS == 16 ? row : 2 * row + 1;
+  endfunction
+
+  function automatic logic [ROWS - 1:0] row_bit(input int row);
+    return ROWS'(1) << spot(row);
+  endfunction
+
   // Presents a request at the current falling edge and returns at the edge
   // that takes it, with the controls that the next evaluate phase must see.
-  task automatic send(input logic [1:0] op, input logic [3:0] row,
+  task automatic send(input logic [1:0] op, input logic [ROW_BITS-1:0] row,
                       input logic [15:0] data);
     controls_t launched;
 
@@ -139,7 +155,7 @@ module dabtag_ctrl_tb;
     if (op == OP_WRITE) begin
       launched.we   = 1'b1;
       launched.d    = data;
-      launched.wsel = 16'd1 << row;
+      launched.wsel = ROWS'(1) << row;
     end else if (op == OP_WRITE_ALL) begin
       launched.we   = 1'b1;
       launched.d    = data;
@@ -154,12 +170,12 @@ module dabtag_ctrl_tb;
     end
   endtask
 
-  task automatic write_row(input logic [3:0] row, input logic [15:0] data);
+  task automatic write_row(input logic [ROW_BITS-1:0] row, input logic [15:0] data);
     send(OP_WRITE, row, data);
     tags[row] = data;
   endtask
 
-  task automatic search(input logic [15:0] key, input logic [15:0] expected);
+  task automatic search(input logic [15:0] key, input logic [ROWS - 1:0] expected);
     expected_matches.push_back(expected);
     if (shadow_window)
       shadow_expected.push_back(expected);
@@ -171,7 +187,7 @@ module dabtag_ctrl_tb;
   endtask
 
   task automatic write_all();
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       write_row(row, 16'h1111 * row ^ 16'h5a3c);
   endtask
 
@@ -179,11 +195,11 @@ module dabtag_ctrl_tb;
   // under the present fuses. With repaired set every answer must be right,
   // otherwise some must be wrong, to show that the fault reaches use.
   task automatic search_all(input bit repaired, input string what);
-    logic [15:0] keys [$];
-    logic [15:0] expected;
-    int          wrong;
+    logic [15:0]       keys [$];
+    logic [ROWS - 1:0] expected;
+    int                wrong;
 
-    for (int row = 0; row < 16; row++) begin
+    for (int row = 0; row < ROWS; row++) begin
       keys.push_back(tags[row]);
       for (int column = 0; column < 16; column++)
         keys.push_back(tags[row] ^ (16'd1 << column));
@@ -254,7 +270,7 @@ module dabtag_ctrl_tb;
       expected_controls.push_back(step);
     end
 
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       tags[row] = ~pattern;
 
     fork
@@ -281,8 +297,8 @@ module dabtag_ctrl_tb;
   endtask
 
   // runs a test and checks both words
-  task automatic expect_words(input logic [15:0] pattern, input logic [15:0] speed_wanted,
-                              input logic [15:0] fail_wanted, input string what);
+  task automatic expect_words(input logic [15:0] pattern, input logic [ROWS - 1:0] speed_wanted,
+                              input logic [ROWS - 1:0] fail_wanted, input string what);
     int cycles;
     run_test(pattern, 1'b0, cycles);
     check(cycles == TEST_CYCLES, $sformatf("%s: test mode took %0d cycles", what, cycles));
@@ -342,7 +358,7 @@ module dabtag_ctrl_tb;
       if (expected_matches.size() == 0) begin
         check(0, "MATCH_VALID without a search");
       end else begin
-        logic [15:0] wanted;
+        logic [ROWS - 1:0] wanted;
         wanted = expected_matches.pop_front();
         check(match === wanted, $sformatf("MATCH %h, expected %h", match, wanted));
         check(hit === |wanted, $sformatf("HIT %b with MATCH %h", hit, wanted));
@@ -401,7 +417,7 @@ module dabtag_ctrl_tb;
     shadow_window  = 1'b0;
     shadow_results = 0;
     shadow_wrong   = 0;
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       tags[row] = '0;
 
     // reset
@@ -436,28 +452,28 @@ module dabtag_ctrl_tb;
     check(cycles == TEST_CYCLES, $sformatf("test mode took %0d cycles", cycles));
     check(speed_word == '0, $sformatf("nominal rows: SPEED_WORD %h", speed_word));
     check(fail_word == '0, $sformatf("nominal rows: FAIL_WORD %h", fail_word));
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       check(array.tags[row] == ~16'h5a3c, $sformatf("row %0d holds %h after test mode", row, array.tags[row]));
-    search(~16'h5a3c, 16'hffff);
-    search(16'h5a3c, 16'h0000);
+    search(~16'h5a3c, '1);
+    search(16'h5a3c, '0);
     drain();
 
     // a block write in use, as between the two patterns of the mismatch bench
     send(OP_WRITE_ALL, 4'd9, 16'h5a3c);
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       tags[row] = 16'h5a3c;
-    search(16'h5a3c, 16'hffff);
-    search(~16'h5a3c, 16'h0000);
+    search(16'h5a3c, '1);
+    search(~16'h5a3c, '0);
     drain();
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       check(array.tags[row] == 16'h5a3c, $sformatf("row %0d holds %h after the block write", row, array.tags[row]));
 
     // a row slow in every cell and both stored values
-    array.slow_one[5]  = '1;
-    array.slow_zero[5] = '1;
+    array.slow_one[spot(5)]  = '1;
+    array.slow_zero[spot(5)] = '1;
     run_test(16'ha5c3, 1'b1, cycles);
     check(test_done, "no TEST_DONE");
-    check(speed_word == 16'h0020, $sformatf("slow row 5: SPEED_WORD %h", speed_word));
+    check(speed_word == row_bit(5), $sformatf("slow row 5: SPEED_WORD %h", speed_word));
     check(fail_word == '0, $sformatf("slow row 5: FAIL_WORD %h", fail_word));
     check_repair("slow row 5");
     array.clear_faults();
@@ -465,68 +481,72 @@ module dabtag_ctrl_tb;
     // Single slow cells. Bit 4 of 5a3c is 1, so row 2's cell is seen only in
     // the first half, and bit 11 is 1, so row 7's cell holding 0 is seen only
     // in the complement half.
-    array.slow_one[2]  = 16'h0010;
-    array.slow_zero[7] = 16'h0800;
-    expect_words(16'h5a3c, 16'h0084, 16'h0000, "slow cells in rows 2 and 7");
+    array.slow_one[spot(2)]  = 16'h0010;
+    array.slow_zero[spot(7)] = 16'h0800;
+    expect_words(16'h5a3c, row_bit(2) | row_bit(7), '0, "slow cells in rows 2 and 7");
     check_repair("slow cells in rows 2 and 7");
 
     // the same cells are seen in the other halves with the complement pattern
-    expect_words(16'ha5c3, 16'h0084, 16'h0000, "slow cells in rows 2 and 7, pattern a5c3");
+    expect_words(16'ha5c3, row_bit(2) | row_bit(7), '0, "slow cells in rows 2 and 7, pattern a5c3");
     array.clear_faults();
 
     // dead stacks, row 11's seen in the first half and row 3's in the second
-    array.dead_zero[11] = 16'h0040;
-    array.dead_zero[3]  = 16'h0200;
-    expect_words(16'h5a3c, 16'h0000, 16'h0808, "dead stacks in rows 3 and 11");
+    array.dead_zero[spot(11)] = 16'h0040;
+    array.dead_zero[spot(3)]  = 16'h0200;
+    expect_words(16'h5a3c, '0, row_bit(3) | row_bit(11), "dead stacks in rows 3 and 11");
     array.clear_faults();
 
     // a row still too slow at the late strobe
-    array.dead_one[13]  = '1;
-    array.dead_zero[13] = '1;
-    expect_words(16'h5a3c, 16'h0000, 16'h2000, "row 13 too slow at tL");
+    array.dead_one[spot(13)]  = '1;
+    array.dead_zero[spot(13)] = '1;
+    expect_words(16'h5a3c, '0, row_bit(13), "row 13 too slow at tL");
     array.clear_faults();
 
     // a row whose normal amplifier reads its own matching line as a miss
-    array.misread_rows = 16'h0010;
-    expect_words(16'h5a3c, 16'h0010, 16'h0000, "row 4 misreads its match");
+    array.misread_rows = row_bit(4);
+    expect_words(16'h5a3c, row_bit(4), '0, "row 4 misreads its match");
     check_repair("row 4 misreads its match");
     array.clear_faults();
 
     // a late amplifier that reads every miss as a match disagrees with the
     // normal one in the single-bit searches, and the late strobe is wrong
-    array.late_stuck_rows = 16'h0100;
-    expect_words(16'h5a3c, 16'h0100, 16'h0100, "row 8 late amplifier stuck at match");
+    array.late_stuck_rows = row_bit(8);
+    expect_words(16'h5a3c, row_bit(8), row_bit(8), "row 8 late amplifier stuck at match");
     array.clear_faults();
 
     // a cell that cannot be written to 1, holding 1 and then 0 before the test
     write_all();
-    array.tags[9][3] = 1'b1;
-    array.no_write_one[9] = 16'h0008;
-    expect_words(16'h5a3c, 16'h0000, 16'h0200, "row 9 holding 1 cannot write 1");
-    array.tags[9][3] = 1'b0;
-    expect_words(16'ha5c3, 16'h0000, 16'h0200, "row 9 holding 0 cannot write 1");
+    array.tags[spot(9)][3] = 1'b1;
+    array.no_write_one[spot(9)] = 16'h0008;
+    expect_words(16'h5a3c, '0, row_bit(9), "row 9 holding 1 cannot write 1");
+    array.tags[spot(9)][3] = 1'b0;
+    expect_words(16'ha5c3, '0, row_bit(9), "row 9 holding 0 cannot write 1");
     array.clear_faults();
 
     // a cell that cannot be written to 0, holding 0 and then 1 before the test
-    array.tags[12][7] = 1'b0;
-    array.no_write_zero[12] = 16'h0080;
-    expect_words(16'h5a3c, 16'h0000, 16'h1000, "row 12 holding 0 cannot write 0");
-    array.tags[12][7] = 1'b1;
-    expect_words(16'ha5c3, 16'h0000, 16'h1000, "row 12 holding 1 cannot write 0");
+    array.tags[spot(12)][7] = 1'b0;
+    array.no_write_zero[spot(12)] = 16'h0080;
+    expect_words(16'h5a3c, '0, row_bit(12), "row 12 holding 0 cannot write 0");
+    array.tags[spot(12)][7] = 1'b1;
+    expect_words(16'ha5c3, '0, row_bit(12), "row 12 holding 1 cannot write 0");
     array.clear_faults();
 
     // A row that droops below VREF by the late strobe fails the matching
     // search alone. Its strobes disagree there, so it is flagged slow as well.
-    array.leaky_rows = 16'h4000;
-    expect_words(16'h5a3c, 16'h4000, 16'h4000, "leaky row 14");
+    array.leaky_rows = row_bit(14);
+    expect_words(16'h5a3c, row_bit(14), row_bit(14), "leaky row 14");
     array.clear_faults();
 
     // a clean test clears both words
-    expect_words(16'h0ff0, 16'h0000, 16'h0000, "after repair");
+    expect_words(16'h0ff0, '0, '0, "after repair");
     idle(2);
     check(expected_cycles.size() == 0, "launches still expected at the end");
 
-    $display("failures = %0d", failures);
+    // The 16-row figure keeps its name, which the locked limits read.
+    if (ROWS == 16)
+      $display("failures = %0d", failures);
+    else
+      $display("failures_rows%0d = %0d", ROWS, failures);
     $finish(0);
   end
 

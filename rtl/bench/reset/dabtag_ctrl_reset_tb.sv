@@ -2,33 +2,36 @@
 
 `timescale 1ns / 1ps
 
-module dabtag_ctrl_reset_tb;
+module dabtag_ctrl_reset_tb #(
+  parameter int ROWS = 16
+);
 
   localparam real PERIOD = 10.0;
   localparam int  RESET_CYCLES = 4;
   localparam int  TEST_CYCLES = 37;
-  localparam int  OUTPUT_BITS = 118;
+  localparam int  ROW_BITS = $clog2(ROWS);
 
   localparam logic [1:0] OP_WRITE_ALL = 2'd0;
   localparam logic [1:0] OP_WRITE     = 2'd1;
   localparam logic [1:0] OP_SEARCH    = 2'd2;
   localparam logic [1:0] OP_TEST      = 2'd3;
 
-  logic        clk;
-  logic        rst_n;
-  logic        req_valid;
-  logic [1:0]  req_op;
-  logic [3:0]  req_row;
-  logic [15:0] req_data;
-  logic [15:0] speed;
-  logic [15:0] mn, mt;
-  logic [15:0] array_mn, array_mt;
-  bit          unknown_inputs;
+  logic                clk;
+  logic                rst_n;
+  logic                req_valid;
+  logic [1:0]          req_op;
+  logic [ROW_BITS-1:0] req_row;
+  logic [15:0]         req_data;
+  logic [ROWS - 1:0]   speed;
+  logic [ROWS - 1:0]   mn, mt;
+  logic [ROWS - 1:0]   array_mn, array_mt;
+  bit                  unknown_inputs;
 
-  logic        se, we, test;
-  logic [15:0] k, d, wsel;
-  logic [15:0] match, speed_word, fail_word;
-  logic        hit, match_valid, test_done, ready;
+  logic                se, we, test;
+  logic [15:0]         k, d;
+  logic [ROWS - 1:0]   wsel;
+  logic [ROWS - 1:0]   match, speed_word, fail_word;
+  logic                hit, match_valid, test_done, ready;
 
   bit          checking;
   int          checks;
@@ -36,13 +39,13 @@ module dabtag_ctrl_reset_tb;
   int          match_results;
   bit          test_seen;
 
-  dabtag_ctrl dut (
+  dabtag_ctrl #(.ROWS(ROWS)) dut (
     .clk, .rst_n, .req_valid, .req_op, .req_row, .req_data, .speed, .mn, .mt,
     .se, .we, .test, .k, .d, .wsel,
     .match, .hit, .match_valid, .speed_word, .fail_word, .test_done, .ready
   );
 
-  cam_array_model array (
+  cam_array_model #(.ROWS(ROWS)) array (
     .clk, .se, .we, .test, .k, .d, .wsel, .mn(array_mn), .mt(array_mt)
   );
 
@@ -50,12 +53,13 @@ module dabtag_ctrl_reset_tb;
   assign mn = unknown_inputs ? 'x : array_mn;
   assign mt = unknown_inputs ? 'x : array_mt;
 
-  // unknown output bits, counted one at a time because Icarus gets
+  // every output bit, counted one at a time below because Icarus gets
   // $isunknown wrong on a word this wide
+  localparam int OUTPUT_BITS = 39 + 4 * ROWS;
+  wire [OUTPUT_BITS - 1:0] outputs = {se, we, test, k, d, wsel, match, hit, match_valid,
+                                      speed_word, fail_word, test_done, ready};
+
   function automatic int count_unknown();
-    logic [OUTPUT_BITS - 1:0] outputs;
-    outputs = {se, we, test, k, d, wsel, match, hit, match_valid, speed_word,
-               fail_word, test_done, ready};
     count_unknown = 0;
     for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
       if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
@@ -83,7 +87,7 @@ module dabtag_ctrl_reset_tb;
       test_seen = 1'b1;
   end
 
-  task automatic send(input logic [1:0] op, input logic [3:0] row, input logic [15:0] data);
+  task automatic send(input logic [1:0] op, input logic [ROW_BITS-1:0] row, input logic [15:0] data);
     req_op    <= op;
     req_row   <= row;
     req_data  <= data;
@@ -145,7 +149,7 @@ module dabtag_ctrl_reset_tb;
     @(negedge clk);
     @(negedge clk);
 
-    for (int row = 0; row < 16; row++)
+    for (int row = 0; row < ROWS; row++)
       send(OP_WRITE, row, 16'h1111 * row ^ 16'h5a3c);
     send(OP_SEARCH, 0, 16'h1111 * 3 ^ 16'h5a3c);
     send(OP_WRITE_ALL, 0, 16'h0ff0);
@@ -169,8 +173,12 @@ module dabtag_ctrl_reset_tb;
     if (checks < 2 * (RESET_CYCLES + TEST_CYCLES + 25))
       $fatal(1, "only %0d checks", checks);
 
-    $display("%0d checks of %0d output bits", checks, OUTPUT_BITS);
-    $display("unknown_outputs = %0d", unknown_outputs);
+    // The 16-row figure keeps its name, which the locked limits read.
+    $display("%0d checks of %0d output bits at %0d rows", checks, OUTPUT_BITS, ROWS);
+    if (ROWS == 16)
+      $display("unknown_outputs = %0d", unknown_outputs);
+    else
+      $display("unknown_outputs_rows%0d = %0d", ROWS, unknown_outputs);
     $finish(0);
   end
 

@@ -1,6 +1,6 @@
 # DABTAG
 
-DABTAG is a 16-entry by 16-bit content-addressable tag macro for the CAM-tag cache of a low-power embedded processor, on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). A search compares a 16-bit key with every stored tag at once and returns a 16-bit match vector. It is meant to search correctly at every corner from 1.60 to 1.95 V and -40 to 105 C.
+DABTAG is a 16-entry by 16-bit content-addressable tag macro for the CAM-tag cache of a low-power embedded processor, on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8). A search compares a 16-bit key with every stored tag at once and returns a 16-bit match vector. It is meant to search correctly at every corner from 1.60 to 1.95 V and -40 to 105 C. A second product, the 32-row bank, puts a footer shared by each row's compare stacks under the same rows (below, "The 32-row bank").
 
 Each row has a precharged match line (ML) that any mismatching cell pulls down, a reference line (RL) built like ML and charged to VREF = 0.5 x VDD between searches, and two single-ended StrongARM sense amplifiers that compare ML with RL. One fires at a normal strobe (STN) and one at a late strobe (STL), both derived from the clock by a chain whose stages copy the match line's discharge and its detection. In production test a SystemVerilog controller searches keys that miss every row by one bit, and the row's own word, and marks the rows whose two answers differ as slow. That speed word is fused, and in use the match of a slow row is taken from its late amplifier. The technique follows Bennaser and Moritz, "Power and Failure Analysis of CAM Cells Due to Process Variations", section IV.
 
@@ -136,6 +136,44 @@ The normal amplifier's decision on a miss leaves RL some 126 to 163 mV below VRE
 
 The plot is written by `doc/plot_layout.py` from the GDS under build/gds.
 
+The drawing is split one block a file as cells/ is: layout/rules.py holds the layers, grid, design rules and gdstk helpers, and layout/cam10t.py, ml_precharge.py, sense_amp.py, ref_line.py and row_footer.py each draw one block, which layout/rows.py places into the rows. layout/draw_row.py writes them all. The split left every GDS drawn before it with the same shapes, compared polygon by polygon. The bank's row, dabtag_row32, is the same row with cam10t_shared in place of cam10t and the footer after cell 15, 2.84 um wide. cam10t_shared carries a met1 VSR rail between ML and WL and one contact from each stack source onto it; its storage ground has a column of its own to the tap. The footer is four fingers of 2.4/0.18 with FOOT as a met2 column through the rows, like STN and STL. signoff/dabtag_row.toml checks cam10t_shared, row_footer and dabtag_row32 as the other cells, and its extraction (ML 31.5 fF, VSR 22.9 fF, FOOT 1.3 fF of wire) replaces the row in the bank's benches.
+
+![The bank's row](doc/row32_layout.png)
+
+## The 32-row bank
+
+The bank is the macro at the size of the reference paper's tag array: 32 rows of 16 cells with one column of drivers, one strobe chain, one clock buffer and one VREF, and the paper's proposal against match failures (Bennaser and Moritz, section V), an NMOS in each cell's leakage path shared by the cells of a row. Each cell is cam10t with its two search devices returned to the row node VSR (cam10t_shared), and one footer per row (row_footer, 9.6/0.18) joins VSR to VSS with its gate on FOOT = PHI and SE. The controller is the same RTL with ROWS = 32; test mode still takes 37 cycles.
+
+| Block | File | What changes from the 16-row macro |
+|---|---|---|
+| cam10t_shared | cells/cam10t_shared.sp | the search devices' sources on VSR; drawn with a VSR rail and one contact on each stack source |
+| row_footer | cells/row_footer.sp | new, 9.6/0.18 in four fingers at the end of the cells |
+| dabtag_row32 | cells/dabtag_row32.sp (cells/levels.py) | the row on cam10t_shared with its footer, drawn and extracted |
+| clock_buffer32 | cells/clock_buffer32.sp | PREB for 32 rows, PHI for 64 driver inputs, and FOOT from a gate of its own on CLK, done_b and SE with a 64/128 inverter, so that its 0.8 pF stays off PHI; FOOTS, the same gate without SE, for the strobe chain's footer copies |
+| strobe_gen32 | cells/strobe_gen32.sp | every stage and pulse-width stack returns through a copy of the footer; the stages start from PHI; stage T carries 6 cells; strobe drivers for 32 rows |
+| sl_driver32, write_driver32 | cells/sl_driver32.sp, cells/write_driver32.sp | output stages twice as wide for 32 rows |
+| dabtag_bank32, dabtag_bank32_slice | cells/levels.py | the bank, and four of its rows with the other 28 as lumped loads on SL, SLB, BL, BLB, PREB, FOOT, STN, STL and VREF |
+
+signoff/dabtag_bank32.toml judges the bank at ss and ff in CI, on the drawn row's extraction, with rows of its own (none are locked). The figures below are from `signoff run signoff/dabtag_bank32.toml -j 3` on the working tree of 25 December 2026 whose circuits are those of this revision; CI's run gives the same figures. The chain, the clock buffer and the drivers are schematics, so signoff labels the rows "schematic". `make bank` runs the slice and the strobe bench at the five corners and records them in doc/bank.md.
+
+| Row | Figure | Limit | ss | ff |
+|---|---|---|---|---|
+| bank_search | wrong match bits, slice with row 2 fused by test mode | 0 | 0 | 0 |
+| bank_flags_shifted_row, bank_flags_no_other_row | +150 mV row flagged, other rows flagged | 1, 0 at ss | 1, 0 | |
+| bank_differential | least ML - RL at the strobe in use after trim, slice, mV | at least 90 at ss | 422.6 | |
+| bank_search_line | search lines' 50% after CLK's, ns | at most 0.45 at ss (16-row + 10%) | 0.425 | |
+| bank_footer_first | FOOT at 90% ahead of the search lines at 10%, ps | at least 0 | 90.0 | 16.9 |
+| bank_tt_window | tT over the nominal crossing at the sampling instant | 1.08 to 1.12 | **1.180, missed** | **1.072, missed** |
+| bank_late_strobe_ratio | tL over tN | at least 1.5 | 1.585 | 1.662 |
+| bank_strobe_flags_* , bank_strobe_search | strobe bench: +150 mV row flagged, others flagged, wrong bits | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
+| footer_standby_leakage | ML's standby leakage without the footer over with it | at least 5 at ff | | **3.03, missed** (373.8 / 123.3 pA) |
+| footer_droop | matching ML's droop at STL with the footer, mV | at most 60 at ff | | 31.9 (24.7 with VSR on VSS) |
+| footer_crossing | one-bit-miss crossing with the footer over with VSR on VSS | at most 1.05 at ss | 1.049 | |
+| (printed) | leakage part of that droop with / without the footer, mV | | 0.09 / 0.11 | 0.13 / 0.16 |
+| (printed) | VSR at its highest: 16-bit miss (footer bench) / slice over the run, mV | | 133.9 / 615.0 | 219.1 / 804.9 |
+
+In `make bank` (doc/bank.md) the slice reads no wrong bit at any of the five corners, but away from ss its test mode flags all three nominal rows as well as the +150 mV row, because tT comes at only 1.04 to 1.09 of the crossing there (design notes, "Bank: nominal rows flagged away from ss"). The two missed rows and these flags stand in `signoff/pending` with the attempts made (design notes, "Bank: tT over the crossing at the five corners" and "Bank: footer's standby saving"). The reference paper suggests that the shared transistor also lowers the droop in evaluate. On the drawn row it does not: the droop at STL is coupling and the amplifiers' kick, its leakage part is a tenth of a millivolt with or without the footer, and the footer adds some 7 mV at ff because VSR rises while a row discharges. The footer lowers the match line's leakage in standby, with CLK low, by 3.0 times at ff; with the clock running it is on in every search and saves nothing.
+
 ## Set-up and test
 
 ```
@@ -143,9 +181,11 @@ python3 -m pip install -r requirements.txt
 make check
 ```
 
-`make check` builds the co-simulation images and the replay images of the controller and the drawn row's GDS from source, runs the project's own tests (pytest), and then runs `signoff run` whole on each configuration under signoff/: signoff/dabtag.toml, every bench at every corner of the specification, with the drawn row's extraction wherever a bench holds the row, and signoff/dabtag_row.toml, the drawn row's DRC, LVS, extraction and its own benches. It needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make check` builds the co-simulation images and the replay images of the controller and the drawn row's GDS from source, runs the project's own tests (pytest), and then runs `signoff run` whole on each configuration under signoff/: signoff/dabtag.toml, every bench at every corner of the specification, with the drawn row's extraction wherever a bench holds the row, signoff/dabtag_bank32.toml, the 32-row bank's slice, strobe bench and footer bench at ss and ff, and signoff/dabtag_row.toml, the drawn rows' DRC, LVS, extraction and their own benches. It needs ngspice 45, Icarus Verilog, Magic, netgen, KLayout and the SKY130 PDK under `PDK_ROOT`, and the sign-off command `signoff`, which the project uses as its sign-off tool and does not contain. The last line that `signoff` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
 
 While designing, one bench runs at one corner with `signoff sim signoff/dabtag.toml BENCH --corner tt`.
+
+`make bank` runs the bank's slice and strobe bench at the five corners and the whole 32-row bank at tt, outside CI, and records them in doc/bank.md.
 
 `make demo` runs the macro's main job in about half a minute at tt: one row searched with its own word and with a one-bit miss, nominal and with its stacks at +150 mV, through the strobe chain and clock buffer, and writes build/demo/match_lines_tt.png, ML against RL with tT, tN and tL marked. `make datasheet-curves`, `make supply-sweep` and `make model-rates` make the datasheet's curves, outside CI.
 
@@ -153,7 +193,7 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit a block, and the upper levels dabtag_row, dabtag_slice and dabtag_array written by cells/levels.py |
+| cells/ | one SPICE subcircuit a block, and the upper levels dabtag_row, dabtag_slice, dabtag_array and the bank's dabtag_row32, dabtag_bank32 and dabtag_bank32_slice written by cells/levels.py |
 | rtl/ | the controller dabtag_ctrl.sv, its self-checking bench around a timed array model in rtl/bench/, and its reset test in rtl/bench/reset/ |
 | flow/ | the controller through the stock OpenROAD flow on sky130hd (flow/run.sh), its constraints and the timing at the slow and fast corners |
 | model/ | the Python model of the match lines, its bench (block simulations and the fit) and its predicted rates (model/README.md) |
@@ -162,7 +202,8 @@ While designing, one bench runs at one corner with `signoff sim signoff/dabtag.t
 | tables/ | gm/ID and delay tables of nfet_01v8 and pfet_01v8, written by tables/generate.py (`make tables`) |
 | signoff/ | the sign-off configurations, a copy of the specification's limits, and the list of open items |
 | crossings/ | the configuration of the crossings run (`make crossings`, outside CI) and its recorder |
-| layout/ | the gdstk script that draws the row's blocks, the script that merges the extraction's parallel fingers, and the decks of the row's configuration |
+| layout/ | the gdstk scripts that draw the rows' blocks, one a file, the script that merges the extraction's parallel fingers, and the decks of the row's configuration |
+| bank/ | `make bank`, its configuration and the recorder of doc/bank.md |
 | tests/ | tests of the project's own scripts, with their inputs in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review, the design notes, the crossings and skew-trim records, and the scripts of their plots |
 

@@ -126,6 +126,26 @@ The model's predicted rates, from `make model-rates` (model/rates.csv, written b
 
 The drawn row: the precharge at the left, 16 cells, then the reference line and both sense amplifiers at the right end. It is DRC-clean and matches its schematic in LVS, and its C-only extraction is the row in every array, slice, strobe and write bench. The picture is written by doc/plot_layout.py from the GDS under build/gds.
 
+## The 32-row bank
+
+The bank is a second product: 32 rows of the same 16-bit tags, the size of the reference paper's tag array, with a footer NMOS in each row shared by the compare stacks of its cells (Bennaser and Moritz, section V). Its pins are the 16-row macro's with 32 rows: WSEL[31:0], MN[31:0] and MT[31:0] at the array, and req_row[4:0], speed[31:0], match[31:0], speed_word[31:0] and fail_word[31:0] at the controller, which is the same RTL built with ROWS = 32. Timing, the test procedure and the fuses are those of the 16-row macro; test mode takes 37 cycles.
+
+Between searches each row's footer is off, with its gate FOOT low while CLK is low and in writes. In standby, with CLK held low, it lowers the match line's leakage 3.0 times at 1.95 V and 105 C (123.3 pA a row with it, 373.8 pA with VSR on VSS), short of the 5 times planned, because the junction leakage of the data devices' drains on ML is not in the footer's path. The whole row's supply current, 308 nA there, is mostly the storage latches and does not move. In a search the footer is on; it makes a one-bit miss cross VREF 4.9% later at ss, and a matching line droops 31.9 mV by the late strobe at ff against 24.7 mV without it. The droop in evaluate is not leakage (its leakage part is 0.13 mV), so the footer does not lower it, as the paper suggests it might.
+
+| Figure (bank, drawn row extracted, drivers and strobe chain schematic) | Limit | ss | ff |
+|---|---|---|---|
+| Wrong match bits, four-row slice with 28 rows of loads, test mode then use | 0 | 0 | 0 |
+| +150 mV row flagged / other rows flagged by test mode | 1 / 0 at ss | 1 / 0 | |
+| Least ML - RL at the strobe in use after trim, slice, mV | at least 90 at ss | 422.6 | |
+| Search lines' 50% after CLK's 50%, ns | at most 0.45 | 0.425 | |
+| tT over the nominal crossing at the sampling instant | 1.08 to 1.12 | 1.180 (missed) | 1.072 (missed) |
+| tL over tN | at least 1.5 | 1.585 | 1.662 |
+| Match line's standby leakage without over with the footer | at least 5 at ff | | 3.03 (missed) |
+| Matching ML's droop at the late strobe, mV | at most 60 at ff | | 31.9 |
+| One-bit-miss crossing with over without the footer | at most 1.05 at ss | 1.049 | |
+
+These come from `signoff run signoff/dabtag_bank32.toml` on the working tree of 25 December 2026 whose circuits are those of this revision. doc/bank.md records the slice and strobe bench at all five corners (`make bank`). There the slice reads no wrong bit at any corner, but away from ss test mode flags every nominal row beside the +150 mV row. A die of the fs card tested at 1.60 V and -40 C then runs every row on the late strobe, which costs speed and not function. The two missed figures and these flags are listed in `signoff/pending`.
+
 ## Reproducing the figures
 
 `make demo` runs demo/demo.sp at tt in under a minute and writes build/demo/match_lines_tt.png, the same plot as above. It fails if the simulation fails or a strobe edge is missing. `make datasheet-curves` writes the plot at ss into doc/, and `make supply-sweep` runs the four whole-array runs of the supply sweep (each about 37 CPU-minutes and 3.6 GB) and records them, failures included. `make model-rates` runs the model bench over the grid of corners and supplies (43 runs, about 25 minutes on two cores) and writes model/rates.csv and doc/model_rates.png. None of them is part of CI.

@@ -400,3 +400,30 @@ At tt the model's RL - ML of a one-bit miss at STN is 412.6 mV against the row's
 
 ## Controller reset and timing
 rst_n clears every register of the controller asynchronously. The host drives it from the same clock, so the constraints time it as an input launched at the falling edge, with recovery and removal checked, and the flow buffers it for removal. No synchroniser was added, since it would move the controller's first cycle, which the array and trim benches replay. With CORNERS = slow fast (ss_n40C_1v60, ff_n40C_1v95) and a hold margin of 0.1 ns, the routed controller has 0.401 and 0.280 ns of setup and hold slack at the slow corner and 1.457 and 0.081 ns at the fast one, with a 5% derate and no route violation (flow/run.sh on the working tree of revision caadb93). At the slow process the critical path was 0.26 ns slower at -40 C than at 100 C on this layout, so the cold Liberty is the slow corner.
+
+## Bank: strobe chain started from a copy of a search line
+The bank's chain first started its stages from a search line of its own, driven by a copy of the column driver and loaded as a column, so that it would follow the longer search lines. On the schematic at ss, stage T then came at 1.21 of a nominal row's crossing (STN's 50% edge) with 5 cells and at 1.29 with 9: from the search line's edge to STN the stage's detector, its buffers, the select gate and the strobe drivers add some 0.3 ns that the row's match line does not have, so no cell count reached the window. The stages now start from PHI, the edge that starts the search-line drivers. With a lightly loaded copy of the driver in place of the full column the edge ratios at the skew corners moved by under 1%, so the spread between them comes from elsewhere (below).
+
+## Bank: footer gate late
+FOOT was first a NOR of phi_b and SE and two inverters, three gates after phi_b like the search lines. On the schematic at ss FOOT reached 90% at 0.62 ns after the clock's 50%, while the search lines reached 10% at 0.34 ns, so the footers were still turning on as the rows began to discharge. FOOT is now a NAND of CLK, done_b and SE beside PHI's own gate, with one 64/128 inverter: 90% at 0.25 ns, 90 ps ahead of the search lines' 10% at ss on the extracted row (bank strobe bench). done_b and SE are settled when CLK rises, so their devices sit at the foot of the stack and only CLK's device is in the rising path.
+
+## Bank: strobes lost in writes
+The chain's footer copies were first gated by FOOT itself. In a write SE is low, so FOOT stays low, the copies never discharge, STL never comes and PHI stays up until CLK falls. The bank slice's replay then stopped with a word line at 1.6 V at the clock's fall, three times, when the controller moves WSEL and D. The copies now take FOOTS, the same gate without SE, scaled to their five footers so that it rises with FOOT. A write ends at STL as in the 16-row macro.
+
+## Bank: load rows' reference lines started at 0 V
+The slice's 28 load rows share one reference line with each device 28 times. Under `uic` its node started at 0 V and drew VREF down to 0.68 V through the transmission gates in the first 10 ns at ss, so a search at the first clock edge read every row wrong. The bank's state include sets that node to VDD/2 with the rows' own reference lines.
+
+## Bank: tT over the crossing at the five corners
+With 6 cells in stage T the bank strobe bench on the extracted row puts tT at 1.180 of the nominal crossing at ss, 1.073 at tt, 1.072 at ff, 1.039 at nslow_pfast_cold and 1.088 at nfast_pslow_hot (`make bank`, doc/bank.md), at the amplifier's sampling instant, with the +150 mV row flagged and no nominal row flagged at each. The plan's window is 1.08 to 1.12. Cells tried in stage T: 12, 9 and 5 with the stages started from a copy of a search line (schematic edge ratio 1.29 down to 1.21 at ss), then 13, 12, 9, 6 and 3 from PHI (extracted: 1.23 at 9, 1.18 at 6, 1.13 at 3 at ss). Fewer cells lower every corner alike, and the spread of 14% stays: ss is high because its slow PMOS delays the chain's rising edges (detector, tap buffer, the strobe driver's two inverters), which the row's discharge does not have, and nslow_pfast_cold is low for the same reason the other way. The 16-row chain holds 4% with the same stage on a lighter strobe load. A further attempt doubled the PMOS of the detector, the tap buffer and the strobe driver's first and last stages (the last from 96 to 144 um): with 6 cells tT came at 1.073 at ss, 0.963 at ff, 0.951 at nslow_pfast_cold and 0.966 at nfast_pslow_hot, a spread of 12%, and nominal rows were flagged at the fast corners until cells were added back, so it was not kept. The detector's PMOS alone moves every corner together: at 0.42 um (with its NMOS pull-up at 3 um) tT came at 1.273 at ss, 1.128 at tt, 1.110 at ff and 1.099 at nslow_pfast_cold, and at 3 um at 1.125, 0.995, 0.964 and 0.994, so neither was kept. 6 cells keep the +150 mV row flagged with 4% to spare at ss and nominal rows unflagged with 4% at nslow_pfast_cold. The window stays listed in `signoff/pending`.
+
+## Bank: footer's standby saving
+In standby (CLK low for 100 us, search lines low) the bank's footer bench at ff, 1.95 V, 105 C gives 123.3 pA of match-line leakage with the footer and 373.8 pA on the same drawn row with VSR on VSS, a saving of 3.0 times against the plan's 5. VSR settles at 55 mV. With the footer in series the stacks' subthreshold path is cut several times more, but what is left is the junction leakage of the 32 data devices' drains on ML and of the precharge device, which no footer reaches. On the schematic the widths tried gave 2.6 (2 um) to 1.7 (24 um) times, so a narrower footer does not reach 5 either and costs the one-bit miss more than the 5% allowed. The whole row's supply current (308 nA at ff) hardly moves, because the storage latches leak far more than the match line. The figure stays listed in `signoff/pending`.
+
+## Bank: droop in evaluate with and without the footer
+The reference paper argues that a shared footer also lowers the match line's droop in evaluate through the stack effect. Measured on the drawn row at ff with strobes at fixed instants, a matching line droops 31.9 mV by STL with the footer and 24.7 mV with VSR on VSS; the leakage part of it (ML's fall rate before STN times its floating time) is 0.13 and 0.16 mV. The droop in evaluate is coupling and the amplifiers' kick, not leakage, and the footer, which lets VSR rise some 50 mV while a row discharges, adds to it. The footer's gain is in standby only.
+
+## Bank: VSR floats up between searches
+FOOT is low in precharge and in writes, so VSR floats. In the bank slice at ss the highest VSR of the four rows over the run was 615 mV. When and through what it rises was not traced; the drawn row couples VSR to WL (7.8 fF) and to ML (8.6 fF), and the word line rises in every write with VSR floating. FOOT pulls VSR down at the next search, 90 ps before the search lines reach 10% at ss, and the slice read no wrong bit. A longer lead, or a weak device holding VSR low while FOOT is off, would be needed if FOOT came later.
+
+## Bank: nominal rows flagged away from ss
+The bank strobe bench tests one bit, bit 0, and flags no nominal row at any corner. The bank slice runs the whole test, every bit of the pattern and of its complement, and at tt, ff and both skew corners it flagged all three nominal rows beside the +150 mV row, with FAIL_WORD clear and no wrong bit in use (`make bank`, doc/bank.md). There tT comes at only 1.04 to 1.09 of bit 0's crossing. Which of the test's searches read a match at tT was not read from the waveforms; a bit whose miss crosses later than bit 0's, or the complement pattern's, would flag the row with that little margin. At ss, where tT is 1.180, no nominal row is flagged, and the specification takes the speed word there. A flagged nominal row costs speed and not function: it is read at tL, where test mode checked every late answer. The cure is the same as for the window above, a chain whose delay follows the rows' at the fast-PMOS and fast corners as it does at ss; it is not built, and the slice's flags stand in `signoff/pending`.

@@ -161,8 +161,8 @@ signoff/dabtag_bank32.toml judges the bank at ss and ff in CI, on the drawn row'
 | bank_search | wrong match bits, slice with row 2 fused by test mode | 0 | 0 | 0 |
 | bank_flags_shifted_row, bank_flags_no_other_row | +150 mV row flagged, other rows flagged | 1, 0 at ss | 1, 0 | |
 | bank_differential | least ML - RL at the strobe in use after trim, slice, mV | at least 90 at ss | 422.6 | |
-| bank_search_line | search lines' 50% after CLK's, ns | at most 0.45 at ss (16-row + 10%) | 0.425 | |
-| bank_footer_first | FOOT at 90% ahead of the search lines at 10%, ps | at least 0 | 90.0 | 16.9 |
+| bank_search_line | search lines' 50% after CLK's, ns (16-row macro at ss: 0.431 array, 0.419 trim_slice) | at most 0.45 at ss | 0.425 | |
+| bank_footer_first | FOOT at 90% ahead of the search lines at 10%, ps (FOOT's 50% at 0.175 ns at ss) | at least 0 | 90.0 | 16.9 |
 | bank_tt_window | tT over the nominal crossing at the sampling instant | 1.08 to 1.12 | **1.180, missed** | **1.072, missed** |
 | bank_late_strobe_ratio | tL over tN | at least 1.5 | 1.585 | 1.662 |
 | bank_strobe_flags_* , bank_strobe_search | strobe bench: +150 mV row flagged, others flagged, wrong bits | 1, 0, 0 | 1, 0, 0 | 1, 0, 0 |
@@ -224,6 +224,8 @@ Each bench run is one ngspice process on one thread. The table is `make times` f
 | ctrl_flow | | | | 2.4 (wall) | 1 | | 2.4 | |
 | ctrl_bench, ctrl_reset | | | | 0.0 (wall) | 1 each | | 0.0 | |
 | In all | | | | | | | 467.1 | 400 |
+
+The 32-row bank's configuration runs after these: `make times` prints its own table, which in `signoff run signoff/dabtag_bank32.toml` on the working tree of 25 December 2026 came to 25.8 CPU-minutes (bank_slice 20.9, bank_strobe 4.6, footer 0.3), against the plan's 12, and about 11 minutes of wall time, the slice at ss.
 
 The faults check reruns the strobe bench at the five corners, the model bench at tt and the controller's bench, which took 176 s of wall time; `make times` does not count those runs.
 

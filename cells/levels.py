@@ -88,16 +88,7 @@ def block(name, rows):
               for r in range(rows)]
     if rows < ROWS:
         lines += absent_rows(ROWS - rows)
-    column = 0.15 * 5 * ROWS
-    across = 0.15 * (4 * COLUMNS + 10)
-    lines += [
-        "",
-        "* Each row carries its own stretch of the columns. Outside the rows: the stubs from the drivers,",
-        f"* and PHI, which runs {ROWS} rows of 5 um to the drivers and across the 64 um row width, at 0.15 fF/um.",
-    ]
-    lines += [f"C{net}{c} {net}{c} VSS {STUB_FF:g}f" for net in ("SL", "SLB", "BL", "BLB") for c in range(COLUMNS)]
-    lines += [f"C{net} {net} VSS {STUB_FF:g}f" for net in ("STN", "STL", "PREB", "VREF")]
-    lines += [f"CPHI PHI VSS {column + across:g}f"]
+    lines += outside_wire(ROWS, {"PHI": "PHI"}, "PHI, which runs")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -134,18 +125,24 @@ def bank(name, rows):
                   f"XLFOOT VSS FOOT VSS VSS sky130_fd_pr__nfet_01v8 W={absent * 9.6:.4g} L=0.18 nf=1 "
                   f"ad={absent * 9.6 * 0.29:.4g} as={absent * 9.6 * 0.29:.4g} pd={2 * absent * 9.6 + 0.58:.4g} ps={2 * absent * 9.6 + 0.58:.4g}",
                   f"CLFOOT FOOT VSS {absent * ROW32_WIRE_FF['FOOT']:.4g}f"]
-    column = 0.15 * 5 * BANK_ROWS
+    lines += outside_wire(BANK_ROWS, {"PHI": "PHI", "FOOTRUN": "FOOT"}, "PHI and FOOT, which run")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def outside_wire(rows, runs, which):
+    """The wire outside the rows: the drivers' stubs, and runs (capacitor name: net) along the rows."""
+    column = 0.15 * 5 * rows
     across = 0.15 * (4 * COLUMNS + 10)
-    lines += [
+    lines = [
         "",
         "* Each row carries its own stretch of the columns. Outside the rows: the stubs from the drivers,",
-        f"* and PHI and FOOT, which run {BANK_ROWS} rows of 5 um to the drivers and across the 64 um row width, at 0.15 fF/um.",
+        f"* and {which} {rows} rows of 5 um to the drivers and across the 64 um row width, at 0.15 fF/um.",
     ]
     lines += [f"C{net}{c} {net}{c} VSS {STUB_FF:g}f" for net in ("SL", "SLB", "BL", "BLB") for c in range(COLUMNS)]
     lines += [f"C{net} {net} VSS {STUB_FF:g}f" for net in ("STN", "STL", "PREB", "VREF")]
-    lines += [f"CPHI PHI VSS {column + across:g}f", f"CFOOTRUN FOOT VSS {column + across:g}f"]
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"
+    lines += [f"C{name} {net} VSS {column + across:g}f" for name, net in runs.items()]
+    return lines
 
 
 def copies(block, count):
